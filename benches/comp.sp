@@ -1,0 +1,57 @@
+Snarl comparator delay and CTAT share of the period
+
+.include ../blocks/snarl_osc.spice
+
+* supply
+Vdd vdd 0 pwl(0 0 10u {vdd})
+
+* code 28 and TC bits 6 from the supply through 1 kohm
+Vlow low 0 0
+Rc0 low code0 1k
+Rc1 low code1 1k
+Rc2 vdd code2 1k
+Rc3 vdd code3 1k
+Rc4 vdd code4 1k
+Rc5 low code5 1k
+Rt0 low tc0 1k
+Rt1 vdd tc1 1k
+Rt2 vdd tc2 1k
+Rt3 low tc3 1k
+
+* timer, clock loaded as by a standard-cell input
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+Cclk clk 0 10f
+
+.control
+  save v(vdd) v(xdut.vint) v(xdut.vr) v(xdut.out) v(xdut.rst)
+  tran 20n 300u 0 100n
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  set half = "$&half"
+
+  * one period after start-up: release, trip, CS output, reset, release
+  meas tran t_release when v(xdut.rst)=$half fall=1 from=180u
+  set from = "$&t_release"
+  meas tran t_trip when v(xdut.vint)=v(xdut.vr) rise=1 from=$from
+  set from = "$&t_trip"
+  meas tran t_out when v(xdut.out)=$half fall=1 from=$from
+  set from = "$&t_out"
+  meas tran t_reset when v(xdut.rst)=$half rise=1 from=$from
+  set from = "$&t_reset"
+  meas tran t_next when v(xdut.rst)=$half fall=1 from=$from
+
+  let period_us = (t_next - t_release) * 1e6
+  let tau_rc_us = (t_trip - t_release) * 1e6
+  let kappa_tau1_us = (t_out - t_trip) * 1e6
+  let tau_buf_us = (t_reset - t_out) * 1e6
+  let tau_rst_us = (t_next - t_reset) * 1e6
+  let ctat_share = 1 - tau_rc_us / period_us
+
+  echo period_us = $&period_us
+  echo tau_rc_us = $&tau_rc_us
+  echo kappa_tau1_us = $&kappa_tau1_us
+  echo tau_buf_us = $&tau_buf_us
+  echo tau_rst_us = $&tau_rst_us
+  echo ctat_share = $&ctat_share
+.endc
+
+.end

@@ -1,0 +1,39 @@
+Snarl period settling after a code step from 32 to 16
+
+.include ../blocks/snarl_osc.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+Vdd    vdd    0 pwl(0 0 10u {vdd})
+Vlogic vlogic 0 pwl(0 0 10u {vdd})
+
+* The step is clocked by the oscillator, as the calibration logic applies a
+* new code just after an edge.
+Varm  arm_src 0 pwl(0 0 0.8m 0 0.8m 0 {0.8m+20n} {vdd})
+Rarm  arm_src arm 1k
+Xclk  clk 0 0 vlogic vlogic clk_buf sky130_fd_sc_hd__buf_1
+Xff   clk_buf arm 0 0 vlogic vlogic step sky130_fd_sc_hd__dfxtp_1
+
+* code 32 before the step, 16 after; TC bits 6
+Rlow  low 0 1k
+Xb0 low    0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
+Xb1 low    0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
+Xb2 low    0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
+Xb3 low    0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
+Xb4 step   0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
+Xb5 step   0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
+Xt0 low    0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
+Xt1 vlogic 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
+Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
+Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
+
+* timer
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+
+.control
+  save v(clk) v(step)
+  tran 50n 1.55m 0 200n
+  wrdata step.txt v(clk) v(step)
+.endc
+
+.end

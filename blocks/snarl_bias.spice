@@ -1,0 +1,55 @@
+* =============================================================================
+* snarl_bias.spice  PTAT beta-multiplier with start-up and compensation
+* =============================================================================
+
+.subckt snarl_bias vdd vss vbp vbn vx vr
+
+* PMOS mirror
+* The kit bins pfet_01v8 only up to L = 20, so each W = 1, L = 40 unit is
+* drawn as two L = 20 halves in series.
+XM1a  vbn    vbp  m1mid  vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1b  m1mid  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2a  vx     vbp  m2mid  vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2b  m2mid  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS diode and beta = 2 pair
+XM3   vbn    vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loop compensation, 0.6 Mohm and 7.2 pF
+* A larger resistor moves the zero down but puts the pole of the vbp gate
+* load near crossover, which costs more phase than it gains.
+XRc1  vbp    comp1  vss  sky130_fd_pr__res_high_po_0p35  L=200
+XRc2  comp1  comp2  vss  sky130_fd_pr__res_high_po_0p35  L=200
+XRc3  comp2  comp   vss  sky130_fd_pr__res_high_po_0p35  L=200
+XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
+XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
+XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
+XCc4  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
+
+* start-up
+* The pull-up of the start node takes its source from vbp and its gate from
+* vbn, so it conducts only while the bias is off and the circuit starts from a
+* supply that is already up. The coupling capacitor covers fast ramps.
+XCs   start  vdd    sky130_fd_pr__cap_mim_m3_1  W=10 L=10      $ about 5x the start node load
+XMlk  start  vbn  vbp    vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=4 nf=1    $ pA once running
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsd1 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1       $ 2*I clears start in 30 us
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd2 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The start-up sinks the capacitor node rather than vbp, so the network is
+* charged at once and vbp follows through the resistor.
+XMsu  comp   start  vss  vss  sky130_fd_pr__nfet_01v8  W=1 L=4 nf=1       $ long: low leakage at ff_hot
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends snarl_bias

@@ -1,0 +1,22 @@
+* =============================================================================
+* snarl_core.spice  Bias, amplifier, comparator and reset switch
+* =============================================================================
+
+.include snarl_bias.spice
+.include snarl_pdamp.spice
+.include snarl_comp.spice
+.include snarl_rstsw.spice
+
+* vbp_amp and vbp stay separate ports so that the loop can be broken outside.
+.subckt snarl_core vdd vss vbp vbp_amp vr vint rst out vbp2 vbn
+
+Xbias vdd vss vbp vbn vx vr snarl_bias
+Xamp  vdd vss vbn vx vbp_amp snarl_pdamp
+Xcomp vdd vss vbp vbn vint out vbp2 snarl_comp
+Xrst  vint vss rst snarl_rstsw
+
+* wire load estimates
+Cw_vbn vbn vss 5f                              $ estimate until the core is drawn
+Cw_vx  vx  vss 3f                              $ estimate until the core is drawn
+
+.ends snarl_core

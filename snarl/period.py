@@ -1,0 +1,92 @@
+# =============================================================================
+# period.py  Edges, periods and frequency of a clock waveform
+# =============================================================================
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold going up, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds a value that is not finite")
+
+    below = value[:-1] < threshold
+    above = value[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    return np.diff(edges)
+
+
+def frequency(edges, count):
+    """Mean frequency over the last `count` periods of a list of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if count < 1:
+        raise MeasurementError("at least one period is needed")
+    if len(edges) < count + 1:
+        raise MeasurementError(f"{len(edges) - 1} periods found, {count} needed")
+    span = edges[-1] - edges[-1 - count]
+    return count / span
+
+
+def error_pct(measured, target):
+    """Signed error of measured against target, in percent."""
+    if target == 0:
+        raise MeasurementError("target of zero")
+    return 100.0 * (measured - target) / target
+
+
+def settled_after(edges, tolerance, start=0.0, count=3):
+    """Time from `start` to the first edge after which every period stays within
+    `tolerance` (a fraction) of the mean of the last `count` periods."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < count + 2:
+        raise MeasurementError(f"{len(edges)} edges are too few to judge settling")
+    return settled_means(edges, periods(edges), tolerance, start, count)
+
+
+def period_means(time, value, edges):
+    """Mean of value over each period between consecutive edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("at least two edges are needed")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"fewer than two samples between {start} and {stop}")
+        span_time = time[inside]
+        means.append(np.trapezoid(value[inside], span_time) / (span_time[-1] - span_time[0]))
+    return np.array(means)
+
+
+def settled_means(edges, means, tolerance, start=0.0, count=3):
+    """Time from `start` to the first edge after which every per-period mean
+    stays within `tolerance` (a fraction) of the mean of the last `count`."""
+    edges = np.asarray(edges, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if len(means) != len(edges) - 1 or len(means) < count + 1:
+        raise MeasurementError("need one mean per period and more periods than count")
+    final = means[-count:].mean()
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return max(edges[0] - start, 0.0)
+    if outside[-1] >= len(means) - count:
+        raise MeasurementError("the mean has not settled by the end of the record")
+    return max(edges[outside[-1] + 1] - start, 0.0)

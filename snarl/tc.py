@@ -1,0 +1,29 @@
+# =============================================================================
+# tc.py  Box-method temperature coefficient
+# =============================================================================
+
+import numpy as np
+
+from snarl.period import MeasurementError
+
+
+def box_tc_ppm(temperatures, values):
+    """Box TC in ppm/C: (max - min) / (mean * (Tmax - Tmin)) * 1e6."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temperatures.shape != values.shape or len(values) < 2:
+        raise MeasurementError("need at least two temperatures with one value each")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("values must be positive and finite")
+    span = temperatures.max() - temperatures.min()
+    if span <= 0:
+        raise MeasurementError("temperatures span no range")
+    return (values.max() - values.min()) / (values.mean() * span) * 1e6
+
+
+def supply_deviation_pct(values, reference):
+    """Largest deviation of values from the reference value, in percent."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or reference <= 0:
+        raise MeasurementError("need values and a positive reference")
+    return 100.0 * np.max(np.abs(values - reference)) / reference
