@@ -16,11 +16,17 @@ all: rtl
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-rtl: build/rtl/snarl_cal.vvp
+rtl: build/rtl/snarl_cal.vvp build/rtl/xtal_4mhz.txt
 
+# The logic has no delays. A 100 ns time step keeps the Icarus shim quiet when
+# ngspice rejects an analog step and backs up by less than that.
 build/rtl/snarl_cal.vvp: rtl/snarl_cal.sv rtl/snarl_cal_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -s snarl_cal_cosim -o $@ $^
+	printf '+timescale+100ns/100ns\n' > build/rtl/cosim.cmd
+	iverilog -g2012 -Wall -c build/rtl/cosim.cmd -s snarl_cal_cosim -o $@ $^
+
+build/rtl/xtal_4mhz.txt: benches/xtal_clock.py
+	$(PYTHON) $< $@
 
 # -----------------------------------------------------------------------------
 # Main run: calibration at the typical corner

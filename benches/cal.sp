@@ -4,23 +4,12 @@ Snarl calibration after a supply ramp and reset release, logic live
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param t_release = 1m
-.param t_clock_stop = 2.45m
-.param t_measure = 2.5m
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 Vdd   vdd   0 pwl(0 0 10u {vdd})
 Vlogic vlogic 0 pwl(0 0 10u {vdd})
-
-* ----------------------------------------------------------------------------
-* 4 MHz crystal clock, stopped once calibration is over
-* ----------------------------------------------------------------------------
-Vxtal xtal_src 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
-Rxtal xtal_src xtal 1k
-Vstop stop_src 0 pwl(0 {vdd} {t_clock_stop} {vdd} {t_clock_stop+5n} 0)
-Rstop stop_src enable 1k
-Xgate xtal enable 0 0 vlogic vlogic clk_ref sky130_fd_sc_hd__and2_1
 
 * ----------------------------------------------------------------------------
 * Reset, released 1 ms after the ramp
@@ -32,13 +21,24 @@ Xrstbuf rst_pad 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Calibration logic in Icarus
 * ----------------------------------------------------------------------------
+* The 4 MHz reference is a digital table that reaches only the logic. An
+* analog clock through an adc_bridge forced about 70 time points a cycle and
+* made each run six times longer. It stops once done rises, as the chip
+* stops the crystal after calibration.
+axtal [d_xtal] xtal
+.model xtal d_source(input_file="$ROOT/build/rtl/xtal_4mhz.txt")
+astop d_done d_run stop
+.model stop d_inverter
+agate [d_xtal d_run] d_ref gate
+.model gate d_and
+
 Xclkbuf clk 0 0 vlogic vlogic clk_osc sky130_fd_sc_hd__buf_1
-aadc [clk_osc rst_n clk_ref] [d_osc d_rst d_ref] adc
+aadc [clk_osc rst_n] [d_osc d_rst] adc
 .model adc adc_bridge(in_low=0.5 in_high=1.0)
 acal [d_osc d_rst d_ref] [d_fail d_done d5 d4 d3 d2 d1 d0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snarl_cal.vvp"]
 adac [d_fail d_done d5 d4 d3 d2 d1 d0] [fail done l5 l4 l3 l2 l1 l0] dac
-.model dac dac_bridge(out_low=0 out_high=1.8 t_rise=2n t_fall=2n)
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * code through kit buffers
 Xb0 l0 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
@@ -64,27 +64,35 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
   save v(vdd) v(clk) v(done) v(fail) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd)
   tran 20n 2.7m 0 100n
 
-  meas tran t_rel  when v(rst_n)=0.9 rise=1
-  meas tran t_done when v(done)=0.9 rise=1
-  meas tran t_a    when v(clk)=0.9 rise=1 from=2.5m
-  meas tran t_b    when v(clk)=0.9 rise=6 from=2.5m
-  meas tran t_a_fall when v(clk)=0.9 fall=1 from=2.5m
-  meas tran i_avg  avg i(Vdd) from=t_a to=t_b
-  meas tran fail_level find v(fail) at=2.6m
-  meas tran c0 find v(code0) at=2.6m
-  meas tran c1 find v(code1) at=2.6m
-  meas tran c2 find v(code2) at=2.6m
-  meas tran c3 find v(code3) at=2.6m
-  meas tran c4 find v(code4) at=2.6m
-  meas tran c5 find v(code5) at=2.6m
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  set half = "$&half"
+  meas tran t_rel  when v(rst_n)=$half rise=1
+  meas tran t_done when v(done)=$half rise=1
+
+  * five periods after done, reference clock stopped
+  let t_start = t_done + 50u
+  set start = "$&t_start"
+  meas tran t_a      when v(clk)=$half rise=1 from=$start
+  meas tran t_b      when v(clk)=$half rise=6 from=$start
+  meas tran t_a_fall when v(clk)=$half fall=1 from=$start
+  set ta = "$&t_a"
+  set tb = "$&t_b"
+  meas tran i_avg    avg i(Vdd) from=$ta to=$tb
+  meas tran fail_level find v(fail) at=$tb
+  meas tran c0 find v(code0) at=$tb
+  meas tran c1 find v(code1) at=$tb
+  meas tran c2 find v(code2) at=$tb
+  meas tran c3 find v(code3) at=$tb
+  meas tran c4 find v(code4) at=$tb
+  meas tran c5 find v(code5) at=$tb
 
   let freq = 5 / (t_b - t_a)
   let freq_error_pct = 100 * abs(freq - 32768) / 32768
   let done_periods = (t_done - t_rel) * 32768
   let clk_high_us = (t_a_fall - t_a) * 1e6
-  let power_nw = -i_avg * 1e9 * v(vdd)[length(v(vdd))-1]
-  let code = (c0 > 0.9) + 2*(c1 > 0.9) + 4*(c2 > 0.9) + 8*(c3 > 0.9) + 16*(c4 > 0.9) + 32*(c5 > 0.9)
-  let failed = fail_level > 0.9
+  let power_nw = -i_avg * 1e9 * 2 * $half
+  let code = (c0 gt $half) + 2*(c1 gt $half) + 4*(c2 gt $half) + 8*(c3 gt $half) + 16*(c4 gt $half) + 32*(c5 gt $half)
+  let failed = fail_level gt $half
 
   echo freq_hz = $&freq
   echo freq_error_pct = $&freq_error_pct

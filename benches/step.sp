@@ -8,11 +8,16 @@ Vdd    vdd    0 pwl(0 0 10u {vdd})
 Vlogic vlogic 0 pwl(0 0 10u {vdd})
 
 * The step is clocked by the oscillator, as the calibration logic applies a
-* new code just after an edge.
-Varm  arm_src 0 pwl(0 0 0.8m 0 0.8m 0 {0.8m+20n} {vdd})
+* new code just after an edge. A digital flip-flop stands in for the logic.
+Varm  arm_src 0 pwl(0 0 0.8m 0 {0.8m+20n} {vdd})
 Rarm  arm_src arm 1k
 Xclk  clk 0 0 vlogic vlogic clk_buf sky130_fd_sc_hd__buf_1
-Xff   clk_buf arm 0 0 vlogic vlogic step sky130_fd_sc_hd__dfxtp_1
+aadc  [clk_buf arm] [d_clk d_arm] adc
+.model adc adc_bridge(in_low=0.5 in_high=1.0)
+aff   d_arm d_clk null null d_step null flop
+.model flop d_dff
+adac  [d_step] [step] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * code 32 before the step, 16 after; TC bits 6
 Rlow  low 0 1k

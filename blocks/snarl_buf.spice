@@ -63,15 +63,15 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock stretch
-* s is charged at once when rst rises and discharged at 10 nA, so clk stays
-* high about 1.7 us whatever the reset width.
+* s is charged at once when rst rises and discharged at I, so clk stays high
+* for about 1.2 to 2 us over the corners, whatever the reset width.
 XP7     s     a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN7     s     a4    s7    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN7s    s7    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7   $ 7 fF, sets the clk width
+XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6   $ 15 fF, sets the clk width
 
 * clock Schmitt trigger, as above
 XP8w0   t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1

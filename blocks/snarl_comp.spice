@@ -17,9 +17,10 @@ XM6b  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output trim
-* Smallest MIM (2.6 fF). The bare node already gives kappa*tau1 = 5.8 us at
-* tt against 6.5 us with this trim, so the trim can only grow.
-XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+* The CG output integrates, so kappa*tau1 grows as the square root of C0 and
+* its TC is only -1/(2T) plus that of R. 45 fF brings the CTAT share to about
+* a third of the period, which the poly mix of the DAC can balance.
+XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7
 
 * CS stage
 * W/L of three M3 units at a quarter of their length. The full W=6 L=4 would

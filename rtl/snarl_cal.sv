@@ -2,8 +2,6 @@
 // snarl_cal.sv  Frequency calibration of the Snarl oscillator
 // =============================================================================
 
-`timescale 1ns / 1ps
-
 module snarl_cal #(
     parameter int unsigned TARGET      = 488,   // 4 MHz * 4 / 32.768 kHz = 488.3
     parameter int unsigned FAIL_MARGIN = 7,     // 1.5 % of TARGET

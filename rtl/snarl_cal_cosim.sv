@@ -2,8 +2,6 @@
 // snarl_cal_cosim.sv  Vector wrapper of snarl_cal for d_cosim
 // =============================================================================
 
-`timescale 1ns / 1ps
-
 // One input and one output vector keep the port order fixed in co-simulation.
 module snarl_cal_cosim (
     input  logic [2:0] inputs,     // {clk_osc, rst_n, clk_ref}

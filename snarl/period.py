@@ -9,6 +9,10 @@ class MeasurementError(ValueError):
     pass
 
 
+class NotSettled(MeasurementError):
+    """The record ends before the quantity settles, or holds too few periods."""
+
+
 def rising_edges(time, value, threshold):
     """Times at which value crosses threshold going up, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -54,8 +58,6 @@ def settled_after(edges, tolerance, start=0.0, count=3):
     """Time from `start` to the first edge after which every period stays within
     `tolerance` (a fraction) of the mean of the last `count` periods."""
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < count + 2:
-        raise MeasurementError(f"{len(edges)} edges are too few to judge settling")
     return settled_means(edges, periods(edges), tolerance, start, count)
 
 
@@ -64,8 +66,6 @@ def period_means(time, value, edges):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     edges = np.asarray(edges, dtype=float)
-    if len(edges) < 2:
-        raise MeasurementError("at least two edges are needed")
     means = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
@@ -81,12 +81,14 @@ def settled_means(edges, means, tolerance, start=0.0, count=3):
     stays within `tolerance` (a fraction) of the mean of the last `count`."""
     edges = np.asarray(edges, dtype=float)
     means = np.asarray(means, dtype=float)
-    if len(means) != len(edges) - 1 or len(means) < count + 1:
-        raise MeasurementError("need one mean per period and more periods than count")
+    if len(means) != max(len(edges) - 1, 0):
+        raise MeasurementError("need one mean per period")
+    if len(means) < count + 1:
+        raise NotSettled(f"{len(means)} periods are too few to judge settling")
     final = means[-count:].mean()
     outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
     if len(outside) == 0:
         return max(edges[0] - start, 0.0)
     if outside[-1] >= len(means) - count:
-        raise MeasurementError("the mean has not settled by the end of the record")
+        raise NotSettled("the mean has not settled by the end of the record")
     return max(edges[outside[-1] + 1] - start, 0.0)

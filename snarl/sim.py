@@ -81,7 +81,7 @@ def run_deck(text, name):
     return result.stdout
 
 
-def period(code, temp, vdd, settle=0.6e-3, periods=4):
+def period(code, temp, vdd, settle=0.35e-3, periods=4):
     """Mean oscillator period in seconds at one code, temperature and supply."""
     name = f"code{code}_t{temp:g}_v{vdd:g}"
     output = run_deck(period_deck(code, temp, vdd, settle, periods), name)

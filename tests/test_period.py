@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from snarl.period import (MeasurementError, error_pct, frequency, period_means,
+from snarl.period import (MeasurementError, NotSettled, error_pct, frequency, period_means,
                           periods, rising_edges, settled_after, settled_means)
 
 
@@ -62,7 +62,7 @@ def test_settling_of_periods_both_ways():
 
 def test_unsettled_period_fails():
     edges = np.cumsum([0.0, 10e-6, 10e-6, 10e-6, 10e-6, 12e-6, 13e-6])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(NotSettled):
         settled_after(edges, 0.01)
 
 
@@ -84,3 +84,12 @@ def test_settled_means_both_directions():
 def test_means_need_matching_edges():
     with pytest.raises(MeasurementError):
         settled_means([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.02)
+    with pytest.raises(MeasurementError):
+        settled_means(np.arange(8.0), [1.0] * 3, 0.02)
+
+
+def test_dead_clock_is_not_settled():
+    with pytest.raises(NotSettled):
+        settled_after(np.array([]), 0.01)
+    with pytest.raises(NotSettled):
+        settled_means(np.array([0.0, 1.0]), [1.0], 0.02)
