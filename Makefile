@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl cal test signoff check clean
+.PHONY: all setup rtl cal test signoff check plots clean
 
 all: rtl
 
@@ -46,6 +46,11 @@ signoff: rtl
 check: test signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet plots from the latest sign-off run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

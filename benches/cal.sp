@@ -63,6 +63,7 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
 .control
   save v(vdd) v(clk) v(done) v(fail) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd)
   tran 20n 2.7m 0 100n
+  wrdata cal.txt v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
