@@ -38,15 +38,19 @@ The findings are listed in the following table, most serious first.
        890 ppm/C that poly can give.
      - high
      - The CS stage is out of the matched rows, a small NMOS at three times
-       the W/L of M3. M5 and M6 are narrow and long. C0 is budgeted at 10 to
-       20 fF and trimmed by a small MIM capacitor.
+       the W/L of M3 (W=1.5, L=1). M5 and M6 are narrow and long. The
+       comparator bench then showed that the CG stage integrates, so its
+       delay has a TC of alpha_R - 1/(2T) and the balance needs twice the
+       planned CTAT share. C0 is trimmed to 45 fF for a share of 0.36 to
+       0.43, and the box TC is 73 to 112 ppm/C on the schematic.
      - comparator bench (row comparator_share), box_tc
    * - 2
      - The bias loop has two integrating nodes, vbp and the drain of M2.
        With a few pF on vbp the phase margin is 18 to 27 degrees.
      - high
-     - Series resistor and capacitor from vbp to vdd, nothing between vbp
-       and the drain of M2. The start-up branch slews that network.
+     - Series resistor and capacitor from vbp to vdd (0.6 Mohm, 5.4 pF),
+       nothing between vbp and the drain of M2, for 55 to 60 degrees at 62
+       to 99 kHz. The start-up branch slews that network.
      - pdamp_loop, bias_start, startup
    * - 3
      - After a code step from 32 to 16 at ss_cold the bias loop is still
@@ -55,27 +59,33 @@ The findings are listed in the following table, most serious first.
      - high
      - Bias loop crossover of 30 kHz or more, vbp loads only the matched
        PMOS and the amplifier, and the CS stage and the buffer take a
-       separate copy of vbp.
+       separate copy of vbp. The step bench showed that the step is
+       slew-limited as well, so each amplifier branch carries about 0.7 I.
+       The count window is then within 0.11 % at ss_cold.
      - step bench (row step_settling), calibrated
    * - 4
      - A plain inverter behind a starved stage draws 1.5 to 2.3 pC of
        crowbar charge per edge, 160 to 270 nW in all.
      - high
-     - The starved section ends in a starved Schmitt trigger.
+     - The starved section ends in a starved Schmitt trigger, and no
+       device of minimum length is used. The whole timer draws 118 nW at
+       tt, within the 200 nW row and above the 100 nW stretch.
      - power, power_stretch
    * - 5
      - With the decision taken in the clk_osc domain a step takes six
        periods, so done comes after 38 to 44 periods.
      - medium
      - Every flip-flop runs on clk_ref, and the next trial is applied within
-       a microsecond of the window's last edge.
+       a microsecond of the window's last edge. done comes after 28.8 to
+       30.2 periods.
      - done_periods
    * - 6
      - Minimum DAC switches add 0.14 of a unit at ss_cold, so the carry from
        15 to 16 is 1.4 units and the calibration error reaches 1.5 to 1.8 %.
      - medium
-     - Summed on-resistance at any carry is held under 0.1 of a unit at
-       ss_cold, and the model takes R(code) from the DAC bench.
+     - Switches of W=5, L=0.5 hold the five switches of the 31 to 32 carry
+       at 0.064 of a unit at ss_cold, and the worst DNL is 0.072 LSB. The
+       model, when built, takes R(code) from the DAC bench.
      - DAC bench (rows dac_dnl and dac_monotonic), calibrated
    * - 7
      - A 9-bit counter wraps at ss_cold, and a missing reference clock gives

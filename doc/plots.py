@@ -52,8 +52,12 @@ def calibration_trace(target):
     code = sum((bit > half) * (1 << k) for k, bit in enumerate(bits))
     edges = rising_edges(time, clk, half)
 
+    # the code in force over each period, read at its ending edge; the bits
+    # switch a few nanoseconds apart, which a plot of every sample would show
+    period_code = code[[int(index) for index in time.searchsorted(edges[1:]) - 1]]
+
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    top.step(time * 1e3, code, where="post")
+    top.step(edges[1:] * 1e3, period_code, where="pre")
     top.set_ylabel("Code")
     top.set_title("Calibration at tt after reset release at 1 ms (schematic)", fontsize=9)
     top.grid(True, alpha=0.3)

@@ -1,28 +1,47 @@
 # Snarl
 
-Snarl is a 32.768 kHz relaxation-oscillator sleep timer for always-on sensor chips, built in the open SKY130 process with 1.8 V devices. It draws about 100 nW, calibrates itself against the chip's 4 MHz crystal clock after power-up, and then holds its frequency over 1.6 to 2.0 V and -20 to 70 C. The circuit follows the comparator-delay compensation of "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability" (Jiang et al., IEEE Journal of Solid-State Circuits, 2018).
+Snarl is a 32.768 kHz relaxation-oscillator sleep timer for always-on sensor chips, built in the open SKY130 process with 1.8 V devices. It draws about 120 nW at 1.8 V, calibrates itself against the chip's 4 MHz crystal clock after power-up, and then holds its frequency over 1.6 to 2.0 V and -20 to 70 C. The circuit follows the comparator-delay compensation of "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability" (Jiang et al., IEEE Journal of Solid-State Circuits, 2018).
 
 ## 1. Block diagram
 
 A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6-bit resistor DAC. A mirrored copy of I charges the integration capacitor. A common-gate comparator that reuses the bias branches compares the capacitor voltage with Vr, and a small common-source stage that switches at the common-gate output level cancels tau_SW. A starved buffer chain turns the trip into the reset pulse and the clock. The calibration logic counts the crystal clock over four oscillator periods and binary-searches the code.
 
 ```
-                 +-------------------- snarl_osc --------------------------+
-                 |  snarl_core                                              |
-  code[5:0] ---->|  snarl_bias --vbp/vbn--> snarl_comp --out--> snarl_buf --+--> clk
-  tc[3:0]  ----->|     |  ^                    |  ^               |  |      |
-                 |    vr  | vbp_amp           vint|            rst |  |      |
-                 |     v  |                    v  |                |  |      |
-                 |  snarl_rdac  snarl_pdamp  snarl_cint  <--snarl_rstsw     |
-                 +----------------------------------------------------------+
-        clk ---> snarl_cal (SystemVerilog, clk_ref 4 MHz) ---> code[5:0], done, fail
+  code[5:0], tc[3:0]
+          |
+          v
+     snarl_rdac                 snarl_cint      snarl_rstsw
+          ^ vr                       ^ vint          ^ vint, rst
+          |                          |               |
+     snarl_bias ---vbp, vbn---> snarl_comp --out--> snarl_buf ---> clk
+       |     ^                                       (rst back to snarl_rstsw)
+  vbn, vx    | vbp_amp = vbp
+       v     |
+     snarl_pdamp
+
+  snarl_core = snarl_bias + snarl_pdamp + snarl_comp + snarl_rstsw
+  snarl_osc  = snarl_core + snarl_rdac + snarl_cint + snarl_buf
+
+  clk --> snarl_cal (SystemVerilog, 4 MHz clk_ref) --> code[5:0], done, fail
 ```
 
 ## 2. Results
 
-The table lists the figures of the latest runs. Every figure is simulated on the schematic with the kit's device models. The core has not been drawn yet, so no figure is extracted.
+The figures below come from `signoff run signoff/snarl.toml` (the check that continuous integration runs) at tt, ss_cold and ff_hot, with three fixed-seed mismatch samples of the calibration at tt. Every figure is simulated on the schematic with the kit's models and estimated wire loads. The core has not been drawn yet, so no figure is extracted.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Calibrated frequency error (%) | 1.5 | 0.03 (code 29) | 0.89 (code 14) | 0.53 (code 51) |
+| Worst error over three mismatch samples (%) | 1.5 | 0.45 | not run | not run |
+| Periods from reset release to done | 40 | 28.8 | 30.2 | 28.9 |
+| Power after done (nW) | 200 (100 stretch) | 117.9 | 94.8 | 150.2 |
+| Start-up after a 10 us ramp (us) | 1000 | 62.4 | 63.8 | 48.2 |
+| Bias loop phase margin (deg) | 45 | 58.2 | 60.5 | 55.2 |
+| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 89.1 | 73.4 | 112.4 |
+| Frequency change over 1.6 to 2.0 V (%) | 3 | 0.89 | 0.77 | 0.99 |
+| Period jitter, .noise estimate (ns rms) | reported | 18.2 | 22.4 | 14.7 |
+
+The sign-off verdict is SIGNOFF OPEN. The period model, the logic bench, the logic's OpenROAD flow and the drawn core are not built yet, and they stand in signoff/pending with the other open items. Two plots come from the same run: frequency against temperature after the trim (doc/freq_vs_temp.png) and the calibration search at tt (doc/calibration_tt.png), both made by doc/plots.py.
 
 ## 3. Use
 
