@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl cal test signoff check plots clean
+.PHONY: all setup rtl cal test signoff check crossings plots clean
 
 all: rtl
 
@@ -46,6 +46,16 @@ signoff: rtl
 check: test signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+# short benches at the crossings of the ranges, outside continuous integration
+CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step dac jitter
+crossings: setup rtl
+	@set -e; for corner in ss_cold_rclow ff_hot_lowv; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench.$$corner | grep -v '^Not a sign-off'; \
+	  done; \
+	done
 
 # datasheet plots from the latest sign-off run
 plots:

@@ -52,6 +52,25 @@ Cclk clk 0 10f
   echo tau_buf_us = $&tau_buf_us
   echo tau_rst_us = $&tau_rst_us
   echo ctat_share = $&ctat_share
+
+  * kappa*tau1 against C0: the trim and 30 fF more on the CG output
+  let c0_trim = @c.xdut.xcore.xcomp.xc0.c1[capacitance]
+  let c0_trim_ff = c0_trim * 1e15
+  echo c0_trim_ff = $&c0_trim_ff
+  let c0_more = c0_trim + 30f
+  set c0_more = "$&c0_more"
+  set kt1 = "$&kappa_tau1_us"
+  alter c.xdut.xcore.xcomp.xc0.c1 = $c0_more
+  tran 20n 300u 0 100n
+  meas tran t_release2 when v(xdut.rst)=$half fall=1 from=180u
+  set from = "$&t_release2"
+  meas tran t_trip2 when v(xdut.vint)=v(xdut.vr) rise=1 from=$from
+  set from = "$&t_trip2"
+  meas tran t_out2 when v(xdut.out)=$half fall=1 from=$from
+  let kappa_tau1_more_us = (t_out2 - t_trip2) * 1e6
+  let kappa_tau1_per_ff = (kappa_tau1_more_us - $kt1) / 30
+  echo kappa_tau1_more_us = $&kappa_tau1_more_us
+  echo kappa_tau1_per_ff = $&kappa_tau1_per_ff
 .endc
 
 .end

@@ -24,16 +24,16 @@ XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop compensation, 0.6 Mohm and 5.4 pF
+* loop compensation, 0.6 Mohm and 4.9 pF
 * A larger resistor moves the zero down but puts the pole of the vbp gate
 * load near crossover, which costs more phase than it gains. A smaller
 * capacitor settles a code step faster but leaves less than 45 degrees.
 XRc1  vbp    comp1  vss  sky130_fd_pr__res_high_po_0p35  L=200
 XRc2  comp1  comp2  vss  sky130_fd_pr__res_high_po_0p35  L=200
 XRc3  comp2  comp   vss  sky130_fd_pr__res_high_po_0p35  L=200
-XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
-XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
-XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=30 L=30
+XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
+XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
+XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
 
 * start-up
 * The pull-up of the start node takes its source from vbp and its gate from
@@ -51,5 +51,9 @@ XMsd2 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 * charged at once and vbp follows through the resistor.
 XMsu  comp   start  vss  vss  sky130_fd_pr__nfet_01v8  W=1 L=4 nf=1       $ long: low leakage at ff_hot
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates
+Cw_vbp  vbp   vss 4f                                $ until the core is drawn
+Cw_comp comp  vss 2f                                $ until the core is drawn
 
 .ends snarl_bias

@@ -113,4 +113,9 @@ XP11    clk   c10   vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
 XN11    clk   c10   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* wire load estimates
+Cw_a1  a1  vss 1f                                  $ until the buffer is drawn
+Cw_a2  a2  vss 1f                                  $ until the buffer is drawn
+Cw_s   s   vss 1f                                  $ until the buffer is drawn
+
 .ends snarl_buf

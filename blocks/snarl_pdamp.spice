@@ -6,9 +6,9 @@
 
 * input pair
 * Small inputs keep the capacitance on vx low, because it sets the loop
-* crossover. W/L of two thirds of the NMOS unit gives each branch about 0.7 I,
-* twice the plan's I/3: the amplifier must slew the compensation network
-* after a code step within a tenth of a period at ss_cold.
+* crossover. W/L of two thirds of the NMOS unit gives each branch about I/2
+* rather than the plan's I/3, because the amplifier must slew the
+* compensation network after a code step within a tenth of a period.
 XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=1 L=3 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=1 L=3 nf=1
@@ -31,5 +31,8 @@ XMc  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load estimate
+Cw_mirror mirror vss 1f                             $ until the core is drawn
 
 .ends snarl_pdamp

@@ -60,7 +60,7 @@ The findings are listed in the following table, most serious first.
      - Bias loop crossover of 30 kHz or more, vbp loads only the matched
        PMOS and the amplifier, and the CS stage and the buffer take a
        separate copy of vbp. The step bench showed that the step is
-       slew-limited as well, so each amplifier branch carries about 0.7 I.
+       slew-limited as well, so each amplifier branch carries about I/2.
        The count window is then within 0.11 % at ss_cold.
      - step bench (row step_settling), calibrated
    * - 4
