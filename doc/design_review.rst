@@ -42,15 +42,16 @@ The findings are listed in the following table, most serious first.
        comparator bench then showed that the CG stage integrates, so its
        delay has a TC of alpha_R - 1/(2T) and the balance needs twice the
        planned CTAT share. C0 is trimmed to 45 fF for a share of 0.36 to
-       0.43, and the box TC is 73 to 112 ppm/C on the schematic.
+       0.43, and the box TC is 78 to 112 ppm/C on the schematic.
      - comparator bench (row comparator_share), box_tc
    * - 2
      - The bias loop has two integrating nodes, vbp and the drain of M2.
        With a few pF on vbp the phase margin is 18 to 27 degrees.
      - high
-     - Series resistor and capacitor from vbp to vdd (0.6 Mohm, 5.4 pF),
-       nothing between vbp and the drain of M2, for 55 to 60 degrees at 62
-       to 99 kHz. The start-up branch slews that network.
+     - Series resistor and capacitor from vbp to vdd (0.6 Mohm, 4.9 pF),
+       nothing between vbp and the drain of M2, for 52 to 57 degrees at 63
+       to 101 kHz (48.9 degrees at the ss_cold_rclow crossing). The
+       start-up branch slews that network.
      - pdamp_loop, bias_start, startup
    * - 3
      - After a code step from 32 to 16 at ss_cold the bias loop is still
@@ -61,14 +62,15 @@ The findings are listed in the following table, most serious first.
        PMOS and the amplifier, and the CS stage and the buffer take a
        separate copy of vbp. The step bench showed that the step is
        slew-limited as well, so each amplifier branch carries about I/2.
-       The count window is then within 0.11 % at ss_cold.
+       The count window is then within 0.09 % at ss_cold and 0.16 % at
+       the ss_cold_rclow crossing.
      - step bench (row step_settling), calibrated
    * - 4
      - A plain inverter behind a starved stage draws 1.5 to 2.3 pC of
        crowbar charge per edge, 160 to 270 nW in all.
      - high
      - The starved section ends in a starved Schmitt trigger, and no
-       device of minimum length is used. The whole timer draws 118 nW at
+       device of minimum length is used. The whole timer draws 119 nW at
        tt, within the 200 nW row and above the 100 nW stretch.
      - power, power_stretch
    * - 5
@@ -76,8 +78,8 @@ The findings are listed in the following table, most serious first.
        periods, so done comes after 38 to 44 periods.
      - medium
      - Every flip-flop runs on clk_ref, and the next trial is applied within
-       a microsecond of the window's last edge. done comes after 28.8 to
-       30.2 periods.
+       a microsecond of the window's last edge. done comes after 28.2 to
+       30.6 periods.
      - done_periods
    * - 6
      - Minimum DAC switches add 0.14 of a unit at ss_cold, so the carry from

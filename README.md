@@ -31,15 +31,15 @@ The figures below come from `signoff run signoff/snarl.toml` (the check that con
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.03 (code 29) | 0.89 (code 14) | 0.53 (code 51) |
-| Worst error over three mismatch samples (%) | 1.5 | 0.45 | not run | not run |
-| Periods from reset release to done | 40 | 28.8 | 30.2 | 28.9 |
-| Power after done (nW) | 200 (100 stretch) | 117.9 | 94.8 | 150.2 |
-| Start-up after a 10 us ramp (us) | 1000 | 62.4 | 63.8 | 48.2 |
-| Bias loop phase margin (deg) | 45 | 58.2 | 60.5 | 55.2 |
-| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 89.1 | 73.4 | 112.4 |
-| Frequency change over 1.6 to 2.0 V (%) | 3 | 0.89 | 0.77 | 0.99 |
-| Period jitter, .noise estimate (ns rms) | reported | 18.2 | 22.4 | 14.7 |
+| Calibrated frequency error (%) | 1.5 | 0.44 (code 29) | 0.48 (code 13) | 0.13 (code 50) |
+| Worst error over three mismatch samples (%) | 1.5 | 0.44 | not run | not run |
+| Periods from reset release to done | 40 | 28.2 | 30.6 | 29.4 |
+| Power after done (nW) | 200 (100 stretch) | 119.1 | 97.2 | 153.5 |
+| Start-up after a 10 us ramp (us) | 1000 | 33.3 | 67.6 | 26.4 |
+| Bias loop phase margin (deg) | 45 | 54.9 | 57.2 | 52.0 |
+| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 88.3 | 78.1 | 112.2 |
+| Frequency change over 1.6 to 2.0 V (%) | 3 | 0.95 | 0.84 | 1.09 |
+| Period jitter, .noise estimate (ns rms) | reported | 18.2 | 22.5 | 14.7 |
 
 The sign-off verdict is SIGNOFF OPEN. The period model, the logic bench, the logic's OpenROAD flow and the drawn core are not built yet, and they stand in signoff/pending with the other open items. Two plots come from the same run: frequency against temperature after the trim (doc/freq_vs_temp.png) and the calibration search at tt (doc/calibration_tt.png), both made by doc/plots.py.
 
@@ -55,7 +55,7 @@ The tests, the sign-off and the pending list:
 
     make check
 
-Both commands install the Python packages that they need. `make check` is what continuous integration runs.
+Both commands install the Python packages that they need. `make check` is what continuous integration runs. Two longer targets are run by hand: `make crossings` runs the short benches at the corners where the specification's ranges cross (benches/crossings.toml), and `make plots` redraws the datasheet plots from the latest sign-off run.
 
 ## 4. Repository
 

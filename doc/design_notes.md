@@ -31,7 +31,7 @@ Each design failure met while building the first circuit is kept here with its c
 | The clock pulse was 0.84 us at tt, under the four reference cycles that the synchroniser needs (cal bench, tt). | The stretch capacitor is discharged by one NMOS unit, which carries 12.6 nA in the real loop rather than the 10 nA of the block harness. | 15 fF instead of 7 fF, which gives 2.2 to 2.8 us over the corners. |
 | The cal bench ran for more than 30 minutes at one corner. | Every reference edge that crosses from an analog node into the logic forces ngspice to back up to the crossing and restart its step, about 70 time points per 4 MHz cycle. A sine source, a slower edge or a larger print step changed little. | The 4 MHz reference is a digital table (d_source) that reaches only the logic, which brings a run down to 2.4 minutes. This departs from a clock through a real source impedance and stands on the pending list. |
 | With the reference made inside Icarus or from the digital table, ngspice reported "time reversal in Icarus Shim VPI" and the run was void. | ngspice sometimes rejects an analog step after the logic has already advanced to its end, and the shim reports any backward step longer than its time resolution. | The logic has no delays, so it is compiled with a 100 ns time step, and backups shorter than that pass silently. |
-| After a code step from 32 to 16 the count window was 0.55 % off the settled period at ss_cold, so the search could pick the wrong code (step bench, ss_cold, first attempt). | When the current must rise, the amplifier sinks the 7.2 pF compensation network with its input branch of about I/3, which slews for 40 to 60 us. | 3.6 pF gave 0.21 % with 48 degrees of margin (second attempt). Amplifier inputs of twice the width with 3.6 pF gave 0.02 % but only 43 degrees at ff_hot (third attempt). Inputs of twice the width with 5.4 pF give 0.11 % and 55 to 60 degrees (fourth attempt). Each amplifier branch then carries about I/2 (6.2 nA against 12.0 nA in M3 at tt, operating point of the pdamp_loop deck), and the timer draws 118 nW instead of 110 nW at tt. |
+| After a code step from 32 to 16 the count window was 0.55 % off the settled period at ss_cold, so the search could pick the wrong code (step bench, ss_cold, first attempt). | When the current must rise, the amplifier sinks the 7.2 pF compensation network with its input branch of about I/3, which slews for 40 to 60 us. | 3.6 pF gave 0.21 % with 48 degrees of margin (second attempt). Amplifier inputs of twice the width with 3.6 pF gave 0.02 % but only 43 degrees at ff_hot (third attempt). Inputs of twice the width with 5.4 pF give 0.11 % and 55 to 60 degrees (fourth attempt). Each amplifier branch then carries about I/2 (6.2 nA against 12.0 nA in M3 at tt, operating point of the pdamp_loop deck), and the timer draws 118 nW instead of 110 nW at tt. The crossing run then found 0.23 % at ss_cold with low resistors and capacitors (fifth attempt), so the capacitor is now 4.9 pF: 0.16 % there, with at least 48.9 degrees at every corner and crossing. |
 | The step bench found 45 code steps where one was applied. | The kit's flip-flop, simulated without junction areas, dropped its output for a few nanoseconds in the long quiet phases of the period. | An XSPICE flip-flop clocked by the timer applies the step. The code still reaches the DAC through kit buffers. |
 
 ## 4. Passives and simulation
