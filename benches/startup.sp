@@ -8,17 +8,7 @@ Vdd    vdd    0 pwl(0 0 10u {vdd})
 Vlogic vlogic 0 pwl(0 0 10u {vdd})
 
 * code 32 and TC bits 6 from kit buffers
-Rlow  low 0 1k
-Xb0 low    0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
-Xb1 low    0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
-Xb2 low    0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
-Xb3 low    0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
-Xb4 low    0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
-Xb5 vlogic 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
-Xt0 low    0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
-Xt1 vlogic 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
-Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
-Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
+.include pins_code32.spice
 
 * timer, clock loaded by a kit buffer
 Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
