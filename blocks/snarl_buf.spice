@@ -64,7 +64,7 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 
 * clock stretch
 * s is charged at once when rst rises and discharged at I, so clk stays high
-* for about 1.2 to 2 us over the corners, whatever the reset width.
+* for 2.2 to 3 us over the corners, whatever the reset width.
 XP7     s     a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN7     s     a4    s7    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1

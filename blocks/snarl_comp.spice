@@ -17,9 +17,9 @@ XM6b  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output trim
-* The CG output integrates, so kappa*tau1 grows as the square root of C0 and
-* its TC is only -1/(2T) plus that of R. 45 fF brings the CTAT share to about
-* a third of the period, which the poly mix of the DAC can balance.
+* The CG output integrates, so kappa*tau1 grows about as the root of C0 and
+* its TC is only -1/(2T) plus that of R. 47 fF brings the CTAT share to about
+* 0.4 of the period, which the poly mix of the DAC can balance.
 XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7
 
 * CS stage

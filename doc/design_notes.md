@@ -27,7 +27,7 @@ Each design failure met while building the first circuit is kept here with its c
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The box TC was 382 ppm/C at tt with the planned mix (generic share 0.4, 655 ppm/C) and a CTAT share of 0.18 (tc bench, tt, first attempt). Runs of the comparator bench at -20, 27 and 70 C showed kappa*tau1 falling by only 1200 ppm/C. | The CG output node has a very high impedance, so the comparator integrates the ramp and kappa*tau1 grows as the square root of R*C*C0/VT. Its TC is alpha_R - 1/(2T), half the CTAT slope that the plan's balance alpha_R = f_c/T0 assumed. | The balance is alpha_R = f_c/(2 T0). The C0 trim grew to 45 fF (CTAT share 0.39), the generic share of the units fell to 0.1, and C fell to 10.6 pF to keep code 28 near 30.5 us. The box TC is now 92, 76 and 114 ppm/C at tt, ss_cold and ff_hot (tc bench, second attempt). |
+| The box TC was 382 ppm/C at tt with the planned mix (generic share 0.4, 655 ppm/C) and a CTAT share of 0.18 (tc bench, tt, first attempt). Runs of the comparator bench at -20, 27 and 70 C showed kappa*tau1 falling by only 1200 ppm/C. | The CG output node has a very high impedance, so the comparator integrates the ramp and kappa*tau1 grows about as the square root of R*C*C0/VT. Its TC is alpha_R - 1/(2T), half the CTAT slope that the plan's balance alpha_R = f_c/T0 assumed. | The balance is alpha_R = f_c/(2 T0). The C0 trim grew to 45 fF (CTAT share 0.39), the generic share of the units fell to 0.1, and C fell to 10.6 pF to keep code 28 near 30.5 us. The box TC is now 92, 76 and 114 ppm/C at tt, ss_cold and ff_hot (tc bench, second attempt). |
 | The clock pulse was 0.84 us at tt, under the four reference cycles that the synchroniser needs (cal bench, tt). | The stretch capacitor is discharged by one NMOS unit, which carries 12.6 nA in the real loop rather than the 10 nA of the block harness. | 15 fF instead of 7 fF, which gives 2.2 to 2.8 us over the corners. |
 | The cal bench ran for more than 30 minutes at one corner. | Every reference edge that crosses from an analog node into the logic forces ngspice to back up to the crossing and restart its step, about 70 time points per 4 MHz cycle. A sine source, a slower edge or a larger print step changed little. | The 4 MHz reference is a digital table (d_source) that reaches only the logic, which brings a run down to 2.4 minutes. This departs from a clock through a real source impedance and stands on the pending list. |
 | With the reference made inside Icarus or from the digital table, ngspice reported "time reversal in Icarus Shim VPI" and the run was void. | ngspice sometimes rejects an analog step after the logic has already advanced to its end, and the shim reports any backward step longer than its time resolution. | The logic has no delays, so it is compiled with a 100 ns time step, and backups shorter than that pass silently. |
