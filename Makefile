@@ -53,7 +53,7 @@ crossings: setup rtl
 	@set -e; for corner in ss_cold_rclow ff_hot_lowv; do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner \
-	      --out build/crossings/$$bench.$$corner | grep -v '^Not a sign-off'; \
+	      --out build/crossings/$$bench.$$corner; \
 	  done; \
 	done
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from snarl.period import rising_edges  # noqa: E402
+from snarl.sim import NUMBER  # noqa: E402
 from snarl.waveform import read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "snarl" / "spec"
@@ -23,7 +24,7 @@ TEMPERATURES = {"m20": -20.0, "2p5": 2.5, "27": 27.0, "47p5": 47.5, "70": 70.0}
 
 
 def figures(log):
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE))
+    found = dict(re.findall(rf"^(\w+) = ({NUMBER})\s*$", log.read_text(), re.MULTILINE))
     return {name: float(value) for name, value in found.items()}
 
 
@@ -47,14 +48,14 @@ def frequency_against_temperature(target):
 
 def calibration_trace(target):
     time, columns = read_wrdata(SPEC / "cal" / "tt" / "cal.txt", columns=8)
-    clk, done, bits = columns[0], columns[1], columns[2:]
+    clk, bits = columns[0], columns[2:]
     half = clk.max() / 2
     code = sum((bit > half) * (1 << k) for k, bit in enumerate(bits))
     edges = rising_edges(time, clk, half)
 
     # the code in force over each period, read at its ending edge; the bits
     # switch a few nanoseconds apart, which a plot of every sample would show
-    period_code = code[[int(index) for index in time.searchsorted(edges[1:]) - 1]]
+    period_code = code[time.searchsorted(edges[1:]) - 1]
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     top.step(edges[1:] * 1e3, period_code, where="pre")
