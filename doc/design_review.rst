@@ -15,7 +15,9 @@ simulated in either review. The first review produced findings 1 to 9, the
 second the cases R2-1 and R2-2. The table below keeps the failing case, its
 severity, the fix that the plan or the design took, and the bench or row
 that covers it. A row that is not built yet is on the pending list of the
-sign-off (signoff/pending) and says so here.
+sign-off (signoff/pending) and says so here. The figures in the fix column
+come from the signoff run of signoff/snarl.toml at tt, ss_cold and ff_hot,
+and those named at a crossing from make crossings.
 
 2. Findings
 ===========
