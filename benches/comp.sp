@@ -18,26 +18,38 @@ Rt1 vdd tc1 1k
 Rt2 vdd tc2 1k
 Rt3 low tc3 1k
 
-* timer, clock loaded as by a standard-cell input
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
-Cclk clk 0 10f
+* timer built from its leaves as in snarl_osc, so that the bench can load
+* the CG output (voutp) with a capacitor of its own
+Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp snarl_core
+Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
+Xcint vint 0 snarl_cint
+Xbuf  vdd 0 out vbp2 vbn rst clk snarl_buf
+Cw_vr   vr   0 20f
+Cw_vint vint 0 10f
+Cw_out  out  0 5f
+Cw_vbp2 vbp2 0 5f
+Cw_rst  rst  0 5f
+Cclk    clk  0 10f
+
+* extra load on the CG output, 0 for the first run and 30 fF for the second
+Cmore voutp 0 0
 
 .control
-  save v(vdd) v(xdut.vint) v(xdut.vr) v(xdut.out) v(xdut.rst)
+  save v(vdd) v(vint) v(vr) v(out) v(rst)
   tran 20n 300u 0 100n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
 
   * one period after start-up: release, trip, CS output, reset, release
-  meas tran t_release when v(xdut.rst)=$half fall=1 from=180u
+  meas tran t_release when v(rst)=$half fall=1 from=180u
   set from = "$&t_release"
-  meas tran t_trip when v(xdut.vint)=v(xdut.vr) rise=1 from=$from
+  meas tran t_trip when v(vint)=v(vr) rise=1 from=$from
   set from = "$&t_trip"
-  meas tran t_out when v(xdut.out)=$half fall=1 from=$from
+  meas tran t_out when v(out)=$half fall=1 from=$from
   set from = "$&t_out"
-  meas tran t_reset when v(xdut.rst)=$half rise=1 from=$from
+  meas tran t_reset when v(rst)=$half rise=1 from=$from
   set from = "$&t_reset"
-  meas tran t_next when v(xdut.rst)=$half fall=1 from=$from
+  meas tran t_next when v(rst)=$half fall=1 from=$from
 
   let period_us = (t_next - t_release) * 1e6
   let tau_rc_us = (t_trip - t_release) * 1e6
@@ -53,20 +65,15 @@ Cclk clk 0 10f
   echo tau_rst_us = $&tau_rst_us
   echo ctat_share = $&ctat_share
 
-  * kappa*tau1 against C0: the trim and 30 fF more on the CG output
-  let c0_trim = @c.xdut.xcore.xcomp.xc0.c1[capacitance]
-  let c0_trim_ff = c0_trim * 1e15
-  echo c0_trim_ff = $&c0_trim_ff
-  let c0_more = c0_trim + 30f
-  set c0_more = "$&c0_more"
+  * kappa*tau1 against 30 fF more on the CG output
   set kt1 = "$&kappa_tau1_us"
-  alter c.xdut.xcore.xcomp.xc0.c1 = $c0_more
+  alter Cmore = 30f
   tran 20n 300u 0 100n
-  meas tran t_release2 when v(xdut.rst)=$half fall=1 from=180u
+  meas tran t_release2 when v(rst)=$half fall=1 from=180u
   set from = "$&t_release2"
-  meas tran t_trip2 when v(xdut.vint)=v(xdut.vr) rise=1 from=$from
+  meas tran t_trip2 when v(vint)=v(vr) rise=1 from=$from
   set from = "$&t_trip2"
-  meas tran t_out2 when v(xdut.out)=$half fall=1 from=$from
+  meas tran t_out2 when v(out)=$half fall=1 from=$from
   let kappa_tau1_more_us = (t_out2 - t_trip2) * 1e6
   let kappa_tau1_per_ff = (kappa_tau1_more_us - $kt1) / 30
   echo kappa_tau1_more_us = $&kappa_tau1_more_us

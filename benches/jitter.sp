@@ -28,7 +28,7 @@ Rt3 low tc3 1k
 Vrst rst_src 0 0
 Rrst rst_src rst 1k
 Vint vint 0 dc 0.02 ac 1
-Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn snarl_core
+Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xbuf  vdd 0 out vbp2 vbn rst_load clk snarl_buf
 Cclk  clk 0 10f
@@ -49,7 +49,7 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=300
 .control
   * trip level: the CG output at the CS switching point
   dc Vint 0 0.06 0.0002
-  let diff = v(xcore.xcomp.voutp) - v(vbn)
+  let diff = v(voutp) - v(vbn)
   meas dc v_trip when diff=0 cross=1
   let v_trip_mv = v_trip * 1000
   set v_trip_mv = "$&v_trip_mv"
@@ -66,13 +66,13 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=300
 
   * stage gain and capacitance at 1 Hz
   ac lin 1 1 1
-  let gain = abs(v(xcore.xcomp.voutp))
+  let gain = abs(v(voutp))
   let c_int = abs(i(Vcap)) / (2 * pi)
   set gain = "$&gain"
   set c_int = "$&c_int"
 
   * CG output noise above the oscillation frequency
-  noise v(xcore.xcomp.voutp) Vint dec 20 32k 100Meg
+  noise v(voutp) Vint dec 20 32k 100Meg
   let sigma_out = onoise_total
   set sigma_out = "$&sigma_out"
   noise v(gen) Igen dec 10 1 10

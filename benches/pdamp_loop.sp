@@ -27,7 +27,7 @@ Rt3 tc3_src tc3 1k
 * core held in reset, with its real DAC, capacitor and buffer load
 Vrst rst_src 0 {vdd}
 Rrst rst_src rst 1k
-Xcore vdd 0 vbp vbp_amp vr vint rst out vbp2 vbn snarl_core
+Xcore vdd 0 vbp vbp_amp vr vint rst out vbp2 vbn voutp snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xcint vint 0 snarl_cint
 Xbuf  vdd 0 out vbp2 vbn rst_load clk snarl_buf

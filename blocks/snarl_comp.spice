@@ -2,7 +2,7 @@
 * snarl_comp.spice  CG comparator, CS stage and vbp2 copy
 * =============================================================================
 
-.subckt snarl_comp vdd vss vbp vbn vint out vbp2
+.subckt snarl_comp vdd vss vbp vbn vint out vbp2 voutp
 
 * C-branch
 * The PMOS unit is two W=1 L=20 devices in series, because the kit has no
