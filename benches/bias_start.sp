@@ -15,8 +15,10 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
 Xload clk 0 0 vlogic vlogic clk_out sky130_fd_sc_hd__buf_1
 
 .control
+  * The record runs 1.2 ms past the ramp, so that a bias that never settles
+  * is reported above the 1 ms limit rather than at it.
   save v(clk) v(xdut.vr)
-  tran 100n 2m 0 1u
+  tran 100n 2.2m 0 1u
   wrdata bias_start.txt v(clk) v(xdut.vr)
 .endc
 
