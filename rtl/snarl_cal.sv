@@ -44,8 +44,11 @@ module snarl_cal #(
     logic [2:0] osc_sync;
     logic       osc_edge;
 
+    // The synchroniser resets high, so that a clock pulse already high at
+    // reset release is not taken for a rising edge. A false first edge would
+    // start the first window late and shorten its count by up to the pulse.
     always_ff @(posedge clk or negedge rst_local_n)
-        if (!rst_local_n) osc_sync <= 3'b000;
+        if (!rst_local_n) osc_sync <= 3'b111;
         else              osc_sync <= {osc_sync[1:0], clk_osc};
 
     assign osc_edge = osc_sync[1] & ~osc_sync[2];
@@ -89,6 +92,9 @@ module snarl_cal #(
     assign below = 11'(TARGET) - 11'(keep_count);
     assign above = 11'(drop_count) - 11'(TARGET);
 
+    // When every trial is dropped, code 0 is never measured. Its count is taken
+    // as one step below that of code 1, because a window at code 0 would push
+    // done past 40 periods of a part this slow.
     always_comb begin
         final_code = kept_code;
         final_fail = 1'b0;
@@ -97,6 +103,7 @@ module snarl_cal #(
         end else if (!any_dropped) begin
             final_fail = (below > 11'(FAIL_MARGIN));
         end else begin
+            if (2 * above < 11'(LOW_STEP)) final_code = 6'd1;
             final_fail = (above > 11'(FAIL_MARGIN + LOW_STEP));
         end
     end
