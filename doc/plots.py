@@ -46,6 +46,12 @@ def frequency_against_temperature(target):
     fig.savefig(target)
 
 
+def padded(low, high, margin=0.05):
+    """Axis limits holding low and high, with a margin of the span."""
+    span = max(high - low, 1e-9 * max(abs(low), abs(high), 1.0))
+    return low - margin * span, high + margin * span
+
+
 def calibration_trace(target):
     time, columns = read_wrdata(SPEC / "cal" / "tt" / "cal.txt", columns=8)
     clk, bits = columns[0], columns[2:]
@@ -56,18 +62,27 @@ def calibration_trace(target):
     # the code in force over each period, read at its ending edge; the bits
     # switch a few nanoseconds apart, which a plot of every sample would show
     period_code = code[time.searchsorted(edges[1:]) - 1]
+    freq_khz = 1e-3 / (edges[1:] - edges[:-1])
+    end_ms = edges[1:] * 1e3
+
+    # periods from 0.1 ms before reset release
+    shown = end_ms >= 0.9
+    if not shown.any():
+        raise ValueError("no clock period after 0.9 ms in the calibration record")
+    end_ms, period_code, freq_khz = end_ms[shown], period_code[shown], freq_khz[shown]
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    top.step(edges[1:] * 1e3, period_code, where="pre")
+    top.step(end_ms, period_code, where="pre")
     top.set_ylabel("Code")
     top.set_title("Calibration at tt after reset release at 1 ms (schematic)", fontsize=9)
+    top.set_ylim(*padded(period_code.min(), period_code.max()))
     top.grid(True, alpha=0.3)
-    bottom.plot(edges[1:] * 1e3, 1e-3 / (edges[1:] - edges[:-1]), marker=".", linestyle="none")
+    bottom.plot(end_ms, freq_khz, marker=".", linestyle="none")
     bottom.axhline(32.768, color="grey", linewidth=0.8)
     bottom.set_ylabel("Frequency (kHz)")
     bottom.set_xlabel("Time (ms)")
-    bottom.set_xlim(0.9, time[-1] * 1e3)
-    bottom.set_ylim(28, 38)
+    bottom.set_xlim(*padded(end_ms.min(), end_ms.max()))
+    bottom.set_ylim(*padded(min(freq_khz.min(), 32.768), max(freq_khz.max(), 32.768)))
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(target)
