@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl cal test signoff check crossings plots clean
+.PHONY: all setup rtl cal test signoff check crossings mismatch plots clean
 
 all: rtl
 
@@ -56,6 +56,18 @@ crossings: setup rtl
 	      --out build/crossings/$$bench.$$corner; \
 	  done; \
 	done
+
+# box TC and trim code of fixed-seed mismatch samples, outside continuous
+# integration; the summary is written even when the run fails
+MISMATCH_SAMPLES := 6
+MISMATCH_RUN     := signoff sim signoff/snarl.toml tc --corner tt \
+                    --samples $(MISMATCH_SAMPLES) --seed 1 --out build/mismatch
+mismatch: setup
+	@mkdir -p build; status=0; \
+	$(MISMATCH_RUN) > build/mismatch.log 2>&1 || status=$$?; \
+	cat build/mismatch.log; \
+	$(PYTHON) -m snarl.mismatch build/mismatch --log build/mismatch.log \
+	  --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_RUN)" && exit $$status
 
 # datasheet plots from the latest sign-off run
 plots:
