@@ -3,10 +3,13 @@
 # =============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl cal test signoff check crossings plots clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup rtl layout cal test signoff check crossings plots layout-plot clean
 
 all: rtl
 
@@ -28,6 +31,16 @@ build/rtl/snarl_cal.vvp: rtl/snarl_cal.sv rtl/snarl_cal_cosim.sv
 build/rtl/xtal_4mhz.txt: benches/xtal_clock.py
 	$(PYTHON) $< $@
 
+# The core's GDS is rebuilt every time, because it takes a second and a stale
+# one would be signed off in place of the script.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/snarl_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/snarl_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@grep "^snarl_core bounding box" build/layout/magic.log
+	@test -s build/layout/snarl_core.gds || { cat build/layout/magic.log; exit 1; }
+
 # -----------------------------------------------------------------------------
 # Main run: calibration at the typical corner
 # -----------------------------------------------------------------------------
@@ -40,7 +53,7 @@ cal: setup rtl
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
@@ -61,6 +74,10 @@ crossings: setup rtl
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
+
+# picture of the drawn core
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
 
 clean:
 	rm -rf build

@@ -52,8 +52,4 @@ XMsd2 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 XMsu  comp   start  vss  vss  sky130_fd_pr__nfet_01v8  W=1 L=4 nf=1       $ long: low leakage at ff_hot
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-Cw_vbp  vbp   vss 4f                                $ until the core is drawn
-Cw_comp comp  vss 2f                                $ until the core is drawn
-
 .ends snarl_bias

@@ -59,7 +59,4 @@ XMbn  vbp2  vbn   vss  vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1
 XMbp  vbp2  vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate
-Cw_voutp voutp vss 2f                              $ until the core is drawn
-
 .ends snarl_comp

@@ -17,8 +17,4 @@ Xamp  vdd vss vbn vx vbp_amp snarl_pdamp
 Xcomp vdd vss vbp vbn vint out vbp2 voutp snarl_comp
 Xrst  vint vss rst snarl_rstsw
 
-* wire load estimates
-Cw_vbn vbn vss 5f                              $ estimate until the core is drawn
-Cw_vx  vx  vss 3f                              $ estimate until the core is drawn
-
 .ends snarl_core

@@ -32,7 +32,4 @@ XMc  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate
-Cw_mirror mirror vss 1f                             $ until the core is drawn
-
 .ends snarl_pdamp
