@@ -83,11 +83,13 @@ set devices {
 # Floorplan: rows left to right, "|" opens a new group
 # -----------------------------------------------------------------------------
 # Both matched rows are common-centroid: M1, M2 and M5 each have one half on
-# either side of the row's centre, and M3 sits between the halves of M6 and M4.
+# either side of the row's centre, and M3 sits between the units of M4, with
+# M6 outside them. M4 sits inside because vx sets the loop crossover, and its
+# track is shortest with both drains near the amplifier input.
 set prow {Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 Mcsp7 Mcsp8 Mcsp9 | Mlk
           | Md Mc | DP1 M2a M5b M1a M1b M5a M2b DP2}
 set nrow {Mbn | Mrst | Msd1 Msd2 Msu | Mla Mlb | DA1 Ma Mb DA2
-          | DN1 M4a M6a M3 M6b M4b DN2 | Mcsn}
+          | DN1 M6a M4a M3 M4b M6b DN2 | Mcsn}
 set caps {C0 Cs Cc1 Cc2 Cc3}
 set resistors {Rc1 Rc2 Rc3}
 
