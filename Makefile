@@ -2,10 +2,10 @@
 # Makefile  Snarl build, main run and checks
 # =============================================================================
 
-PYTHON  ?= python3
+PYTHON     ?= python3
 PYTHON_EXE ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
