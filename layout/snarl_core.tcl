@@ -269,7 +269,7 @@ proc ring {kind x0 y0 x1 y1} {
 # Each channel holds one metal3 track per net. The PMOS row drops its stubs
 # into the upper channel and the NMOS row and capacitors rise into the lower
 # one, so no two stubs ever share a column. Nets in more than one channel are
-# joined by metal2 spines left of the rows.
+# joined by metal4 links.
 set channel_nets(p) [concat vdd [row_nets $prow]]
 set channel_nets(n) [concat vss [row_nets $nrow] [row_nets $caps]]
 set channel_nets(r) [row_nets $resistors]
@@ -396,7 +396,6 @@ foreach name $caps {
   terminal $bottom n metal4 [expr {$cx + $width / 2.0 + $cap_bottom_x}] [expr {$cy + $length / 2.0}]
   set x [expr {$cx + $width / 2.0 + $cap_margin + $cap_gap}]
 }
-set cap_right [expr {$x - $cap_gap}]
 
 # resistor channel and resistors, staggered so that no stub crosses a head
 set y [expr {min($n_ring_bottom, $cap_bottom) - $cap_clearance}]
@@ -416,7 +415,6 @@ foreach name $resistors {
     via1 $xt $y
     terminal $net r metal2 $xt $y
   }
-  set res_bottom [expr {$y - 0.2}]
   set x [expr {$x + $res_stagger}]
   set y [expr {$y - $res_pitch}]
 }
@@ -484,6 +482,7 @@ foreach net $link_nets {
     }
     if {$clear} break
   }
+  if {!$clear} {error "no room for the link of $net"}
   rect metal4 [expr {$x - 0.24}] $y0 [expr {$x + 0.24}] $y1
   lappend verticals [list $x $y0 $y1]
   foreach channel {p n r} {
