@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout cal test signoff check crossings mismatch plots layout-plot clean
+.PHONY: all setup rtl layout cal test signoff check crossings mismatch schematic plots layout-plot clean
 
 all: rtl
 
@@ -69,6 +69,13 @@ crossings: setup rtl
 	      --out build/crossings/$$bench.$$corner; \
 	  done; \
 	done
+
+# the timer's benches on the schematic core at the three corners, for the
+# schematic column of the datasheet, outside continuous integration
+SCHEMATIC_BENCHES := cal startup bias_start pdamp_loop tc supply comp step jitter
+schematic: setup rtl
+	signoff sim signoff/snarl.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ff_hot \
+	  --schematic --samples 0 -j 6 --out build/schematic
 
 # box TC and trim code of fixed-seed mismatch samples, outside continuous
 # integration; the summary is written even when the run fails

@@ -42,3 +42,23 @@ Each design failure met while building the first circuit is kept here with its c
 | Supply currents rang by about 100 nA and one run showed a false high-current state. | Trapezoidal integration rings on the stiff nodes of this circuit. | Every bench runs with method=gear, set once in the sign-off configuration. |
 | The DAC bench lost its vectors between operating points, and a comparison wrote a file named 0. | Each op opens a new plot, and ngspice reads `>` in a let as a redirection. | The bench keeps its results in one plot and compares with gt, lt and eq. |
 | The start-up bench found that the bias never settled to 2 %. | The DAC voltage moves by about 6 % within each period, stirred by the comparator's edges. | The bias is judged by its mean over each period. |
+
+## 5. Calibration logic and start-up measurement
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A part whose count at code 32 lay just above 488 ended the search at code 32, 2.2 to 2.4 % from the target, with fail low, when rst_n was released during a clock pulse (Icarus case cal_release_phase, 62 of 485 cases failed). | The clk_osc synchroniser reset to zero, so a pulse already high at reset release looked like a rising edge. The first window then started late and counted up to 12 cycles short, and bit 5 was kept. | The synchroniser resets high, so a level already high is no edge. The case now has no failure and a worst error of 0.55 %. |
+| A target between codes 0 and 1 but nearer to code 1 was given code 0, 1.6 to 2.1 % off, with fail low (Icarus case cal_all_dropped, 22 of 165 cases failed). | When every trial is dropped, code 0 is never measured and the logic applied it without comparing it with code 1. | Code 1 is applied when its count lies within half a step (LOW_STEP/2, 5.5 counts) above 488. A window at code 0 was not added, because on a part this slow it would push done past 40 periods. The case now has no failure and a worst error of 1.16 %. |
+| A bias that never settled met the bias_start row, and a clock that ran ten periods and stopped was reported as settled. | An unsettled record was reported with its length after the ramp, which was exactly the 1 ms limit, and settling was judged only over the edges found. | Both start-up post scripts call one function (snarl/startup.py). It fails a record whose last edge lies more than two periods before its end, refuses a record too short to exceed the limit, and the bias_start record now runs 1.2 ms past the ramp. |
+
+## 6. Layout and extraction
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The bias loop had 44.2 degrees of phase margin at tt and 43.2 degrees at ff_hot on the first extracted floorplan, with its crossover at 34 kHz. | Long metal3 tracks to metal2 spines at the cell's edge put 32 fF on vx, 58 fF on the amplifier's mirror node and 62 fF on vbp_amp. | The amplifier and the matched groups are lined up under each other, metal4 links sit near each net's terminals, and the sensitive nets take the tracks next to their rows (12.7, 13.1 and 4.5 fF). |
+| Magic's DRC reported capm.2b_a and capm.11 at the MIM bottom plates. | A track of the resistor channel ran 1.0 um below the plates, where 1.34 um is needed. | 1.8 um of clearance. |
+| LVS refused the core. | The estimated wire loads are ideal capacitors, which the layout cannot contain. | They left the core's subcircuits once the core was drawn. |
+| The planted start-up fault was no longer caught once the benches simulated the extracted core. | The patch changed only the schematic, which the benches no longer simulate. | The patch draws the same slip in the layout script too. |
+| Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
+
+The extracted core holds 234 fF between the compensation node and vdd (signoff run of signoff/core.toml, netlist of snarl_core). That is about the metal4-to-metal3 area capacitance over the three compensation MIMs, which the MIM's top plate shields in silicon. It is kept in every simulation, and it adds about 5 % to the 4.9 pF network.
