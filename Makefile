@@ -48,7 +48,7 @@ check: test signoff
 	@cat signoff/pending
 
 # short benches at the crossings of the ranges, outside continuous integration
-CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step dac jitter
+CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step range dac jitter
 crossings: setup rtl
 	@set -e; for corner in ss_cold_rclow ff_hot_lowv; do \
 	  for bench in $(CROSSING_BENCHES); do \

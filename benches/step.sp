@@ -1,4 +1,4 @@
-Snarl period settling after a code step from 32 to 16
+Snarl period settling after code steps from 32 to 16 and from 32 to 48
 
 .include ../blocks/snarl_osc.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -19,14 +19,19 @@ aff   d_arm d_clk null null d_step null flop
 adac  [d_step] [step] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
-* code 32 before the step, 16 after; TC bits 6
+* direction, high for the step down, altered to 0 for the step up
+* The MSB follows the step only on the way down and stays high on the way up.
+Vdown down 0 {vdd}
+Bstep5 step5 0 v = v(step) * v(down) / {vdd}
+
+* code 32 before the step, 16 or 48 after; TC bits 6
 Rlow  low 0 1k
 Xb0 low    0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 Xb1 low    0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
 Xb2 low    0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 Xb3 low    0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 Xb4 step   0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
-Xb5 step   0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
+Xb5 step5  0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
 Xt0 low    0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
 Xt1 vlogic 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
 Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
@@ -37,8 +42,15 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
 
 .control
   save v(clk) v(step)
+
+  * step down, 32 to 16
   tran 50n 1.55m 0 200n
-  wrdata step.txt v(clk) v(step)
+  wrdata step_down.txt v(clk) v(step)
+
+  * step up, 32 to 48
+  alter Vdown dc = 0
+  tran 50n 1.55m 0 200n
+  wrdata step_up.txt v(clk) v(step)
 .endc
 
 .end

@@ -5,15 +5,21 @@
 .subckt snarl_bias vdd vss vbp vbn vx vr
 
 * PMOS mirror
-* The kit bins pfet_01v8 only up to L = 20, so each W = 1, L = 40 unit is
-* drawn as two L = 20 halves in series.
-XM1a  vbn    vbp  m1mid  vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
+* Each unit is W = 1, L = 60, drawn as three L = 20 thirds in series because
+* the kit bins pfet_01v8 only up to L = 20.2. The longer unit cuts the current
+* mismatch by about a third; a wider one put a pole of the vbp gate load near
+* crossover.
+XM1a   vbn    vbp  m1_1   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM1b  m1mid  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
+XM1b   m1_1   vbp  m1_2   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2a  vx     vbp  m2mid  vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
+XM1c   m1_2   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2b  m2mid  vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
+XM2a   vx     vbp  m2_1   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2b   m2_1   vbp  m2_2   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2c   m2_2   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS diode and beta = 2 pair
@@ -24,16 +30,17 @@ XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop compensation, 0.6 Mohm and 4.9 pF
-* A larger resistor moves the zero down but puts the pole of the vbp gate
-* load near crossover, which costs more phase than it gains. A smaller
-* capacitor settles a code step faster but leaves less than 45 degrees.
-XRc1  vbp    comp1  vss  sky130_fd_pr__res_high_po_0p35  L=200
-XRc2  comp1  comp2  vss  sky130_fd_pr__res_high_po_0p35  L=200
-XRc3  comp2  comp   vss  sky130_fd_pr__res_high_po_0p35  L=200
-XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
-XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
-XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=28.5 L=28.5
+* loop compensation, 0.52 Mohm and 9.7 pF
+* A larger resistor puts the pole of the vbp gate load near crossover. The
+* capacitor holds 45 degrees at code 0 at ff_hot, where the crossover is
+* highest. The count window after a code step rings with it: 8.3 pF and
+* 11.7 pF both left more than 0.15 %, 9.7 pF leaves under 0.08 %.
+XRc1  vbp    comp1  vss  sky130_fd_pr__res_high_po_0p35  L=175
+XRc2  comp1  comp2  vss  sky130_fd_pr__res_high_po_0p35  L=175
+XRc3  comp2  comp   vss  sky130_fd_pr__res_high_po_0p35  L=175
+XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40
+XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40
+XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40
 
 * start-up
 * The pull-up of the start node takes its source from vbp and its gate from

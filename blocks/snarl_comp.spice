@@ -5,11 +5,12 @@
 .subckt snarl_comp vdd vss vbp vbn vint out vbp2 voutp
 
 * C-branch
-* The PMOS unit is two W=1 L=20 devices in series, because the kit has no
-* pfet_01v8 bin beyond L=20.2.
-XM5a  m5    vbp  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1
+* M5 repeats the W=1, L=60 mirror unit as three L=20 thirds in series.
+XM5a   voutp  vbp  m5_1   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5b  voutp vbp  m5    vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1
+XM5b   m5_1   vbp  m5_2   vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5c   m5_2   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6a  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -92,3 +92,25 @@ def settled_means(edges, means, tolerance, start=0.0, count=3):
     if outside[-1] >= len(means) - count:
         raise NotSettled("the mean has not settled by the end of the record")
     return max(edges[outside[-1] + 1] - start, 0.0)
+
+
+def step_window(time, clock, step, threshold, settled=4):
+    """Count window after a code step against the settled period.
+
+    The step follows a clock edge, the next period settles, and the four
+    periods after it are the window that the calibration logic counts. The
+    last `settled` periods of the record are taken as final. Returns the
+    window period, the final period and the absolute error in percent.
+    """
+    step_edges = rising_edges(time, step, threshold)
+    if len(step_edges) != 1:
+        raise MeasurementError(f"{len(step_edges)} code steps found, expected one")
+
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[edges > step_edges[0]]
+    if len(edges) < 5 + 2 * settled:
+        raise MeasurementError(f"only {len(edges)} edges after the step")
+
+    window = (edges[4] - edges[0]) / 4
+    final = np.diff(edges[-settled - 1:]).mean()
+    return window, final, abs(error_pct(window, final))

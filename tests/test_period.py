@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from snarl.period import (MeasurementError, NotSettled, error_pct, frequency, period_means,
-                          periods, rising_edges, settled_after, settled_means)
+                          periods, rising_edges, settled_after, settled_means,
+                          step_window)
 
 
 def square(period, high, cycles, step=0.01e-6, delay=0.0):
@@ -93,3 +94,53 @@ def test_dead_clock_is_not_settled():
         settled_after(np.array([]), 0.01)
     with pytest.raises(NotSettled):
         settled_means(np.array([0.0, 1.0]), [1.0], 0.02)
+
+
+# -----------------------------------------------------------------------------
+# Count window after a code step
+# -----------------------------------------------------------------------------
+def stepped_clock(periods_us, step_at_us, step=0.01e-6):
+    """Clock with the given periods in turn, and one step edge at step_at_us."""
+    edges = np.concatenate([[1e-6], 1e-6 + np.cumsum(np.array(periods_us) * 1e-6)])
+    time = np.arange(0.0, edges[-1] + 2e-6, step)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 1e-6)] = 1.8
+    level = np.where(time >= step_at_us * 1e-6, 1.8, 0.0)
+    return time, clock, level
+
+
+def test_step_window_known_error():
+    # settling period, then a window of four 30.3 us periods against 30.0 us
+    periods_us = [20.0, 20.0, 25.0] + [30.3] * 4 + [30.0] * 10
+    time, clock, level = stepped_clock(periods_us, 41.5)
+    window, final, error = step_window(time, clock, level, 0.9)
+    assert window == pytest.approx(30.3e-6, rel=1e-3)
+    assert final == pytest.approx(30.0e-6, rel=1e-3)
+    assert error == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_window_error_is_unsigned():
+    periods_us = [20.0, 20.0, 25.0] + [29.7] * 4 + [30.0] * 10
+    time, clock, level = stepped_clock(periods_us, 41.5)
+    assert step_window(time, clock, level, 0.9)[2] == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_window_needs_one_step():
+    periods_us = [20.0] * 20
+    time, clock, level = stepped_clock(periods_us, 1000.0)
+    with pytest.raises(MeasurementError):
+        step_window(time, clock, level, 0.9)
+    level[(time > 50e-6) & (time < 60e-6)] = 0.0
+    level[time > 60e-6] = 0.0
+    level[(time > 30e-6) & (time < 50e-6)] = 1.8
+    level[(time > 70e-6)] = 1.8
+    with pytest.raises(MeasurementError):
+        step_window(time, clock, level, 0.9)
+
+
+def test_step_window_needs_enough_edges():
+    periods_us = [20.0] * 10
+    time, clock, level = stepped_clock(periods_us, 41.5)
+    with pytest.raises(MeasurementError):
+        step_window(time, clock, level, 0.9)
