@@ -23,7 +23,7 @@ Vtc3 tc3 0 0
 Itop 0 top 10n
 Xdac vdd 0 top code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 
-* lone resistors, the two pieces of a unit
+* lone resistors of each film at 10 nA, for the TC of each material
 Igeneric 0 generic 10n
 Xgeneric generic 0 sky130_fd_pr__res_generic_po w=1 l=201.45
 Ihigh 0 high 10n

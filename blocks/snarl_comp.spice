@@ -19,9 +19,10 @@ XM6b  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 
 * output trim
 * The CG output integrates, so kappa*tau1 grows about as the root of C0 and
-* its TC is only -1/(2T) plus that of R. 47 fF brings the CTAT share to about
-* 0.4 of the period, which the poly mix of the DAC can balance.
-XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7
+* its TC is only -1/(2T) plus that of R. The drawn core carries about 30 fF
+* more on voutp than the schematic, so the trim is 2 x 2 um (about 9 fF),
+* which brings the CTAT share to about 0.35 and the box TC at tt to 45 ppm/C.
+XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * CS stage
 * W/L of three M3 units at a quarter of their length. The full W=6 L=4 would

@@ -18,22 +18,25 @@ set size {
   cs_load     {1     2}
   copy_n      {2     20}
   reset_sw    {1     0.5}
-  comp_res    {0.35  200}
-  comp_cap    {28.5  28.5}
+  comp_res    {0.35  175}
+  comp_cap    {40    40}
   start_cap   {10    10}
-  trim_cap    {4.7   4.7}
+  trim_cap    {2     2}
 }
 
 # -----------------------------------------------------------------------------
 # Devices and their nets: MOS drain gate source, resistor ends, MIM top bottom
 # -----------------------------------------------------------------------------
 set devices {
-  M1a    pmos_unit   pfet  {vbn      vbp      m1mid}
-  M1b    pmos_unit   pfet  {m1mid    vbp      vdd}
-  M2a    pmos_unit   pfet  {vx       vbp      m2mid}
-  M2b    pmos_unit   pfet  {m2mid    vbp      vdd}
-  M5a    pmos_unit   pfet  {m5       vbp      vdd}
-  M5b    pmos_unit   pfet  {voutp    vbp      m5}
+  M1a    pmos_unit   pfet  {vbn      vbp      m1_1}
+  M1b    pmos_unit   pfet  {m1_1     vbp      m1_2}
+  M1c    pmos_unit   pfet  {m1_2     vbp      vdd}
+  M2a    pmos_unit   pfet  {vx       vbp      m2_1}
+  M2b    pmos_unit   pfet  {m2_1     vbp      m2_2}
+  M2c    pmos_unit   pfet  {m2_2     vbp      vdd}
+  M5a    pmos_unit   pfet  {voutp    vbp      m5_1}
+  M5b    pmos_unit   pfet  {m5_1     vbp      m5_2}
+  M5c    pmos_unit   pfet  {m5_2     vbp      vdd}
   DP1    pmos_unit   pfet  {vdd      vdd      vdd}
   DP2    pmos_unit   pfet  {vdd      vdd      vdd}
   M3     nmos_unit   nfet  {vbn      vbn      vss}
@@ -82,12 +85,13 @@ set devices {
 # -----------------------------------------------------------------------------
 # Floorplan: rows left to right, "|" opens a new group
 # -----------------------------------------------------------------------------
-# Both matched rows are common-centroid: M1, M2 and M5 each have one half on
-# either side of the row's centre, and M3 sits between the units of M4, with
+# Both matched rows are common-centroid. The thirds of M1, M2 and M5 follow
+# the pattern ABC CAB BCA, which puts each device's centroid on the row's
+# centre, and M3 sits between the units of M4, with
 # M6 outside them. M4 sits inside because vx sets the loop crossover, and its
 # track is shortest with both drains near the amplifier input.
 set prow {Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 Mcsp7 Mcsp8 Mcsp9 | Mlk
-          | Md Mc | DP1 M2a M5b M1a M1b M5a M2b DP2}
+          | Md Mc | DP1 M1a M2a M5a M5b M1b M2b M2c M5c M1c DP2}
 set nrow {Mbn | Mrst | Msd1 Msd2 Msu | Mla Mlb | DA1 Ma Mb DA2
           | DN1 M6a M4a M3 M4b M6b DN2 | Mcsn}
 set caps {C0 Cs Cc1 Cc2 Cc3}
