@@ -72,7 +72,7 @@ crossings: setup rtl
 
 # the timer's benches on the schematic core at the three corners, for the
 # schematic column of the datasheet, outside continuous integration
-SCHEMATIC_BENCHES := cal startup bias_start pdamp_loop tc supply comp step jitter
+SCHEMATIC_BENCHES := cal startup bias_start pdamp_loop tc supply comp step range jitter
 schematic: setup rtl
 	signoff sim signoff/snarl.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ff_hot \
 	  --schematic --samples 0 -j 6 --out build/schematic

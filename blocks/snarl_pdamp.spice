@@ -6,23 +6,24 @@
 
 * input pair
 * Small inputs keep the capacitance on vx low, because it sets the loop
-* crossover. W/L of two thirds of the NMOS unit gives each branch about I/2
-* rather than the plan's I/3, because the amplifier must slew the
-* compensation network after a code step within a tenth of a period.
-XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=1 L=3 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=1 L=3 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* crossover. They are still wider than the NMOS unit, because the amplifier
+* must slew the compensation network within a period of a code step. On the
+* extracted core W=1 left the count window 0.42 % off after the step from 32
+* to 16, and W=3 left 43 degrees of phase margin at code 0.
+XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=2.5 L=3 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=2.5 L=3 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * current limit
 * While vx is still high during start-up, an unlimited input drew microamps
 * and drove vbp up against the start-up, into a bias state near 1 nA that
-* took 1.5 ms to leave. Each branch is limited to about twice its current,
-* at about 10 mV of headroom.
-XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=6 L=3 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58                $ 6x the input W/L
-XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=6 L=3 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* took 1.5 ms to leave. Each branch is limited by an NMOS on vbn. A wider
+* limit (W=15) cost 3.6 degrees at code 0 through its gate load on vbn.
+XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=12 L=3 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58                $ 4.8x the input W/L
+XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=12 L=3 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * mirror load
 * The load is not a scaled copy of the PMOS unit, whose gate capacitance would

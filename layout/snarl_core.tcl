@@ -8,8 +8,8 @@
 set size {
   pmos_unit   {1     20}
   nmos_unit   {2     4}
-  amp_input   {1     3}
-  amp_limit   {6     3}
+  amp_input   {2.5   3}
+  amp_limit   {12    3}
   amp_load    {0.42  8}
   startup_up  {0.42  4}
   startup_dn  {2     4}

@@ -62,3 +62,29 @@ Each design failure met while building the first circuit is kept here with its c
 | Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
 
 The extracted core holds 234 fF between the compensation node and vdd (signoff run of signoff/core.toml, netlist of snarl_core). That is about the metal4-to-metal3 area capacitance over the three compensation MIMs, which the MIM's top plate shields in silicon. It is kept in every simulation, and it adds about 5 % to the 4.9 pF network.
+
+## 7. Matching and code range
+
+The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, first circuit), against the 1.5 % that the plan's 0.5 mV offset budget allows. The attempts to size the matched devices for that budget are listed in the following table. Each figure is the sigma over the mean of the period over twelve samples at tt with seed 1, on the schematic (`signoff sim signoff/snarl.toml comp --corner tt --samples 12 --seed 1`).
+
+| Attempt | NMOS unit (M3, M4, M6) | PMOS unit (M1, M2, M5) | Compensation | Spread | Why it was not kept |
+|---|---|---|---|---|---|
+| 1 | W=6, L=20 | W=0.5, L=120 | 0.6 Mohm, 4.9 pF | about 1.6 % | Phase margin 25 to 33 degrees at code 31, and a CTAT share of 0.555, above the 0.53 that the poly mix can balance |
+| 2 | W=5, L=16 | W=0.5, L=120 | 12.2 pF for 49 degrees, C0 at its minimum | 1.66 % | The count window after a code step was 3.4 % off at ss_cold |
+| 3 | W=5, L=16 | W=1, L=40 | | 3.6 % | The PMOS mirror dominates |
+| 4 | W=3.5, L=10 | W=1, L=60 | 0.45 Mohm, 9.7 to 12.2 pF | 3.3 % | 44.8 degrees, or a step window 0.22 to 0.50 % off |
+| 5 | W=2.4, L=6 | W=1, L=60 | 9.7 and 10.7 pF | 3.9 % | Step window 0.232 % off at ff_hot and 0.228 % at ss_cold_rclow |
+| 6 | W=2, L=4 | W=1, L=60 | 8.3 pF | 4.8 % | Step window 0.187 % off at tt, too near the 0.2 % limit |
+| kept | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 % | |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A larger M6 slowed the comparator. With M6 at W=6, L=20 and the same C0, kappa*tau1 rose from 10.6 to 16.8 us and the reset time from 0.86 to 2.2 us. | The CG output rises slowly after the trip, in step with M6's gate area rather than its drain area, which points to the channel charge of the long weak-inversion device near triode. | None within this topology. It caps the area of the matched NMOS units. |
+| Capacitance on vbn cost phase margin. 100, 250 and 500 fF on vbn cost 3, 7 and 11.5 degrees at code 0 at ff_hot, and current-limit devices of W=12 in the amplifier cost 9 degrees. | vbn is a high-impedance node inside the bias loop. | The matched NMOS units and the amplifier's limit devices keep their size. |
+| A PMOS mirror in strong inversion (W=0.5, L=120) halved gm/I (6.2 against 12.1 per volt) but left the count window 3.4 % off after a code step. | vbp must swing further for each code step, across more gate capacitance. | The unit is W=1, L=60, three L=20 thirds in series. |
+| The step error does not fall steadily with the compensation capacitor. At tt 7.4 pF left 0.25 %, 8.3 pF 0.19 % and 9.7 pF 0.04 %, but 11.7 pF left 0.59 % at ss_cold_rclow. | The window error follows the ringing of the bias loop, which moves with the corner. | 9.7 pF, checked at every corner and crossing. |
+| A smaller vbp2 copy device (Mbn at W=0.5, L=5) raised the phase margin but left the downward step 0.33 % off. | | Mbn stays at W=2, L=20. |
+
+The 0.5 mV budget is out of reach in this topology. M3/M4 mismatch moves Vr, and kappa*tau1 scales with 1/Vr, so it enters the period as well as the M4/M6 offset. Meeting 1.5 % needs NMOS units of about 125 um2 and a PMOS current mismatch of about 0.4 %, and both conflict with the vbn pole, the comparator's output load and the step settling. The comparator_mismatch row therefore stays on the pending list with its best figure. Calibration absorbs the frequency error of the offset (row calibrated_mismatch), but not its effect on the TC, which `make mismatch` records.
+
+The code range was centred for this spread. R0 rose from 1.8 to 1.9 Mohm, so a DAC unit is 27.14 kohm and tt calibrates near code 25. The range bench holds the period at code 0 below, and at code 63 above, the target at every corner.
