@@ -63,12 +63,13 @@ check: test signoff
 # short benches at the crossings of the ranges, outside continuous integration
 CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step range dac jitter
 crossings: setup rtl
-	@set -e; for corner in ss_cold_rclow ff_hot_lowv; do \
+	@status=0; for corner in ss_cold_rclow ff_hot_lowv; do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner \
-	      --out build/crossings/$$bench.$$corner; \
+	      --out build/crossings/$$bench.$$corner \
+	      || { echo "crossing run missed or failed: $$bench at $$corner"; status=1; }; \
 	  done; \
-	done
+	done; exit $$status
 
 # the timer's benches on the schematic core at the three corners, for the
 # schematic column of the datasheet, outside continuous integration

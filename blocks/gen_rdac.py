@@ -9,7 +9,7 @@ from pathlib import Path
 # Design values
 # -----------------------------------------------------------------------------
 X0        = 0.10      # generic share of every unit at 27 C
-R0        = 1.9e6     # resistance at code 28, tt, 27 C
+R0        = 1.96e6    # resistance at code 28, tt, 27 C
 BASE_FIX  = 7         # fixed units outside the trim section (0.1 of R0)
 TRIM_PART = 0.5       # trim section share of R0
 

@@ -59,6 +59,7 @@ Each design failure met while building the first circuit is kept here with its c
 | Magic's DRC reported capm.2b_a and capm.11 at the MIM bottom plates. | A track of the resistor channel ran 1.0 um below the plates, where 1.34 um is needed. | 1.8 um of clearance. |
 | LVS refused the core. | The estimated wire loads are ideal capacitors, which the layout cannot contain. | They left the core's subcircuits once the core was drawn. |
 | The planted start-up fault was no longer caught once the benches simulated the extracted core. | The patch changed only the schematic, which the benches no longer simulate. | The patch draws the same slip in the layout script too. |
+| On the extracted core, after the C0 retrim, the count window after the step from 32 to 16 was 0.28 to 0.42 % off (signoff run of signoff/snarl.toml), against 0.04 to 0.06 % on the schematic with its wire-load estimates. | The downward step is slew-limited, because the amplifier must pull the compensation network down with its branch current. The extracted core loads vbp (101 fF) and vbn (77 fF) more than the estimates did. C0 from 2.0 to 3.4 um moved the error by only 0.06 %, and compensation of 7.4 to 9.7 pF with 0.52 or 0.6 Mohm left 0.32 to 0.48 % (`signoff sim` of step and pdamp_loop on scratch copies, tt, ss_cold and ff_hot). | Amplifier inputs of W=2.5 with current limits of W=12 (L=3). The window is then 0.09 to 0.12 % off at the three corners and both crossings, with at least 48.8 degrees. Inputs of W=2 left 0.22 % at ss_cold_rclow, and W=3 left 43 degrees at code 0. |
 | Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
 
 The extracted core holds 234 fF between the compensation node and vdd (signoff run of signoff/core.toml, netlist of snarl_core). That is about the metal4-to-metal3 area capacitance over the three compensation MIMs, which the MIM's top plate shields in silicon. It is kept in every simulation, and it adds about 5 % to the 4.9 pF network.
@@ -87,4 +88,4 @@ The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, firs
 
 The 0.5 mV budget is out of reach in this topology. M3/M4 mismatch moves Vr, and kappa*tau1 scales with 1/Vr, so it enters the period as well as the M4/M6 offset. Meeting 1.5 % needs NMOS units of about 125 um2 and a PMOS current mismatch of about 0.4 %, and both conflict with the vbn pole, the comparator's output load and the step settling. The comparator_mismatch row therefore stays on the pending list with its best figure. Calibration absorbs the frequency error of the offset (row calibrated_mismatch), but not its effect on the TC, which `make mismatch` records.
 
-The code range was centred for this spread. R0 rose from 1.8 to 1.9 Mohm, so a DAC unit is 27.14 kohm and tt calibrates near code 25. The range bench holds the period at code 0 below, and at code 63 above, the target at every corner.
+The code range was centred for this spread. R0 rose from 1.8 to 1.96 Mohm in two steps, so a DAC unit is 28.0 kohm. The range bench holds the period at code 0 at least 19.5 % below the target and the period at code 63 at least 19.5 % above it, three times the 6.5 % spread that the comparator_mismatch row measures on the extracted core. At 1.9 Mohm the period at code 63 at ff_hot lay only 17.4 % above the target on the extracted core (signoff run of signoff/snarl.toml), and at 1.96 Mohm the worst margin is 19.6 %, at the ss_cold_rclow crossing.
