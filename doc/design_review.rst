@@ -132,3 +132,121 @@ The findings are listed in the following table, most serious first.
        change needs a new calibration. The datasheet says that a TC bit
        keeps the resistance only at nominal sheet resistance and 27 C.
      - datasheet port table; DAC bench figure r_tc15_shift_pct
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its netlists, benches, logic and
+measurement code, by running the benches at corners beyond the three of
+continuous integration and with more fixed-seed mismatch samples, and by
+running the logic in Icarus around a behavioural oscillator. The repairs
+(C1 to C5) and findings (C6 to C11) are listed in the following table. The
+figures in the fix column come from the signoff run of signoff/snarl.toml
+on the extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A bias that never settles met the bias_start row, because the
+       unsettled record was reported with its length after the ramp,
+       exactly the 1000 us limit.
+     - high
+     - Both start-up post scripts call one function, which refuses a
+       record too short to exceed the limit. The bias_start record runs
+       1.2 ms past the ramp, so an unsettled bias reads 1200 us.
+     - tests/test_startup.py; fault startup_gate_grounded_slow_ramp
+       (row bias_start)
+   * - C2
+     - The step bench covered only the downward first step of the search
+       (32 to 16), while the upward step slews the compensation network
+       the other way.
+     - medium
+     - The step bench runs both steps and reports the worse. On the
+       extracted core the downward step first missed (0.28 to 0.42 %),
+       and amplifier inputs of W=2.5 bring it to 0.09 to 0.12 % at the
+       three corners and both crossings.
+     - step bench (row step_settling), make crossings
+   * - C3
+     - The calibration plot cut off the code-16 window, above its axis.
+     - low
+     - The plot takes its limits from the data.
+     - doc/plots.py, doc/calibration_tt.png
+   * - C4
+     - The plan lacked four corrections found while designing (PMOS unit,
+       TC balance, reference values, TC bits at resistor corners).
+     - low
+     - The Snarl architecture now carries them, and their pending rows are
+       gone.
+     - Snarl architecture, Sections 1, 2, 4 and 5
+   * - C5
+     - The comp bench altered C0 by device name, and the jitter bench
+       probed a net inside the comparator. Extraction renumbers devices
+       and flattens names.
+     - medium
+     - voutp is a port of snarl_core. The comp bench loads it with a
+       capacitor of its own, and the jitter and pdamp_loop benches probe
+       only ports and the labelled inner net vx. The DAC bench still
+       probes its switches by name, which holds because snarl_rdac is not
+       drawn.
+     - comp, jitter and pdamp_loop benches on the extracted core
+   * - C6
+     - Mismatch is about three times the plan's budget. Twelve samples of
+       the comp bench at tt gave a period spread of 5.5 %, and six samples
+       of the tc bench gave 31 to 216 ppm/C.
+     - high
+     - Seven sizings of the matched devices were recorded. Units large
+       enough for the 0.5 mV budget broke the phase margin, the
+       comparator's speed or the step settling. The kept design (PMOS unit
+       W=1, L=60, NMOS unit W=2, L=4, 9.7 pF of compensation) gives 6.5 %
+       on the extracted core. The row stays pending with that figure, and
+       two of six samples of make mismatch exceed 300 ppm/C, which is
+       listed too.
+     - row comparator_mismatch (pending), make mismatch, design notes
+       Section 7
+   * - C7
+     - The fast corners were short of code range. At ff_hot the period at
+       code 63 lay only 14 % above the target, under three sigma of the
+       mismatch spread.
+     - high
+     - R0 rose from 1.8 to 1.96 Mohm. The periods at codes 0 and 63 keep
+       at least 20.9 % of margin at the three corners and 19.6 % at the
+       crossings, three times the measured 6.5 % spread being 19.5 %.
+     - range bench (rows range_low and range_high), make crossings
+   * - C8
+     - The logic took a false first edge when clk_osc was high at reset
+       release, and a part whose count at code 32 was 489 to 500 ended at
+       code 32, 2.2 to 2.4 % off.
+     - high
+     - The clk_osc synchroniser resets high, so a level already high is no
+       edge. 485 release phases give no failure and a worst error of
+       0.55 %.
+     - Icarus case tests/cases/cal_release_phase.sv (tests/test_cal_logic.py)
+   * - C9
+     - An all-dropped search applied code 0 without measuring it, so a
+       target nearer code 1 was missed by 1.6 to 2.1 %.
+     - medium
+     - Code 1 is applied when its count lies within half a step above 488.
+       165 cases give no failure and a worst error of 1.16 %.
+     - Icarus case tests/cases/cal_all_dropped.sv (tests/test_cal_logic.py)
+   * - C10
+     - The start-up measurement accepted a clock that ran ten periods and
+       stopped.
+     - medium
+     - A record whose last edge lies more than two periods before its end
+       fails as unsettled.
+     - tests/test_startup.py
+   * - C11
+     - The bias loop had 42.7 degrees of phase margin at code 0 at ff_hot,
+       while the loop bench ran only code 31.
+     - low
+     - The loop bench sweeps codes 0, 31 and 63 and reports the worst.
+       The extracted core keeps at least 50.6 degrees at the three
+       corners and 48.8 degrees at the crossings.
+     - pdamp_loop bench in signoff/snarl.toml and signoff/core.toml

@@ -27,25 +27,26 @@ A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/snarl.toml` (the check that continuous integration runs) at tt, ss_cold and ff_hot, with three fixed-seed mismatch samples of the calibration at tt. Every figure is simulated on the schematic with the kit's models and estimated wire loads. The core has not been drawn yet, so no figure is extracted.
+The figures below come from `signoff run signoff/snarl.toml`, the check that continuous integration runs, at tt, ss_cold and ff_hot. snarl_core is drawn in Magic (layout/snarl_core.tcl) and simulated as its capacitance extraction, beside the schematic DAC, capacitor array and buffer. Each cell gives the schematic figure from `make schematic` and then the extracted one. C0 is trimmed for the extracted core, so the schematic alone misses the CTAT share and the loop's phase margin and is shown for comparison only.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.44 (code 29) | 0.48 (code 13) | 0.13 (code 50) |
-| Worst error over three mismatch samples (%) | 1.5 | 0.44 | not run | not run |
-| Periods from reset release to done | 40 | 28.2 | 30.6 | 29.4 |
-| Power after done (nW) | 200 (100 stretch) | 119.1 | 97.2 | 153.5 |
-| Start-up after a 10 us ramp (us) | 1000 | 33.3 | 67.6 | 26.4 |
-| Bias loop phase margin (deg) | 45 | 54.9 | 57.2 | 52.0 |
-| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 88.3 | 78.1 | 112.2 |
-| Frequency change over 1.6 to 2.0 V (%) | 3 | 0.95 | 0.84 | 1.09 |
-| Period jitter, .noise estimate (ns rms) | reported | 18.2 | 22.5 | 14.7 |
+| Calibrated frequency error (%) | 1.5 | 0.11 / 0.14 (code 25) | 0.52 / 0.73 (code 11) | 0.19 / 0.19 (code 44) |
+| Worst error over three mismatch samples (%) | 1.5 | 0.72, extracted | not run | not run |
+| Periods from reset release to done | 40 | 31.4 / 29.4 | 30.8 / 30.8 | 27.8 / 29.2 |
+| Power after done (nW) | 200 at tt (100 stretch) | 137.3 / 159.8 | 108.6 / 130.1 | 175.8 / 198.1 |
+| Start-up after a 10 us ramp (us) | 1000 | 99.7 / 129.5 | 115.5 / 195.0 | 67.7 / 115.5 |
+| Bias loop phase margin, worst of codes 0, 31, 63 (deg) | 45 | 40.7 / 52.3 | 41.9 / 53.6 | 40.2 / 51.4 |
+| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 202.3 / 41.9 | 216.8 / 49.4 | 180.1 / 69.6 |
+| Frequency change over 1.6 to 2.0 V (%) | 3 | 1.01 / 0.84 | 0.92 / 0.89 | 1.16 / 0.84 |
+| Period spread over 12 mismatch samples (sigma/mean) | 0.015 (own row) | 0.065, extracted | not run | not run |
+| Period jitter, .noise estimate (ns rms) | reported | 28.8 / 21.0 | 33.7 / 26.0 | 24.7 / 16.9 |
 
-The sign-off verdict is SIGNOFF OPEN. The period model, the logic bench, the logic's OpenROAD flow and the drawn core are not built yet, and they stand in signoff/pending with the other open items. Two plots come from the same run: frequency against temperature after the trim (doc/freq_vs_temp.png) and the calibration search at tt (doc/calibration_tt.png), both made by doc/plots.py.
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures 25 071 um2. The timer's sign-off ends in SIGNOFF OPEN. The period model, the logic bench and the logic's OpenROAD flow are not built yet, and the period spread under mismatch is 6.5 % against the 1.5 % of the offset budget, which seven recorded sizings could not close. These stand in signoff/pending with the other open items. Three plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png) and the calibration search at tt (doc/calibration_tt.png), both by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
 
 ## 3. Use
 
-The project needs ngspice 45 with d_cosim and its Icarus shim (ivlng), Icarus Verilog, Python 3.11 and the SKY130 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45 with d_cosim and its Icarus shim (ivlng), Icarus Verilog, Magic, Netgen, KLayout, Python 3.11 and the SKY130 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 The calibration at the typical corner prints the calibrated frequency, the code and the power:
 
@@ -55,7 +56,7 @@ The tests, the sign-off and the pending list:
 
     make check
 
-Both commands install the Python packages that they need. `make check` is what continuous integration runs. Two longer targets are run by hand: `make crossings` runs the short benches at the corners where the specification's ranges cross (benches/crossings.toml), and `make plots` redraws the datasheet plots from the latest sign-off run.
+Both commands install the Python packages that they need. `make check` is what continuous integration runs. `make layout` builds the core's GDS from its script, and `make check` does so before the sign-off. Longer targets are run by hand: `make crossings` runs the short benches at the corners where the specification's ranges cross (benches/crossings.toml), `make schematic` runs the timer's benches on the schematic core, `make mismatch` records the trim code and box TC of six fixed-seed mismatch samples at tt, and `make plots` and `make layout-plot` redraw the datasheet plots.
 
 ## 4. Repository
 
@@ -65,6 +66,7 @@ Both commands install the Python packages that they need. `make check` is what c
 | rtl/ | Calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches named by the sign-off rows |
 | snarl/ | Python measurement code: periods, box TC, trim search |
-| tests/ | pytest tests of the measurement code |
+| layout/ | Magic Tcl script of the drawn core |
+| tests/ | pytest tests of the measurement code, Icarus cases of the calibration logic (tests/cases) and planted faults (tests/faults) |
 | signoff/ | Sign-off configuration, the specification's limits and the pending list |
 | doc/ | Datasheet, design review table and design notes |
