@@ -76,7 +76,7 @@ The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, firs
 | 4 | W=3.5, L=10 | W=1, L=60 | 0.45 Mohm, 9.7 to 12.2 pF | 3.3 % | 44.8 degrees, or a step window 0.22 to 0.50 % off |
 | 5 | W=2.4, L=6 | W=1, L=60 | 9.7 and 10.7 pF | 3.9 % | Step window 0.232 % off at ff_hot and 0.228 % at ss_cold_rclow |
 | 6 | W=2, L=4 | W=1, L=60 | 8.3 pF | 4.8 % | Step window 0.187 % off at tt, too near the 0.2 % limit |
-| kept | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 % | |
+| kept | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 %, and 6.5 % on the extracted core with C0 retrimmed (signoff run of signoff/snarl.toml) | |
 
 | Failure | Cause | Fix |
 |---|---|---|
