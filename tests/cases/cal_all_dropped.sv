@@ -12,17 +12,9 @@ module cal_all_dropped;
 
     real offsets[3] = '{-400.0, 1500.0, 9000.0};
 
-    int  failures = 0;
     int  cases    = 0;
     real worst_error = 0.0;
     real worst_done  = 0.0;
-
-    task automatic check(input bit ok, input string name);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end
-    endtask
 
     initial begin
         // Counts at code 1 from just above the target to a part that even
@@ -40,14 +32,14 @@ module cal_all_dropped;
                                  count, offsets[phase], harness.code, best, miss, harness.fail);
                 cases++;
 
-                check(harness.done === 1'b1, {name, ", done"});
-                check(harness.code <= 6'd1, {name, ", every trial dropped"});
-                check(harness.count_error(harness.code) <= miss + 2.0, {name, ", nearer code"});
+                harness.check(harness.done === 1'b1, {name, ", done"});
+                harness.check(harness.code <= 6'd1, {name, ", every trial dropped"});
+                harness.check(harness.count_error(harness.code) <= miss + 2.0, {name, ", nearer code"});
                 if (miss < FAIL_MARGIN - 2)
-                    check(harness.fail === 1'b0, {name, ", fail low"});
+                    harness.check(harness.fail === 1'b0, {name, ", fail low"});
                 if (miss > FAIL_MARGIN + 2)
-                    check(harness.fail === 1'b1, {name, ", fail high"});
-                check(harness.done_periods() <= 40.0, {name, ", done within 40 periods"});
+                    harness.check(harness.fail === 1'b1, {name, ", fail high"});
+                harness.check(harness.done_periods() <= 40.0, {name, ", done within 40 periods"});
 
                 if (harness.count_at(0) <= harness.TARGET_COUNT
                         && $abs(harness.freq_error_pct(harness.code)) > worst_error)
@@ -59,7 +51,7 @@ module cal_all_dropped;
         $display("cases = %0d", cases);
         $display("worst_error_pct = %0.3f", worst_error);    // targets between codes 0 and 1
         $display("worst_done_periods = %0.2f", worst_done);
-        $display("failures = %0d", failures);
+        $display("failures = %0d", harness.failures);
         $finish;
     end
 

@@ -18,6 +18,16 @@ module cal_harness;
     logic       done, fail;
 
     real scale_ns = TARGET_NS;     // period at r = 1
+
+    // failed checks, each printed by name
+    int failures = 0;
+
+    task automatic check(input bit ok, input string name);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", name);
+        end
+    endtask
     real high_ns  = 2500.0;        // clock pulse
     real release_time, done_time;
 

@@ -12,17 +12,9 @@ module cal_release_phase;
     real counts[5] = '{489.5, 491.0, 494.0, 497.0, 500.0};
     real pulses[3] = '{1200.0, 2200.0, 3000.0};
 
-    int  failures = 0;
     int  cases    = 0;
     real worst_error = 0.0;
     real worst_done  = 0.0;
-
-    task automatic check(input bit ok, input string name);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end
-    endtask
 
     initial begin
         foreach (counts[part])
@@ -38,12 +30,12 @@ module cal_release_phase;
                                      harness.fail);
                     cases++;
 
-                    check(harness.done === 1'b1, {name, ", done"});
-                    check(harness.fail === 1'b0, {name, ", fail low"});
-                    check(harness.code <= 6'd32, {name, ", bit 5 dropped"});
-                    check(harness.count_error(harness.code) <= harness.count_error(best) + 2.0,
+                    harness.check(harness.done === 1'b1, {name, ", done"});
+                    harness.check(harness.fail === 1'b0, {name, ", fail low"});
+                    harness.check(harness.code <= 6'd32, {name, ", bit 5 dropped"});
+                    harness.check(harness.count_error(harness.code) <= harness.count_error(best) + 2.0,
                           {name, ", nearer code"});
-                    check(harness.done_periods() <= 40.0, {name, ", done within 40 periods"});
+                    harness.check(harness.done_periods() <= 40.0, {name, ", done within 40 periods"});
 
                     if ($abs(harness.freq_error_pct(harness.code)) > worst_error)
                         worst_error = $abs(harness.freq_error_pct(harness.code));
@@ -54,7 +46,7 @@ module cal_release_phase;
         $display("cases = %0d", cases);
         $display("worst_error_pct = %0.3f", worst_error);
         $display("worst_done_periods = %0.2f", worst_done);
-        $display("failures = %0d", failures);
+        $display("failures = %0d", harness.failures);
         $finish;
     end
 
