@@ -21,9 +21,13 @@ setup:
 
 rtl: build/rtl/snarl_cal.vvp build/rtl/xtal_4mhz.txt
 
+build/rtl/kit_cells.v: rtl/kit_cells.py
+	mkdir -p build/rtl
+	$(PYTHON) $< $@
+
 # The logic has no delays. A 100 ns time step keeps the Icarus shim quiet when
 # ngspice rejects an analog step and backs up by less than that.
-build/rtl/snarl_cal.vvp: rtl/snarl_cal.sv rtl/snarl_cal_cosim.sv
+build/rtl/snarl_cal.vvp: rtl/snarl_cal.sv rtl/snarl_cal_cosim.sv build/rtl/kit_cells.v
 	mkdir -p build/rtl
 	printf '+timescale+100ns/100ns\n' > build/rtl/cosim.cmd
 	iverilog -g2012 -Wall -c build/rtl/cosim.cmd -s snarl_cal_cosim -o $@ $^

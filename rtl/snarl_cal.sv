@@ -32,10 +32,12 @@ module snarl_cal #(
     // -------------------------------------------------------------------------
     logic clk;
 
-    snarl_cal_clock_gate gate (
-        .clk_in  (clk_ref),
-        .enable  (!done),
-        .clk_out (clk)
+    // The kit's clock-gating cell, so that synthesis keeps a cell the flow
+    // can time and every simulation runs the kit's own model of it.
+    sky130_fd_sc_hd__dlclkp_1 gate (
+        .CLK  (clk_ref),
+        .GATE (!done),
+        .GCLK (clk)
     );
 
     // -------------------------------------------------------------------------
@@ -161,23 +163,5 @@ module snarl_cal #(
                 end
             end
         end
-
-endmodule
-
-// -----------------------------------------------------------------------------
-// Latch-based clock gate
-// -----------------------------------------------------------------------------
-module snarl_cal_clock_gate (
-    input  logic clk_in,
-    input  logic enable,
-    output logic clk_out
-);
-
-    logic enable_latched;
-
-    always_latch
-        if (!clk_in) enable_latched = enable;
-
-    assign clk_out = clk_in & enable_latched;
 
 endmodule

@@ -17,6 +17,13 @@ BENCHES = {
 }
 
 
+@pytest.fixture(scope="module")
+def kit_cells(tmp_path_factory):
+    path = tmp_path_factory.mktemp("kit") / "kit_cells.v"
+    subprocess.run(["python3", str(ROOT / "rtl" / "kit_cells.py"), str(path)], check=True)
+    return path
+
+
 def figures(output):
     found = {}
     for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.MULTILINE):
@@ -27,14 +34,14 @@ def figures(output):
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
-def test_bench(bench, tmp_path):
+def test_bench(bench, tmp_path, kit_cells):
     # The logic has no delays, so the default time unit only quiets Icarus.
     command_file = tmp_path / "timescale.cmd"
     command_file.write_text("+timescale+1ns/1ps\n")
     image = tmp_path / f"{bench}.vvp"
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-c", str(command_file), "-s", bench, "-o", str(image),
-         str(ROOT / "rtl" / "snarl_cal.sv"), str(CASES / "cal_harness.sv"),
+         str(ROOT / "rtl" / "snarl_cal.sv"), str(kit_cells), str(CASES / "cal_harness.sv"),
          str(CASES / f"{bench}.sv")],
         capture_output=True, text=True)
     assert compile_run.returncode == 0, compile_run.stderr
