@@ -5,34 +5,36 @@
 `timescale 1ns/1ps
 
 module snarl_period #(
+    // Defaults are the tt fit of the model bench on the extracted core
+    // (signoff sim signoff/snarl.toml model --corner tt).
     // resistor DAC at the fit temperature
     parameter real T_FIT_C = 27.0,
-    parameter real R_BASE  = 1.176e6,     // ohm, base and TC trim section
-    parameter real TC_BASE = 600.0e-6,    // 1/C
-    parameter real R_SEG0  = 28.0e3,      // ohm, segment of bit k
-    parameter real R_SEG1  = 56.0e3,
-    parameter real R_SEG2  = 112.0e3,
-    parameter real R_SEG3  = 224.0e3,
-    parameter real R_SEG4  = 448.0e3,
-    parameter real R_SEG5  = 896.0e3,
-    parameter real TC_SEG  = 600.0e-6,    // 1/C
-    parameter real R_SW0   = 0.0,         // ohm, closed switch of bit k
-    parameter real R_SW1   = 0.0,
-    parameter real R_SW2   = 0.0,
-    parameter real R_SW3   = 0.0,
-    parameter real R_SW4   = 0.0,
-    parameter real R_SW5   = 0.0,
-    parameter real TC_SW   = 3.0e-3,      // 1/C
+    parameter real R_BASE  = 1.1777e6,    // ohm, base and TC trim section
+    parameter real TC_BASE = 664.6e-6,    // 1/C
+    parameter real R_SEG0  = 27.968e3,    // ohm, segment of bit k
+    parameter real R_SEG1  = 55.968e3,
+    parameter real R_SEG2  = 111.96e3,
+    parameter real R_SEG3  = 223.94e3,
+    parameter real R_SEG4  = 447.89e3,
+    parameter real R_SEG5  = 895.78e3,
+    parameter real TC_SEG  = 560.4e-6,    // 1/C
+    parameter real R_SW0   = 378.2,       // ohm, closed switch of bit k
+    parameter real R_SW1   = 378.2,
+    parameter real R_SW2   = 378.2,
+    parameter real R_SW3   = 378.2,
+    parameter real R_SW4   = 378.2,
+    parameter real R_SW5   = 378.2,
+    parameter real TC_SW   = 4.529e-3,    // 1/C
 
     // capacitor array and comparator
-    parameter real C_INT   = 10.6e-12,    // F
+    parameter real C_INT   = 10.585e-12,  // F
     parameter real A_RC    = 1.007,       // ramp time over R*C
-    parameter real C0      = 38.0e-15,    // F, CG output node
-    parameter real K_CMP   = 1.257,       // kappa*tau1 over R*sqrt(C0*C/VT)
+    parameter real C0      = 31.66e-15,   // F, CG output node
+    parameter real K_CMP   = 1.3765,      // kappa*tau1 over R*sqrt(C0*C/VT)
 
     // buffer and reset
-    parameter real K_BUF   = 2.88e-11,    // s*K/ohm, tau_buf*T/R
-    parameter real TAU_RST = 0.988e-6     // s, clock pulse
+    parameter real K_BUF   = 2.8751e-11,  // s*K/ohm, tau_buf*T/R
+    parameter real TAU_RST = 0.9882e-6    // s, clock pulse
 ) (
     input  logic [5:0] code,
     input  real        temp_c,
