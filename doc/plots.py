@@ -3,7 +3,9 @@
 # =============================================================================
 
 import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -20,6 +22,7 @@ from snarl.waveform import read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "snarl" / "spec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNER_TEMPS = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 70.0}
 TEMPERATURES = {"m20": -20.0, "2p5": 2.5, "27": 27.0, "47p5": 47.5, "70": 70.0}
 
 
@@ -88,6 +91,65 @@ def calibration_trace(target):
     fig.savefig(target)
 
 
+def model_parameters(values, temp):
+    """Overrides of snarl_period from the figures that the model bench prints."""
+    params = {"T_FIT_C": temp, "R_BASE": values["r_base_ohm"],
+              "TC_BASE": values["tc_base_ppm"] * 1e-6, "TC_SEG": values["tc_seg_ppm"] * 1e-6,
+              "TC_SW": values["tc_sw_ppm"] * 1e-6, "C_INT": values["c_int_pf"] * 1e-12,
+              "A_RC": values["a_rc"], "C0": values["c0_ff"] * 1e-15, "K_CMP": values["k_cmp"],
+              "K_BUF": values["k_buf_s_k_per_ohm"], "TAU_RST": values["tau_rst_us"] * 1e-6}
+    for k in range(6):
+        params[f"R_SEG{k}"] = values[f"r_seg{k}_ohm"]
+        params[f"R_SW{k}"] = values[f"r_sw{k}_ohm"]
+    return params
+
+
+def model_curve(params, temp):
+    """Period in us at every code, from the SystemVerilog model in Icarus."""
+    overrides = ", ".join(f".{name}({value:.9g})" for name, value in params.items())
+    bench = f"""`timescale 1ns/1ps
+module curve;
+    logic clk;
+    snarl_period #({overrides}) dut (.code(6'd0), .temp_c({temp}), .r_scale(1.0), .run(1'b0), .clk(clk));
+    initial for (int c = 0; c < 64; c++) $display("%0d %.6f", c, 1e6 * dut.period_s(c[5:0], {temp}, 1.0));
+endmodule
+"""
+    with tempfile.TemporaryDirectory() as work:
+        source = Path(work) / "curve.sv"
+        source.write_text(bench)
+        image = Path(work) / "curve.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source),
+                        str(ROOT / "model" / "snarl_period.sv")], check=True)
+        output = subprocess.run(["vvp", "-n", str(image)], check=True,
+                                capture_output=True, text=True).stdout
+    rows = re.findall(rf"^(\d+) ({NUMBER})$", output, re.MULTILINE)
+    if len(rows) != 64:
+        raise ValueError("the model printed no period for some codes")
+    return [float(value) for _, value in rows]
+
+
+def period_against_code(target):
+    fig, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for corner in CORNERS:
+        values = figures(SPEC / "model" / corner / "command.log")
+        temp = CORNER_TEMPS[corner]
+        line, = axes.plot(range(64), model_curve(model_parameters(values, temp), temp),
+                          label=f"{corner}, model (error {values['error_pct']:.2f} %)")
+        codes = [8, 28, 56]
+        axes.plot(codes, [values[f"period_transistor_us_c{c}"] for c in codes], marker="o",
+                  linestyle="none", color=line.get_color())
+    axes.axhline(1e6 / 32768, color="grey", linewidth=0.8)
+    axes.set_xlabel("Code")
+    axes.set_ylabel("Period (us)")
+    axes.set_title("Period against code: model (lines), transistors (dots), extracted core",
+                   fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
 if __name__ == "__main__":
     frequency_against_temperature(ROOT / "doc" / "freq_vs_temp.png")
     calibration_trace(ROOT / "doc" / "calibration_tt.png")
+    period_against_code(ROOT / "doc" / "period_vs_code.png")
