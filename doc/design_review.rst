@@ -89,8 +89,9 @@ The findings are listed in the following table, most serious first.
      - medium
      - Switches of W=5, L=0.5 hold the five switches of the 31 to 32 carry
        at 0.064 of a unit at ss_cold, and the worst DNL is 0.072 LSB. The
-       model, when built, takes R(code) from the DAC bench.
-     - DAC bench (rows dac_dnl and dac_monotonic), calibrated
+       model bench measures the closed-switch resistance at each corner
+       and the model adds it for every low bit.
+     - DAC bench (rows dac_dnl and dac_monotonic), calibrated, model
    * - 7
      - A 9-bit counter wraps at ss_cold, and a missing reference clock gives
        counts of zero, so the search runs to code 63.
@@ -110,8 +111,8 @@ The findings are listed in the following table, most serious first.
        calibration does not remove.
      - low
      - Long PMOS mirror in moderate inversion. A make target records the box
-       TC of the mismatch samples.
-     - make target (pending)
+       TC of the mismatch samples. Two of six samples exceed 300 ppm/C.
+     - make mismatch (run; tc-mismatch-spread on the pending list)
    * - R2-1
      - rst_n released 20 us after the ramp on an ss_cold part whose
        oscillator starts late ends the search through the 2048-cycle

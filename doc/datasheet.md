@@ -102,7 +102,45 @@ The DAC figures are listed in the following table (dac bench, signoff run of sig
 
 The last row is why the TC bits must be set before calibration. The kit's resistor corners move the two films by different amounts, so a TC bit keeps the resistance only at nominal sheet resistance.
 
-## 7. Layout
+## 8. Period model
+
+model/snarl_period.sv is a real-number SystemVerilog model of the timer. It is used where a transistor run would be too long, and it is the oscillator of the logic bench (Section 7). The period is the sum of the ramp time, the comparator delay, the buffer delay and the reset pulse.
+
+    period(code, T) = A_RC·R·C + K_CMP·R·sqrt(C0·C/VT) + K_BUF·R/T + TAU_RST
+
+    R(code, T) = R_BASE·(1 + TC_BASE·dT) + sum over bits k of
+                 R_SEGk·(1 + TC_SEG·dT) when bit k is high, R_SWk·(1 + TC_SW·dT) when it is low
+
+Here dT is the temperature less the fit temperature, VT = kT/q, and T is in kelvin in the buffer term. The ramp and the reference both scale with the bias current, so the ramp time is R·C. The comparator delay is the time that the integrating common-gate stage takes to slew its output node C0 on a ramp of slope I/C, and I = Vr/R with Vr proportional to VT, which gives the R·sqrt(C0·C/VT) dependence. The buffer runs on mirrored PTAT currents. The reset pulse changes little with the code or the corner and is taken as a constant. Each period takes the code present at the end of the reset pulse.
+
+The parameters come from block benches run by the model bench at the same corner, on the extracted core (`signoff sim signoff/snarl.toml model`, a command bench, which continuous integration runs as part of the signoff run). The DAC is simulated alone at codes 0, 1, 2, 4, 8, 16, 32 and 63 at the corner temperature and 20 C above it, which gives the base, each segment, the closed-switch resistance and the TC of each. The capacitor array is charged by a 10 nA ramp. The comparator is run in the timer at code 28, with and without 30 fF more on the common-gate output, which gives kappa·tau1, C0 (from the square-root law), the buffer delay and the reset pulse. The model is then run in Icarus at codes 8, 28 and 56 and compared with the transistor timer at the same codes. Only code 28 enters the fit, so codes 8 and 56 test the model.
+
+The fitted parameters are listed in the following table (model bench at each corner, `signoff sim signoff/snarl.toml model --corner CORNER`). The segment of bit k is 2^k times that of bit 0 within 0.1 %.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R_BASE (Mohm) | 1.178 | 1.307 | 1.045 |
+| R_SEG0 (kohm) | 27.97 | 30.80 | 24.80 |
+| R_SW, each closed switch (ohm) | 378 | 363 | 392 |
+| TC_BASE, TC_SEG, TC_SW (ppm/C) | 665, 560, 4529 | 585, 466, 5289 | 716, 564, 3959 |
+| C_INT (pF) | 10.59 | 11.90 | 9.35 |
+| A_RC | 1.007 | 0.980 | 1.029 |
+| C0 (fF) | 31.7 | 31.4 | 31.9 |
+| K_CMP | 1.377 | 1.471 | 1.292 |
+| K_BUF (s·K/ohm) | 2.88e-11 | 3.37e-11 | 1.46e-11 |
+| TAU_RST (us) | 0.988 | 0.984 | 0.926 |
+
+The model and the transistors are compared in the following table. The limit of the specification is 1 % at three codes at each corner.
+
+| Corner | Model at codes 8, 28, 56 (us) | Transistors at codes 8, 28, 56 (us) | Worst error (%) |
+|---|---|---|---|
+| tt | 23.038, 31.821, 44.134 | 22.863, 31.823, 44.321 | 0.76 |
+| ss_cold | 28.788, 39.793, 55.218 | 28.623, 39.810, 55.459 | 0.58 |
+| ff_hot | 18.069, 24.891, 34.456 | 17.917, 24.877, 34.564 | 0.85 |
+
+The error has the same shape at every corner. The model is 0.7 to 0.9 % long at code 8 and 0.2 to 0.4 % short at code 56, so the transistor period grows slightly faster than R. The comparator delay and the buffer delay are taken at code 28 and scaled by R, and the margin to the limit is 0.15 % at ff_hot. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
+
+## 9. Layout
 
 snarl_core (bias generator, amplifier, comparator and reset switch) is drawn in Magic by layout/snarl_core.tcl, which places the kit's device generators from one size table and wires them by coordinates. `make layout` builds the GDS from the script. The cell measures about 298 x 84 um (bounding box of 25 071 um2, signoff run of signoff/core.toml), and is shown in doc/snarl_core_layout.png (made by doc/layout_plot.py). The DAC, the capacitor array and the buffer are not drawn.
 
@@ -126,7 +164,7 @@ The sign-off of the drawn core is listed in the following table (signoff run of 
 | Bias loop phase margin on the extracted core | at least 45 degrees at tt, ss_cold and ff_hot |
 | Planted layout fault (M4b wired as a third unit of M6) | caught by LVS |
 
-## 8. Corner crossings and mismatch
+## 10. Corner crossings and mismatch
 
 The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml). ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. The results are listed in the following table.
 
@@ -156,6 +194,6 @@ The period spread over fixed-seed mismatch samples is 6.5 % at tt, against the 1
 
 Two of the six samples exceed the 300 ppm/C of the specification before TC trim. The TC bits span about ±95 ppm/C, so they cannot bring such a part back. This stands on the pending list.
 
-## 9. Open items
+## 11. Open items
 
 The items that are not met or not built yet are kept in the sign-off's pending list (signoff/pending), each with its reason. The main ones are the period model and its rows, the logic's self-checking bench and its OpenROAD flow, the period spread under mismatch (comparator_mismatch, 6.5 % against 1.5 %) and the box TC of mismatch samples, which exceeds 300 ppm/C in two of six samples.
