@@ -1,0 +1,109 @@
+# =============================================================================
+# logic.py  Icarus benches of the calibration logic
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# -----------------------------------------------------------------------------
+# Benches and the figures each must print
+# -----------------------------------------------------------------------------
+BENCHES = {
+    "logic_tb":       ("cases", "failures", "worst_error_pct", "worst_done_periods"),
+    "logic_reset_tb": ("reset_unknowns", "failures"),
+}
+
+SOURCES = (ROOT / "rtl" / "snarl_cal.sv", ROOT / "model" / "snarl_period.sv")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(output, names, where):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{where}: {name} printed {len(found)} times")
+        text = found[0].strip()
+        if not re.fullmatch(NUMBER, text):
+            raise BenchError(f"{where}: {name} = {text!r} is not a number")
+        values[name] = float(text)
+    return values
+
+
+def fail_lines(output):
+    return [line for line in output.splitlines() if line.startswith("FAIL")]
+
+
+def finished(output):
+    return re.search(r"\$finish called", output) is not None
+
+
+# -----------------------------------------------------------------------------
+# Compile and run
+# -----------------------------------------------------------------------------
+def run_bench(bench, folder, kit_cells, command_file):
+    image = folder / f"{bench}.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-c", str(command_file), "-s", bench, "-o", str(image),
+         *map(str, SOURCES), str(kit_cells), str(ROOT / "benches" / f"{bench}.sv")],
+        capture_output=True, text=True)
+    (folder / f"{bench}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0:
+        raise BenchError(f"{bench}: compile failed\n{compile_run.stderr}")
+
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{bench}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{bench}: run failed\n{run.stderr}")
+    if not finished(run.stdout):
+        raise BenchError(f"{bench}: the bench did not reach its end")
+    return run.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    kit_cells = folder / "kit_cells.v"
+    subprocess.run([sys.executable, str(ROOT / "rtl" / "kit_cells.py"), str(kit_cells)], check=True)
+
+    # The logic has no delays, so the default time unit only quiets Icarus.
+    command_file = folder / "timescale.cmd"
+    command_file.write_text("+timescale+1ns/1ps\n")
+
+    results = {}
+    failed = []
+    for bench, names in BENCHES.items():
+        output = run_bench(bench, folder, kit_cells, command_file)
+        results[bench] = figures(output, names, bench)
+        failed += fail_lines(output)
+        if results[bench]["failures"] != len(fail_lines(output)):
+            raise BenchError(f"{bench}: failures = {results[bench]['failures']:.0f} "
+                             f"against {len(fail_lines(output))} FAIL lines")
+
+    for line in failed:
+        print(line)
+    main_bench = results["logic_tb"]
+    print(f"failures = {sum(r['failures'] for r in results.values()):.0f}")
+    print(f"worst_error_pct = {main_bench['worst_error_pct']:.3f}")
+    print(f"worst_done_periods = {main_bench['worst_done_periods']:.2f}")
+    print(f"cases = {main_bench['cases']:.0f}")
+    print(f"reset_unknowns = {results['logic_reset_tb']['reset_unknowns']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

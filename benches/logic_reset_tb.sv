@@ -1,0 +1,132 @@
+// =============================================================================
+// logic_reset_tb.sv  Calibration logic outputs after reset
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module logic_reset_tb;
+
+    localparam real REF_NS     = 250.0;
+    localparam real NOMINAL_NS = 1.0e9 / 32768.0;
+
+    // rst_n starts unknown, so that its fall to 0 is an edge that the
+    // asynchronous reset sees, as on the part at power-up.
+    logic rst_n;
+    logic run     = 1'b0;
+    real  r_scale = 0.9;
+    real  temp_c  = 27.0;
+
+    // -------------------------------------------------------------------------
+    // Two parts: the cold one gets clk_ref only after reset is asserted
+    // -------------------------------------------------------------------------
+    logic       cold_ref = 1'b0, warm_ref = 1'b0;
+    logic       cold_run = 1'b0;
+    logic       cold_osc, warm_osc;
+    logic [5:0] cold_code, warm_code;
+    logic       cold_done, warm_done, cold_fail, warm_fail;
+
+    always #(REF_NS / 2.0) cold_ref = cold_run & ~cold_ref;
+    always #(REF_NS / 2.0) warm_ref = ~warm_ref;
+
+    snarl_period cold_model (.code(cold_code), .temp_c, .r_scale, .run, .clk(cold_osc));
+    snarl_period warm_model (.code(warm_code), .temp_c, .r_scale, .run, .clk(warm_osc));
+
+    snarl_cal cold (.clk_ref(cold_ref), .rst_n, .clk_osc(cold_osc),
+                    .code(cold_code), .done(cold_done), .fail(cold_fail));
+    snarl_cal warm (.clk_ref(warm_ref), .rst_n, .clk_osc(warm_osc),
+                    .code(warm_code), .done(warm_done), .fail(warm_fail));
+
+    // -------------------------------------------------------------------------
+    // Sampling
+    // -------------------------------------------------------------------------
+    int unknowns = 0;
+    int failures = 0;
+
+    function automatic int unknown_bits(input logic [7:0] value);
+        unknown_bits = 0;
+        foreach (value[k])
+            if (value[k] !== 1'b0 && value[k] !== 1'b1) unknown_bits++;
+    endfunction
+
+    task automatic check(input bit ok, input string name);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", name);
+        end
+    endtask
+
+    // Every sample counts the unknown output bits of both parts; `expect_reset`
+    // also checks the reset values, code 32 with done and fail low.
+    task automatic sample(input string name, input bit expect_reset);
+        int found;
+        found = unknown_bits({cold_code, cold_done, cold_fail})
+              + unknown_bits({warm_code, warm_done, warm_fail});
+        unknowns += found;
+        if (found != 0)
+            $display("FAIL %s: %0d unknown bits, cold %b %b %b, warm %b %b %b", name, found,
+                     cold_code, cold_done, cold_fail, warm_code, warm_done, warm_fail);
+        failures += found != 0;
+        if (expect_reset) begin
+            check(cold_code === 6'd32 && cold_done === 1'b0 && cold_fail === 1'b0,
+                  $sformatf("%s: cold part code %0d, done %b, fail %b", name, cold_code,
+                            cold_done, cold_fail));
+            check(warm_code === 6'd32 && warm_done === 1'b0 && warm_fail === 1'b0,
+                  $sformatf("%s: warm part code %0d, done %b, fail %b", name, warm_code,
+                            warm_done, warm_fail));
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+    initial begin
+        // reset asserted, cold part unclocked
+        #(100.0);
+        rst_n = 1'b0;
+        #(10.0);
+        sample("reset_asserted_10ns", 1'b1);
+        #(10.0e3);
+        sample("reset_asserted_10us", 1'b1);
+
+        cold_run = 1'b1;
+        #(20.0 * REF_NS);
+        sample("reset_held_clocked", 1'b1);
+
+        // release with clk_osc low
+        rst_n = 1'b1;
+        #(10.0);
+        sample("released_10ns", 1'b1);
+        #(1.0e3);
+        sample("released_1us", 1'b1);
+        #(100.0e3);
+        sample("released_100us", 1'b1);
+        #(300.0e3);
+        sample("released_400us", 1'b1);
+
+        // oscillator running
+        run = 1'b1;
+        repeat (100) begin
+            #(20.0e3);
+            sample($sformatf("running_%0.0fus", $realtime / 1.0e3), 1'b0);
+        end
+        check(cold_done === 1'b1 && cold_fail === 1'b0, "running: cold part calibrated");
+        check(warm_done === 1'b1 && warm_fail === 1'b0, "running: warm part calibrated");
+
+        // reset asserted again with clk_ref running and the clock gate closed
+        rst_n = 1'b0;
+        #(10.0);
+        sample("reset_after_done_10ns", 1'b1);
+        #(10.0e3);
+        sample("reset_after_done_10us", 1'b1);
+        rst_n = 1'b1;
+        #(2.0e6);
+        sample("recalibrated", 1'b0);
+        check(cold_done === 1'b1 && cold_fail === 1'b0, "recalibrated: cold part calibrated");
+        check(warm_done === 1'b1 && warm_fail === 1'b0, "recalibrated: warm part calibrated");
+
+        $display("reset_unknowns = %0d", unknowns);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
