@@ -8,7 +8,6 @@ module logic_tb;
 
     localparam real REF_NS       = 250.0;                // 4 MHz
     localparam real NOMINAL_NS   = 1.0e9 / 32768.0;
-    localparam real KEEP_COUNT   = 488.5;                // four periods, in REF_NS
     localparam real COUNT_MARGIN = 0.1;
     localparam real MAX_ERROR    = 1.5;                  // %
     localparam real MAX_PERIODS  = 40.0;                 // nominal periods to done
@@ -156,6 +155,10 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
+    // Four periods of 488.5 reference cycles are the keep threshold of a window
+    // that counts every cycle. A window count cleared to 0 on its first edge
+    // is one below that and moves the threshold a count higher, so both get cases.
+    real keep_counts[2]  = '{488.5, 489.5};
     int  reset_bits[2]   = '{3, 1};
     real late_us[5]      = '{100.0, 300.0, 400.0, 600.0, 1000.0};
     real phase_starts[2] = '{1.02, 0.78};
@@ -174,19 +177,20 @@ module logic_tb;
         end
 
         // each code's keep threshold
-        for (int value = 0; value < 64; value++)
-            for (int side = 0; side < 2; side++) begin
-                real ratio;
-                count = KEEP_COUNT + (side == 0 ? -COUNT_MARGIN : COUNT_MARGIN);
-                scale = scale_for(value, count * REF_NS / 4.0);
-                ratio = period_ns(32, scale) / NOMINAL_NS;
-                if (ratio >= 0.75 && ratio <= 1.25) begin
-                    name = $sformatf("threshold_code%0d_%s_start_%0.4f", value,
-                                     side == 0 ? "below" : "above", ratio);
-                    start(scale);
-                    check_calibration(name, release_time, 1'b1);
+        foreach (keep_counts[level])
+            for (int value = 0; value < 64; value++)
+                for (int side = 0; side < 2; side++) begin
+                    real ratio;
+                    count = keep_counts[level] + (side == 0 ? -COUNT_MARGIN : COUNT_MARGIN);
+                    scale = scale_for(value, count * REF_NS / 4.0);
+                    ratio = period_ns(32, scale) / NOMINAL_NS;
+                    if (ratio >= 0.75 && ratio <= 1.25) begin
+                        name = $sformatf("threshold_%0.1f_code%0d_%s_start_%0.4f", keep_counts[level],
+                                         value, side == 0 ? "below" : "above", ratio);
+                        start(scale);
+                        check_calibration(name, release_time, 1'b1);
+                    end
                 end
-            end
 
         // targets outside the code range
         start(scale_for(0, 1.10 * NOMINAL_NS));
