@@ -20,8 +20,6 @@ BENCHES = {
     "logic_reset_tb": ("reset_unknowns", "failures"),
 }
 
-SOURCES = (ROOT / "rtl" / "snarl_cal.sv", ROOT / "model" / "snarl_period.sv")
-
 
 class BenchError(Exception):
     pass
@@ -55,7 +53,8 @@ def run_bench(bench, folder, kit_cells, command_file):
     image = folder / f"{bench}.vvp"
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-c", str(command_file), "-s", bench, "-o", str(image),
-         *map(str, SOURCES), str(kit_cells), str(ROOT / "benches" / f"{bench}.sv")],
+         str(ROOT / "rtl" / "snarl_cal.sv"), str(kit_cells), str(ROOT / "model" / "snarl_period.sv"),
+         str(ROOT / "benches" / f"{bench}.sv")],
         capture_output=True, text=True)
     (folder / f"{bench}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0:

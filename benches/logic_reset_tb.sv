@@ -76,6 +76,13 @@ module logic_reset_tb;
         end
     endtask
 
+    // A hung case ends the run without figures, so the bench is seen to fail.
+    initial begin
+        #(50.0e6);
+        $display("FAIL watchdog: no end after 50 ms of simulated time");
+        $finish;
+    end
+
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------

@@ -152,6 +152,13 @@ module logic_tb;
         check(fail_time == done_time, name, {what, ", fail rises with done"});
     endtask
 
+    // A hung case ends the run without figures, so the bench is seen to fail.
+    initial begin
+        #(2.0e9);
+        $display("FAIL watchdog: no end after 2 s of simulated time");
+        $finish;
+    end
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
