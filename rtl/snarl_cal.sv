@@ -136,8 +136,10 @@ module snarl_cal #(
 
             if (osc_edge) begin
                 if (edges == 3'd0) begin
+                    // The detecting cycle is the window's first, so the
+                    // count at the closing edge is the cycles between them.
                     edges <= 3'd1;
-                    count <= 10'd0;
+                    count <= 10'd1;
                 end else if (edges != 3'd4) begin
                     edges <= edges + 3'd1;
                 end else begin
