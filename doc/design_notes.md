@@ -49,6 +49,7 @@ Each design failure met while building the first circuit is kept here with its c
 |---|---|---|
 | A part whose count at code 32 lay just above 488 ended the search at code 32, 2.2 to 2.4 % from the target, with fail low, when rst_n was released during a clock pulse (Icarus case cal_release_phase, 62 of 485 cases failed). | The clk_osc synchroniser reset to zero, so a pulse already high at reset release looked like a rising edge. The first window then started late and counted up to 12 cycles short, and bit 5 was kept. | The synchroniser resets high, so a level already high is no edge. The case now has no failure and a worst error of 0.55 %. |
 | A target between codes 0 and 1 but nearer to code 1 was given code 0, 1.6 to 2.1 % off, with fail low (Icarus case cal_all_dropped, 22 of 165 cases failed). | When every trial is dropped, code 0 is never measured and the logic applied it without comparing it with code 1. | Code 1 is applied when its count lies within half a step (LOW_STEP/2, 5.5 counts) above 488. A window at code 0 was not added, because on a part this slow it would push done past 40 periods. The case now has no failure and a worst error of 1.16 %. |
+| The window count read one cycle less than the reference cycles between its first and last clk_osc edge, so a code was kept up to a true count of about 489.5 and the nearer-code choice aimed at 489 rather than 488.3 (logic bench, 301 cases, all within the limits, worst error 0.69 %). | The counter was cleared to 0 on the cycle that detected the first edge and counted only the cycles after it. | The detecting cycle counts as the first, so the count is loaded with 1. The logic bench then gives a worst error of 0.83 % and done within 32.2 periods (`signoff sim signoff/snarl.toml logic`). The larger worst error is one count of quantisation in the other direction. |
 | A bias that never settled met the bias_start row, and a clock that ran ten periods and stopped was reported as settled. | An unsettled record was reported with its length after the ramp, which was exactly the 1 ms limit, and settling was judged only over the edges found. | Both start-up post scripts call one function (snarl/startup.py). It fails a record whose last edge lies more than two periods before its end, refuses a record too short to exceed the limit, and the bias_start record now runs 1.2 ms past the ramp. |
 
 ## 6. Layout and extraction
