@@ -1,0 +1,50 @@
+# =============================================================================
+# config.mk  ORFS settings for the calibration logic
+# =============================================================================
+
+FLOW_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# -----------------------------------------------------------------------------
+# Design
+# -----------------------------------------------------------------------------
+export DESIGN_NAME     = snarl_cal
+export DESIGN_NICKNAME = snarl_cal
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(ROOT_DIR)/rtl/snarl_cal.sv
+export SDC_FILE      = $(ROOT_DIR)/flow/constraint.sdc
+export SNARL_SDC     = $(SDC_FILE)
+
+# -----------------------------------------------------------------------------
+# Synthesis
+# -----------------------------------------------------------------------------
+# ORFS reads the SDC period as picoseconds, so give the 250 ns clock here.
+export ABC_CLOCK_PERIOD_IN_PS = 250000
+export ABC_AREA               = 1
+export SYNTH_HIERARCHICAL     = 0
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+# The flow repairs against one slow and one fast view. The bench also times
+# ss_100C_1v60 afterwards, which brackets the hot end of the range.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# -----------------------------------------------------------------------------
+# Floorplan and placement
+# -----------------------------------------------------------------------------
+export DIE_AREA   = 0 0 100 100
+export CORE_AREA  = 5 5 95 95
+export PLACE_DENSITY = 0.45
+
+# -----------------------------------------------------------------------------
+# Timing repair
+# -----------------------------------------------------------------------------
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(ROOT_DIR)/flow/post_cts.tcl
