@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout cal test signoff check crossings mismatch schematic plots layout-plot clean
+.PHONY: all setup rtl layout flow cal test signoff check crossings mismatch schematic plots layout-plot clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ layout:
 	  < /dev/null > build/layout/magic.log 2>&1
 	@grep "^snarl_core bounding box" build/layout/magic.log
 	@test -s build/layout/snarl_core.gds || { cat build/layout/magic.log; exit 1; }
+
+# place and route of the calibration logic in the stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 # -----------------------------------------------------------------------------
 # Main run: calibration at the typical corner
