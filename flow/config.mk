@@ -37,9 +37,15 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-export DIE_AREA   = 0 0 100 100
-export CORE_AREA  = 5 5 95 95
+export DIE_AREA      = 0 0 100 100
+export CORE_AREA     = 5 5 95 95
 export PLACE_DENSITY = 0.45
+
+export PRE_RESIZE_TCL        = $(ROOT_DIR)/flow/tie_padding.tcl
+export PRE_DETAIL_PLACE_TCL  = $(ROOT_DIR)/flow/tie_padding.tcl
+export PRE_CTS_TCL           = $(ROOT_DIR)/flow/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(ROOT_DIR)/flow/tie_padding.tcl
+export PRE_FILLCELL_TCL      = $(ROOT_DIR)/flow/tie_padding.tcl
 
 # -----------------------------------------------------------------------------
 # Timing repair
