@@ -28,8 +28,8 @@ export SYNTH_HIERARCHICAL     = 0
 # -----------------------------------------------------------------------------
 # Corners
 # -----------------------------------------------------------------------------
-# The flow repairs against one slow and one fast view. The bench also times
-# ss_100C_1v60 afterwards, which brackets the hot end of the range.
+# The flow repairs against one slow and one fast view. At 1.6 V the cold slow
+# view is the slower one, and the bench times ss_100C_1v60 as well.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
