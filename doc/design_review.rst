@@ -99,13 +99,14 @@ The findings are listed in the following table, most serious first.
      - 10-bit saturating counter. Without clk_ref no flip-flop runs, so done
        stays low and the code stays at 32. fail rises for a target out of
        range or a stopped clk_osc.
-     - logic bench (pending)
+     - logic bench (cases of a missing clk_ref, a stopped and a missing
+       clk_osc, and targets outside the code range)
    * - 8
      - Flip-flops clocked by clk_osc keep toggling after done, about 50 nW.
      - low
      - Every flip-flop is on clk_ref behind a clock gate that closes with
-       done.
-     - flow power report (pending)
+       done. The gate is the kit's clock-gating cell, which the flow times.
+     - flow bench (leakage of the routed logic, clock-gating cell count)
    * - 9
      - A CG offset of 0.5 mV adds about 70 ppm/C of TC per sigma, which
        calibration does not remove.
@@ -141,7 +142,8 @@ The first circuit was reviewed by reading its netlists, benches, logic and
 measurement code, by running the benches at corners beyond the three of
 continuous integration and with more fixed-seed mismatch samples, and by
 running the logic in Icarus around a behavioural oscillator. The repairs
-(C1 to C5) and findings (C6 to C11) are listed in the following table. The
+(C1 to C5) and findings (C6 to C11) are listed in the following table,
+with C12, which the logic bench around the period model found later. The
 figures in the fix column come from the signoff run of signoff/snarl.toml
 on the extracted core unless another run is named.
 
@@ -228,14 +230,16 @@ on the extracted core unless another run is named.
      - The clk_osc synchroniser resets high, so a level already high is no
        edge. 485 release phases give no failure and a worst error of
        0.55 %.
-     - Icarus case tests/cases/cal_release_phase.sv (tests/test_cal_logic.py)
+     - Icarus case tests/cases/cal_release_phase.sv (tests/test_cal_logic.py);
+       logic bench, 82 release phases around the clock pulse
    * - C9
      - An all-dropped search applied code 0 without measuring it, so a
        target nearer code 1 was missed by 1.6 to 2.1 %.
      - medium
      - Code 1 is applied when its count lies within half a step above 488.
        165 cases give no failure and a worst error of 1.16 %.
-     - Icarus case tests/cases/cal_all_dropped.sv (tests/test_cal_logic.py)
+     - Icarus case tests/cases/cal_all_dropped.sv (tests/test_cal_logic.py);
+       logic bench, target below code 0
    * - C10
      - The start-up measurement accepted a clock that ran ten periods and
        stopped.
@@ -251,3 +255,11 @@ on the extracted core unless another run is named.
        The extracted core keeps at least 50.6 degrees at the three
        corners and 48.8 degrees at the crossings.
      - pdamp_loop bench in signoff/snarl.toml and signoff/core.toml
+   * - C12
+     - The window count read one cycle less than the reference cycles
+       between the window's edges, so the search aimed at 489 counts
+       rather than 488.3, about 0.15 % long in period.
+     - low
+     - The cycle that detects the first edge is counted. The logic bench
+       gives a worst error of 0.83 % over 301 cases.
+     - logic bench (rows logic_bench and logic_converge)

@@ -102,6 +102,33 @@ The DAC figures are listed in the following table (dac bench, signoff run of sig
 
 The last row is why the TC bits must be set before calibration. The kit's resistor corners move the two films by different amounts, so a TC bit keeps the resistance only at nominal sheet resistance.
 
+## 7. Calibration logic
+
+snarl_cal is synthesisable SystemVerilog (rtl/snarl_cal.sv). All 68 flip-flops run on clk_ref. The search registers are clocked through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), which closes when done rises, so after calibration only the leakage of the logic remains. Every simulation of the logic, in ngspice through d_cosim and in Icarus, runs the kit's functional model of that cell, which rtl/kit_cells.py extracts from the kit at build time.
+
+The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 301 cases. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Failed checks | 0 | LOGIC_FAILURES |
+| Worst calibrated error on the model (%) | 1.5 | LOGIC_ERROR |
+| Worst periods from reset release to done, in nominal periods | 40 | LOGIC_DONE |
+| Unknown output bits after reset | 0 | LOGIC_UNKNOWNS |
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh (`signoff sim signoff/snarl.toml flow`, benches/flow.py). The flow repairs against the ss_n40C_1v60 and ff_n40C_1v95 views. The bench times the routed design with its extracted parasitics in OpenSTA with each view loaded alone, and with ss_100C_1v60 as well, so that the slow views bracket -20 to 70 C at 1.6 V. The kit has no fast view at 2.0 V, and the 5 % early derate covers the 50 mV between 1.95 V and 2.0 V. rst_n and clk_osc are asynchronous inputs behind synchronisers and are not timed. The flow's own LVS step fails as installed, so LVS of the logic is not checked. The results are listed in the following table.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing violations | 0 | FLOW_VIOLATIONS |
+| Worst setup slack, slow and fast views, 5 % derate (ns) | 0 | FLOW_SETUP |
+| Worst hold slack, slow and fast views, 5 % derate (ns) | 0 | FLOW_HOLD |
+| Clock-gating cells in the netlist, latch cells | 1, 0 | FLOW_GATES, 0 |
+| Standard cells (fill, tap and decap excluded) | | FLOW_CELLS |
+| Cell area (um2) | | FLOW_AREA |
+| Leakage at tt, 25 C, 1.8 V (nW) | | FLOW_LEAKAGE |
+
+The leakage is OpenSTA's report_power on the routed design with the typical view. It adds to the simulated power of the timer after done (Section 4), because d_cosim adds no power to the benches.
+
 ## 8. Period model
 
 model/snarl_period.sv is a real-number SystemVerilog model of the timer. It is used where a transistor run would be too long, and it is the oscillator of the logic bench (Section 7). The period is the sum of the ramp time, the comparator delay, the buffer delay and the reset pulse.
