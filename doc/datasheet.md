@@ -52,6 +52,7 @@ The characteristics are listed in the following table, as schematic / extracted.
 | Worst error over three mismatch samples (%) | 1.5 | not run / 0.72 | not run | not run |
 | Periods from reset release to done | 40 | 31.4 / 29.4 | 30.8 / 30.8 | 27.8 / 29.2 |
 | Power after done, reference clock stopped (nW) | 200 at tt (100 stretch) | 137.3 / 159.8 | 108.6 / 130.1 | 175.8 / 198.1 |
+| Leakage of the routed logic after done, OpenROAD flow (nW) | | 2.2 | not run | not run |
 | Clock pulse width (us) | 1.0 | 2.84 / 2.87 | 2.57 / 2.54 | 3.15 / 3.15 |
 | Box TC over -20 to 70 C after trim at 27 C (ppm/C) | 300 (120 stretch at tt) | 202.3 / 41.9 | 216.8 / 49.4 | 180.1 / 69.6 |
 | Frequency change over 1.6 to 2.0 V at 27 C (%) | 3 | 1.01 / 0.84 | 0.92 / 0.89 | 1.16 / 0.84 |
@@ -62,9 +63,9 @@ The characteristics are listed in the following table, as schematic / extracted.
 | Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | not run / 0.065 | not run | not run |
 | Period jitter, .noise estimate (ns rms) | reported | 28.8 / 21.0 | 33.7 / 26.0 | 24.7 / 16.9 |
 
-The box TC and the supply figure are rows on the extracted core. The power after done rose from 119 nW to 160 nW at tt because the amplifier inputs were widened for code-step settling on the extracted core (Section 5). It is within the 200 nW of the specification at tt, and it misses the 100 nW stretch. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
+The box TC and the supply figure are rows on the extracted core. The power after done rose from 119 nW to 160 nW at tt because the amplifier inputs were widened for code-step settling on the extracted core (Section 5). It is within the 200 nW of the specification at tt, and it misses the 100 nW stretch. The calibration logic adds its leakage, 2.2 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
 
-The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. Both are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
+The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 8). All three are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
 
 ## 5. Start-up and stability
 
@@ -106,26 +107,26 @@ The last row is why the TC bits must be set before calibration. The kit's resist
 
 snarl_cal is synthesisable SystemVerilog (rtl/snarl_cal.sv). All 68 flip-flops run on clk_ref. The search registers are clocked through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), which closes when done rises, so after calibration only the leakage of the logic remains. Every simulation of the logic, in ngspice through d_cosim and in Icarus, runs the kit's functional model of that cell, which rtl/kit_cells.py extracts from the kit at build time.
 
-The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 301 cases. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table.
+The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 301 cases. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table (logic bench of the signoff run of signoff/snarl.toml).
 
 | Figure | Limit | Result |
 |---|---|---|
-| Failed checks | 0 | LOGIC_FAILURES |
-| Worst calibrated error on the model (%) | 1.5 | LOGIC_ERROR |
-| Worst periods from reset release to done, in nominal periods | 40 | LOGIC_DONE |
-| Unknown output bits after reset | 0 | LOGIC_UNKNOWNS |
+| Failed checks | 0 | 0 |
+| Worst calibrated error on the model (%) | 1.5 | 0.83 |
+| Worst periods from reset release to done, in nominal periods | 40 | 32.2 |
+| Unknown output bits after reset | 0 | 0 |
 
-The logic goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh (`signoff sim signoff/snarl.toml flow`, benches/flow.py). The flow repairs against the ss_n40C_1v60 and ff_n40C_1v95 views. The bench times the routed design with its extracted parasitics in OpenSTA with each view loaded alone, and with ss_100C_1v60 as well, so that the slow views bracket -20 to 70 C at 1.6 V. The kit has no fast view at 2.0 V, and the 5 % early derate covers the 50 mV between 1.95 V and 2.0 V. rst_n and clk_osc are asynchronous inputs behind synchronisers and are not timed. The flow's own LVS step fails as installed, so LVS of the logic is not checked. The results are listed in the following table.
+The logic goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh (`signoff sim signoff/snarl.toml flow`, benches/flow.py). The flow repairs against the ss_n40C_1v60 and ff_n40C_1v95 views. The bench times the routed design with its extracted parasitics in OpenSTA with each view loaded alone, and with ss_100C_1v60 as well, so that the slow views bracket -20 to 70 C at 1.6 V. The kit has no fast view at 2.0 V, and the 5 % early derate covers the 50 mV between 1.95 V and 2.0 V. rst_n and clk_osc are asynchronous inputs behind synchronisers and are not timed. The flow's own LVS step fails as installed, so LVS of the logic is not checked. The results are listed in the following table (flow bench of the signoff run of signoff/snarl.toml). The hold slack at the fast view is small but positive, on top of 0.2 ns of clock uncertainty and the derate.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Routing violations | 0 | FLOW_VIOLATIONS |
-| Worst setup slack, slow and fast views, 5 % derate (ns) | 0 | FLOW_SETUP |
-| Worst hold slack, slow and fast views, 5 % derate (ns) | 0 | FLOW_HOLD |
-| Clock-gating cells in the netlist, latch cells | 1, 0 | FLOW_GATES, 0 |
-| Standard cells (fill, tap and decap excluded) | | FLOW_CELLS |
-| Cell area (um2) | | FLOW_AREA |
-| Leakage at tt, 25 C, 1.8 V (nW) | | FLOW_LEAKAGE |
+| Routing violations | 0 | 0 |
+| Worst setup slack, slow and fast views, 5 % derate (ns) | 0 | 196.19 (ss_n40C_1v60) |
+| Worst hold slack, slow and fast views, 5 % derate (ns) | 0 | 0.096 (ff_n40C_1v95) |
+| Clock-gating cells in the netlist, latch cells | 1, 0 | 1, 0 |
+| Standard cells (fill, tap and decap excluded) | | 541 |
+| Cell area (um2) | | 4353 |
+| Leakage at tt, 25 C, 1.8 V (nW) | | 2.2 |
 
 The leakage is OpenSTA's report_power on the routed design with the typical view. It adds to the simulated power of the timer after done (Section 4), because d_cosim adds no power to the benches.
 
@@ -223,4 +224,13 @@ Two of the six samples exceed the 300 ppm/C of the specification before TC trim.
 
 ## 11. Open items
 
-The items that are not met or not built yet are kept in the sign-off's pending list (signoff/pending), each with its reason. The main ones are the period model and its rows, the logic's self-checking bench and its OpenROAD flow, the period spread under mismatch (comparator_mismatch, 6.5 % against 1.5 %) and the box TC of mismatch samples, which exceeds 300 ppm/C in two of six samples.
+Every row of the specification is built. The items that are not met stand in the sign-off's pending list (signoff/pending), each with its reason, and are listed in the following table.
+
+| Item | Figure | Status |
+|---|---|---|
+| Period spread over 12 mismatch samples (comparator_mismatch) | 0.065 sigma/mean against 0.015, signoff run | Out of reach in this topology after the attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
+| Box TC of mismatch samples before TC trim | 325 and 407 ppm/C in two of six samples, make mismatch | The offset is a CTAT time and the TC bits span about ±95 ppm/C |
+| Power stretch row | 159.8 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing |
+| 4 MHz reference in the cal bench | a digital table that reaches only the logic | An analog clock through a bridge made each run about six times longer |
+
+`signoff run signoff/snarl.toml --release` ends in SIGNOFF OPEN. Every other row and the four planted faults pass, and comparator_mismatch stands as unmet and out of reach with its attempt records, so the timer is not signed off.
