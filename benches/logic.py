@@ -9,8 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from snarl.period import MeasurementError  # noqa: E402
+from snarl.sim import printed_figures as figures  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Benches and the figures each must print
@@ -19,23 +21,6 @@ BENCHES = {
     "logic_tb":       ("cases", "failures", "worst_error_pct", "worst_done_periods"),
     "logic_reset_tb": ("reset_unknowns", "failures"),
 }
-
-
-class BenchError(Exception):
-    pass
-
-
-def figures(output, names, where):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"{where}: {name} printed {len(found)} times")
-        text = found[0].strip()
-        if not re.fullmatch(NUMBER, text):
-            raise BenchError(f"{where}: {name} = {text!r} is not a number")
-        values[name] = float(text)
-    return values
 
 
 def fail_lines(output):
@@ -58,14 +43,14 @@ def run_bench(bench, folder, kit_cells, command_file):
         capture_output=True, text=True)
     (folder / f"{bench}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0:
-        raise BenchError(f"{bench}: compile failed\n{compile_run.stderr}")
+        raise MeasurementError(f"{bench}: compile failed\n{compile_run.stderr}")
 
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / f"{bench}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"{bench}: run failed\n{run.stderr}")
+        raise MeasurementError(f"{bench}: run failed\n{run.stderr}")
     if not finished(run.stdout):
-        raise BenchError(f"{bench}: the bench did not reach its end")
+        raise MeasurementError(f"{bench}: the bench did not reach its end")
     return run.stdout
 
 
@@ -87,7 +72,7 @@ def main():
         results[bench] = figures(output, names, bench)
         failed += fail_lines(output)
         if results[bench]["failures"] != len(fail_lines(output)):
-            raise BenchError(f"{bench}: failures = {results[bench]['failures']:.0f} "
+            raise MeasurementError(f"{bench}: failures = {results[bench]['failures']:.0f} "
                              f"against {len(fail_lines(output))} FAIL lines")
 
     for line in failed:
@@ -103,6 +88,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.CalledProcessError) as error:
+    except (MeasurementError, subprocess.CalledProcessError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from snarl.model import (buffer_gain, c0_from_load, comparator_gain, error_pct,  # noqa: E402
                          fit_dac, tc_of)
 from snarl.period import MeasurementError  # noqa: E402
-from snarl.sim import BLOCKS, NUMBER, ROOT, TC_DESIGN, bits, osc_netlist, period, run_deck  # noqa: E402
+from snarl.sim import (BLOCKS, ROOT, TC_DESIGN, bits, osc_netlist, period,  # noqa: E402
+                       printed_figures as figures, run_deck)
 
 CODES = (8, 28, 56)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
@@ -23,16 +23,6 @@ TEMP_STEP = 20.0
 temp = float(os.environ["SIGNOFF_TEMP"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def figures(output, names, where):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = ({NUMBER})\s*$", output, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"{where}: {name} not printed")
-        values[name] = float(found[0])
-    return values
 
 
 # -----------------------------------------------------------------------------

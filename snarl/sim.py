@@ -17,6 +17,20 @@ TC_DESIGN = 6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def printed_figures(output, names, where):
+    """Figures printed as "name = number", each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=(.*)$", output, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"{where}: {name} printed {len(found)} times")
+        text = found[0].strip()
+        if not re.fullmatch(NUMBER, text):
+            raise MeasurementError(f"{where}: {name} = {text!r} is not a number")
+        values[name] = float(text)
+    return values
+
+
 def osc_netlist():
     """snarl_osc and the leaves beside the signed-off cell.
 

@@ -41,7 +41,7 @@ def test_known_answer():
     OUTPUT + "failures = 0\n",
 ])
 def test_bad_output_fails(output):
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(logic.MeasurementError):
         logic.figures(output, NAMES, "logic_tb")
 
 
