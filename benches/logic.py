@@ -70,10 +70,11 @@ def main():
     for bench, names in BENCHES.items():
         output = run_bench(bench, folder, kit_cells, command_file)
         results[bench] = figures(output, names, bench)
-        failed += fail_lines(output)
-        if results[bench]["failures"] != len(fail_lines(output)):
+        lines = fail_lines(output)
+        if results[bench]["failures"] != len(lines):
             raise MeasurementError(f"{bench}: failures = {results[bench]['failures']:.0f} "
-                             f"against {len(fail_lines(output))} FAIL lines")
+                                   f"against {len(lines)} FAIL lines")
+        failed += lines
 
     for line in failed:
         print(line)

@@ -65,7 +65,10 @@ def passives(deck_temp, name):
 # -----------------------------------------------------------------------------
 def comparator():
     text = (ROOT / "benches" / "comp.sp").read_text()
-    text = text.replace(".include ../blocks/snarl_osc.spice",
+    schematic = ".include ../blocks/snarl_osc.spice"
+    if text.count(schematic) != 1:
+        raise MeasurementError(f"benches/comp.sp has no single line '{schematic}' to replace")
+    text = text.replace(schematic,
                         f".include {os.environ['SIGNOFF_HEADER']}\n{osc_netlist()}\n.temp {temp}")
     output = run_deck(text, "comparator")
     return figures(output, ["tau_rc_us", "kappa_tau1_us", "tau_buf_us", "tau_rst_us",

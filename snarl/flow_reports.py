@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from snarl.sim import NUMBER
 
 # kit latches, by name; the clock gates dlclkp and sdlclkp are not among them
 LATCH_CELL = re.compile(r"\bsky130_fd_sc_hd__(dl[xr][a-z]*|lpflow_inputisolatch)_\d+\b")
