@@ -13,7 +13,7 @@ R0        = 1.96e6    # resistance at code 28, tt, 27 C
 BASE_FIX  = 7         # fixed units outside the trim section (0.1 of R0)
 TRIM_PART = 0.5       # trim section share of R0
 
-GENERIC_W = 1.0       # res_generic_po width (um)
+GENERIC_W = 0.35      # res_generic_po width (um); a fifth of the W=1 substrate capacitance
 HIGH_CELL = "sky130_fd_pr__res_high_po_0p69"
 HIGH_W    = 0.69
 
@@ -36,6 +36,19 @@ HIGH_TC2     = 0.122e-5
 HIGH_TNOM    = 30.0
 T_DESIGN     = 27.0
 
+# -----------------------------------------------------------------------------
+# Poly over field, the kit's Magic extraction rules
+# -----------------------------------------------------------------------------
+# The kit's res_generic_po is a bare resistor, while res_high_po carries its
+# own capacitance to the substrate. Each generic piece therefore gets an
+# estimate from its drawn area and edge, split over its two ends. The values
+# are the nominal poly-to-substrate rules of sky130A.tech (extract style
+# ngspice: defaultareacap and defaultperimeter of *poly over active). Magic
+# leaves resistor layers out of its extraction, so the estimate stays beside
+# the pieces until the DAC is drawn with its own rule for them.
+POLY_AREA_CAP  = 106.13e-18   # F/um2
+POLY_EDGE_CAP  = 55.27e-18    # F/um
+
 UNIT = 0.9 / 63 * R0
 TRIM = TRIM_PART * R0 / 15
 
@@ -53,6 +66,11 @@ def high_length(ohms):
     return (ohms - head) / (HIGH_RSH * scale / weff) - HIGH_DL
 
 
+def generic_capacitance(length, width=GENERIC_W):
+    """Estimated capacitance of a drawn generic piece to the substrate (F)."""
+    return POLY_AREA_CAP * width * length + POLY_EDGE_CAP * 2 * (width + length)
+
+
 def mos(name, kind, d, g, s, b, w, l):
     diff = 0.29
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 W={w:g} L={l:g} nf=1\n"
@@ -63,6 +81,7 @@ def mos(name, kind, d, g, s, b, w, l):
 class Netlist:
     def __init__(self):
         self.lines = []
+        self.generic_total = 0.0
         self.generic_unit = round(generic_length(X0 * UNIT), 2)
         self.high_unit    = round(high_length((1 - X0) * UNIT), 2)
         self.generic_trim = round(generic_length(TRIM), 2)
@@ -72,7 +91,11 @@ class Netlist:
         self.lines.append(text)
 
     def generic(self, name, a, b, length):
+        half = generic_capacitance(length) / 2
+        self.generic_total += 2 * half
         self.add(f"{name} {a} {b} sky130_fd_pr__res_generic_po w={GENERIC_W:g} l={length:g}")
+        self.add(f"C{name[1:]}a {a} vss {half * 1e15:.4g}f")
+        self.add(f"C{name[1:]}b {b} vss {half * 1e15:.4g}f")
 
     def high(self, name, a, b, length):
         self.add(f"{name} {a} {b} vss {HIGH_CELL} l={length:g}")
@@ -116,36 +139,15 @@ class Netlist:
         self.add()
         self.add(f"* Every unit is {UNIT / 1e3:.3f} kohm at 27 C with a generic share of "
                  f"{X0:g}. Edit gen_rdac.py, never this file.")
+        self.add("* Each generic piece carries its estimated capacitance to the substrate, "
+                 "half at each end")
+        total_line = len(self.lines)
         self.add()
 
-        # trim section on top, where only trim switches see the higher source voltage
-        self.add(sub)
-        self.add("* TC trim section")
-        self.add(sub)
-        self.add(f"* Each pair is {TRIM / 1e3:g} kohm generic and {TRIM / 1e3:g} kohm high "
-                 "poly per step. tcN high shorts the high poly,")
-        self.add("* so the generic piece carries the current. The resistance holds and "
-                 "only the TC moves.")
-        node = "top"
-        for bit in (3, 2, 1, 0):
-            count = 1 << bit
-            mid   = f"trim{bit}m"
-            last  = f"trim{bit}b"
-            self.add()
-            self.add(f"* tc{bit}, {count}/15 of the section")
-            self.chain("generic", f"T{bit}", count, node, mid)
-            self.chain("high", f"T{bit}H", count, mid, last)
-            self.switch(f"G{bit}", node, mid, f"tc{bit}_n")
-            self.switch(f"H{bit}", mid, last, f"tc{bit}_p")
-            self.inverter(f"T{bit}A", f"tc{bit}", f"tc{bit}_n")
-            self.inverter(f"T{bit}B", f"tc{bit}_n", f"tc{bit}_p")
-            node = last
-
-        self.add()
         self.add(sub)
         self.add("* Fixed base")
         self.add(sub)
-        self.units("B", BASE_FIX, node, "seg5")
+        self.units("B", BASE_FIX, "top", "seg5")
         node = "seg5"
 
         self.add()
@@ -156,7 +158,7 @@ class Netlist:
                  "31 to 32 carry under 0.1 unit at ss_cold,")
         self.add("* and L holds the off leakage of the whole DAC under 10 pA at ff_hot.")
         for bit in (5, 4, 3, 2, 1, 0):
-            last = "vss" if bit == 0 else f"seg{bit - 1}"
+            last = "trim" if bit == 0 else f"seg{bit - 1}"
             self.add()
             self.add(f"* code{bit}, {1 << bit} unit{'s' if bit else ''}")
             self.units(f"C{bit}", 1 << bit, node, last)
@@ -164,6 +166,31 @@ class Netlist:
             self.inverter(f"C{bit}", f"code{bit}", f"code{bit}_n")
             node = last
 
+        # The trim section holds most of the generic poly. At the ground end
+        # its capacitance sees a small share of Vr and loads the bias loop least.
+        self.add()
+        self.add(sub)
+        self.add("* TC trim section")
+        self.add(sub)
+        self.add(f"* Each pair is {TRIM / 1e3:g} kohm generic and {TRIM / 1e3:g} kohm high "
+                 "poly per step. tcN high shorts the high poly,")
+        self.add("* so the generic piece carries the current. The resistance holds and "
+                 "only the TC moves.")
+        for bit in (3, 2, 1, 0):
+            count = 1 << bit
+            mid   = f"trim{bit}m"
+            last  = "vss" if bit == 0 else f"trim{bit}b"
+            self.add()
+            self.add(f"* tc{bit}, {count}/15 of the section")
+            self.chain("generic", f"T{bit}", count, node, mid)
+            self.chain("high", f"T{bit}H", count, mid, last)
+            self.switch(f"G{bit}", node, mid, f"tc{bit}_n")
+            self.switch(f"H{bit}", mid, last, f"tc{bit}_p")
+            self.inverter(f"T{bit}A", f"tc{bit}", f"tc{bit}_n")
+            self.inverter(f"T{bit}B", f"tc{bit}_n", f"tc{bit}_p")
+            node = last
+
+        self.lines.insert(total_line, f"* ({self.generic_total * 1e12:.3f} pF in all).")
         self.add()
         self.add(".ends snarl_rdac")
         return "\n".join(self.lines) + "\n"
