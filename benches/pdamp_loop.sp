@@ -9,7 +9,7 @@ Snarl bias loop gain at codes 0, 31 and 63, broken between vbp_amp and vbp
 * supply
 Vdd vdd 0 {vdd}
 
-* code sources through 1 kohm, altered from code 0 to 31 and 63 below
+* code sources through 1 kohm, set for codes 0, 31 and 63 below
 Vc0 code0_src 0 0
 Vc1 code1_src 0 0
 Vc2 code2_src 0 0
@@ -48,95 +48,59 @@ Iinj 0       nx  dc 0 ac 0
 
 .control
   op
-  let high = v(vdd)
-  set high = "$&high"
+  set first = $curplot
+  setplot new
+  set keep = $curplot
+  let high_level = {$first}.vdd
+  let pm_all = vector(3)
+  let index = 0
 
-  * code 0
-  alter Vinj acmag=1
-  alter Iinj acmag=0
-  ac dec 40 1 100Meg
-  let tv = -v(nx)/v(ny)
-  set vplot = $curplot
-  alter Vinj acmag=0
-  alter Iinj acmag=1
-  ac dec 40 1 100Meg
-  let ti = -i(Vmx)/i(Vmy)
-  let tvv = {$vplot}.tv
-  let loop = (tvv*ti - 1)/(tvv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0 fall=1
-  meas ac phase_ugf find loop_deg at=ugf_hz
-  let pm = 180 + phase_ugf
-  let dc_gain = loop_db[0]
-  set pm0 = "$&pm"
-  set ugf0 = "$&ugf_hz"
-  set gain0 = "$&dc_gain"
+  foreach code 0 31 63
+    setplot $keep
+    let bit0 = $code - 2 * floor($code / 2)
+    let bit1 = floor($code / 2) - 2 * floor($code / 4)
+    let bit2 = floor($code / 4) - 2 * floor($code / 8)
+    let bit3 = floor($code / 8) - 2 * floor($code / 16)
+    let bit4 = floor($code / 16) - 2 * floor($code / 32)
+    let bit5 = floor($code / 32)
+    alter Vc0 dc = bit0 * high_level
+    alter Vc1 dc = bit1 * high_level
+    alter Vc2 dc = bit2 * high_level
+    alter Vc3 dc = bit3 * high_level
+    alter Vc4 dc = bit4 * high_level
+    alter Vc5 dc = bit5 * high_level
 
-  alter Vc0 dc = $high
-  alter Vc1 dc = $high
-  alter Vc2 dc = $high
-  alter Vc3 dc = $high
-  alter Vc4 dc = $high
-  * code 31
-  alter Vinj acmag=1
-  alter Iinj acmag=0
-  ac dec 40 1 100Meg
-  let tv = -v(nx)/v(ny)
-  set vplot = $curplot
-  alter Vinj acmag=0
-  alter Iinj acmag=1
-  ac dec 40 1 100Meg
-  let ti = -i(Vmx)/i(Vmy)
-  let tvv = {$vplot}.tv
-  let loop = (tvv*ti - 1)/(tvv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0 fall=1
-  meas ac phase_ugf find loop_deg at=ugf_hz
-  let pm = 180 + phase_ugf
-  let dc_gain = loop_db[0]
-  set pm31 = "$&pm"
-  set ugf31 = "$&ugf_hz"
-  set gain31 = "$&dc_gain"
+    * voltage injection, then current injection
+    alter Vinj acmag=1
+    alter Iinj acmag=0
+    ac dec 40 1 100Meg
+    let tv = -v(nx)/v(ny)
+    set vplot = $curplot
+    alter Vinj acmag=0
+    alter Iinj acmag=1
+    ac dec 40 1 100Meg
+    let ti = -i(Vmx)/i(Vmy)
+    let tvv = {$vplot}.tv
+    let loop = (tvv*ti - 1)/(tvv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac ugf_hz when loop_db=0 fall=1
+    meas ac phase_ugf find loop_deg at=ugf_hz
+    let pm = 180 + phase_ugf
+    let dc_gain = loop_db[0]
+    echo pm_code{$code}_deg = $&pm
+    echo ugf_code{$code}_hz = $&ugf_hz
+    echo dc_gain_code{$code}_db = $&dc_gain
 
-  alter Vc5 dc = $high
-  * code 63
-  alter Vinj acmag=1
-  alter Iinj acmag=0
-  ac dec 40 1 100Meg
-  let tv = -v(nx)/v(ny)
-  set vplot = $curplot
-  alter Vinj acmag=0
-  alter Iinj acmag=1
-  ac dec 40 1 100Meg
-  let ti = -i(Vmx)/i(Vmy)
-  let tvv = {$vplot}.tv
-  let loop = (tvv*ti - 1)/(tvv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0 fall=1
-  meas ac phase_ugf find loop_deg at=ugf_hz
-  let pm = 180 + phase_ugf
-  let dc_gain = loop_db[0]
-  set pm63 = "$&pm"
-  set ugf63 = "$&ugf_hz"
-  set gain63 = "$&dc_gain"
+    set last = $curplot
+    setplot $keep
+    let pm_all[index] = {$last}.pm
+    let index = index + 1
+  end
 
   * worst of the three codes
-  let pm_a = $pm0
-  let pm_b = $pm31
-  let pm_c = $pm63
-  let pm_ab = (pm_a + pm_b - abs(pm_a - pm_b))/2
-  let pm_deg = (pm_ab + pm_c - abs(pm_ab - pm_c))/2
+  let pm_deg = vecmin(pm_all)
   echo pm_deg = $&pm_deg
-  echo pm_code0_deg = $pm0
-  echo pm_code31_deg = $pm31
-  echo pm_code63_deg = $pm63
-  echo ugf_code0_hz = $ugf0
-  echo ugf_code31_hz = $ugf31
-  echo ugf_code63_hz = $ugf63
-  echo dc_gain_code31_db = $gain31
 .endc
 
 .end
