@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from snarl.flow_reports import (FlowError, cell_figures, check_netlist, leakage_w, read_text,  # noqa: E402
-                                route_violations, worst_slack)
+                                route_violations, spef_of, worst_slack)
 
 LIB_DIR = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
@@ -29,7 +29,7 @@ read_liberty {lib}
 read_db {odb}
 set ::clock_tree_built 1
 source {sdc}
-{spef}
+read_spef {spef}
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 {power}
@@ -51,13 +51,12 @@ puts [format "design cells %d area %.2f clock_gates %d" $cells $area $gates]
 
 
 def run_sta(folder, results, name, lib, power):
-    spef = results / "6_final.spef"
     script = folder / f"sta_{name}.tcl"
     script.write_text(STA_SCRIPT.format(
         lib=LIB_DIR / lib,
         odb=results / "6_final.odb",
         sdc=ROOT / "flow/constraint.sdc",
-        spef=f"read_spef {spef}" if spef.is_file() else "",
+        spef=spef_of(results),
         power="report_power -digits 6" if power else "",
     ))
     log = folder / f"sta_{name}.log"

@@ -23,6 +23,14 @@ def read_text(path):
     return path.read_text(errors="replace")
 
 
+def spef_of(results):
+    """The routed design's SPEF; timing without it would leave out the wires."""
+    path = Path(results) / "6_final.spef"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise FlowError(f"missing or empty parasitics: {path}")
+    return path
+
+
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------

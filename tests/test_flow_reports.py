@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from snarl.flow_reports import (FlowError, cell_figures, check_netlist, leakage_w,
-                                route_violations, worst_slack)
+                                route_violations, spef_of, worst_slack)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -78,3 +78,22 @@ def test_gated_netlist():
 def test_bad_netlist_fails(name):
     with pytest.raises(FlowError):
         check_netlist(text(name))
+
+
+# -----------------------------------------------------------------------------
+# Parasitics
+# -----------------------------------------------------------------------------
+def test_spef_found(tmp_path):
+    (tmp_path / "6_final.spef").write_text("*SPEF \"IEEE 1481-1998\"\n")
+    assert spef_of(tmp_path) == tmp_path / "6_final.spef"
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(FlowError):
+        spef_of(tmp_path)
+
+
+def test_empty_spef_fails(tmp_path):
+    (tmp_path / "6_final.spef").write_text("")
+    with pytest.raises(FlowError):
+        spef_of(tmp_path)
