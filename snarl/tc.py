@@ -21,9 +21,10 @@ def box_tc_ppm(temperatures, values):
     return (values.max() - values.min()) / (values.mean() * span) * 1e6
 
 
-def supply_deviation_pct(values, reference):
-    """Largest deviation of values from the reference value, in percent."""
-    values = np.asarray(values, dtype=float)
-    if len(values) == 0 or reference <= 0:
-        raise MeasurementError("need values and a positive reference")
-    return 100.0 * np.max(np.abs(values - reference)) / reference
+def supply_change_pct(values, reference):
+    """Change of the frequency across the supply range in percent of the
+    reference: (max - min) / reference over the values and the reference."""
+    values = np.asarray(list(values) + [reference], dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("need positive, finite values and a positive reference")
+    return 100.0 * (values.max() - values.min()) / reference

@@ -1,11 +1,11 @@
 # =============================================================================
-# test_tc.py  Box TC and supply deviation
+# test_tc.py  Box TC and supply change
 # =============================================================================
 
 import pytest
 
 from snarl.period import MeasurementError
-from snarl.tc import box_tc_ppm, supply_deviation_pct
+from snarl.tc import box_tc_ppm, supply_change_pct
 
 
 def test_box_tc_of_linear_drift():
@@ -38,7 +38,27 @@ def test_box_tc_rejects_bad_input():
         box_tc_ppm([-20.0, 70.0], [1.0, float("nan")])
 
 
-def test_supply_deviation_picks_worst_either_side():
-    assert supply_deviation_pct([0.98, 1.01], 1.0) == pytest.approx(2.0)
-    assert supply_deviation_pct([1.01, 0.98], 1.0) == pytest.approx(2.0)
-    assert supply_deviation_pct([1.03, 0.99], 1.0) == pytest.approx(3.0)
+def test_supply_change_spans_both_sides():
+    # 1.6 V low and 2.0 V high: the change is the whole span, not half of it
+    assert supply_change_pct([0.99, 1.01], 1.0) == pytest.approx(2.0)
+    assert supply_change_pct([1.01, 0.99], 1.0) == pytest.approx(2.0)
+
+
+def test_supply_change_counts_the_reference():
+    # both ends above 1.8 V: the reference is the minimum
+    assert supply_change_pct([1.03, 1.01], 1.0) == pytest.approx(3.0)
+    assert supply_change_pct([0.97, 0.99], 1.0) == pytest.approx(3.0)
+
+
+def test_supply_change_is_relative_to_the_reference():
+    assert supply_change_pct([32440.0, 32768.0 * 1.01], 32768.0) == pytest.approx(
+        100.0 * (32768.0 * 1.01 - 32440.0) / 32768.0)
+
+
+def test_supply_change_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        supply_change_pct([], 1.0)
+    with pytest.raises(MeasurementError):
+        supply_change_pct([1.0, float("nan")], 1.0)
+    with pytest.raises(MeasurementError):
+        supply_change_pct([1.0, 1.01], 0.0)
