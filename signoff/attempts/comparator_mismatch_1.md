@@ -1,6 +1,6 @@
 # comparator_mismatch, attempt 1
 
-Matched units sized for the 0.5 mV offset budget of the Snarl architecture, Section 4.
+Matched units sized for the 0.5 mV offset budget of the Snarl architecture, Section 4. The attempt is number 1 of the matching table in Snarl design notes, Section 7.
 
 | Item | Value |
 |---|---|

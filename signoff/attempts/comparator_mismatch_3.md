@@ -1,12 +1,12 @@
 # comparator_mismatch, attempt 3
 
-Mid-size units, trading the spread against the code-step settling.
+The PMOS unit back at W=1, L=40, with the NMOS units of attempt 2. The attempt is number 3 of the matching table in Snarl design notes, Section 7.
 
 | Item | Value |
 |---|---|
-| NMOS unit (M3, M4, M6) | W=3.5, L=10 |
-| PMOS unit (M1, M2, M5) | W=1, L=60 |
-| Compensation of vbp | 0.45 Mohm, 9.7 to 12.2 pF |
-| Period spread, sigma/mean | 0.033 |
+| NMOS unit (M3, M4, M6) | W=5, L=16 |
+| PMOS unit (M1, M2, M5) | W=1, L=40 |
+| Compensation of vbp | as in attempt 2 |
+| Period spread, sigma/mean | 0.036 |
 | Run | `signoff sim signoff/snarl.toml comp --corner tt --samples 12 --seed 1`, schematic |
-| Outcome | Not kept. The phase margin was 44.8 degrees, or the count window after a code step was 0.22 to 0.50 % off, against 45 degrees and 0.2 %. |
+| Outcome | Not kept. The current mismatch of the PMOS mirror dominates the spread. |

@@ -1,12 +1,12 @@
-# comparator_mismatch, attempt 4 (the design as built)
+# comparator_mismatch, attempt 4
 
-The units that meet the phase margin and the code-step settling at every corner and crossing.
+Mid-size units, trading the spread against the code-step settling. The attempt is number 4 of the matching table in Snarl design notes, Section 7.
 
 | Item | Value |
 |---|---|
-| NMOS unit (M3, M4, M6) | W=2, L=4 |
-| PMOS unit (M1, M2, M5) | W=1, L=60, three L=20 pieces in series |
-| Compensation of vbp | 0.52 Mohm, 9.7 pF |
-| Period spread, sigma/mean | 0.0486 on the schematic, 0.065 on the extracted core |
-| Run | `signoff run signoff/snarl.toml`, comparator_mismatch row, 12 samples at tt |
-| Outcome | Kept. The spread misses 0.015, and calibration absorbs its frequency error (row calibrated_mismatch). |
+| NMOS unit (M3, M4, M6) | W=3.5, L=10 |
+| PMOS unit (M1, M2, M5) | W=1, L=60 |
+| Compensation of vbp | 0.45 Mohm, 9.7 to 12.2 pF |
+| Period spread, sigma/mean | 0.033 |
+| Run | `signoff sim signoff/snarl.toml comp --corner tt --samples 12 --seed 1`, schematic |
+| Outcome | Not kept. The phase margin was 44.8 degrees, or the count window after a code step was 0.22 to 0.50 % off, against 45 degrees and 0.2 %. |
