@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout flow cal test signoff check crossings mismatch schematic plots layout-plot clean
+.PHONY: all setup rtl layout flow cal test signoff check crossings mismatch power schematic plots layout-plot clean
 
 all: rtl
 
@@ -97,6 +97,12 @@ mismatch: setup
 	cat build/mismatch.log; \
 	$(PYTHON) -m snarl.mismatch build/mismatch --log build/mismatch.log \
 	  --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_RUN)" && exit $$status
+
+# supply current by block and by core branch on the schematic core, outside
+# continuous integration; the branch deck reads devices by instance name
+power:
+	signoff sim benches/power.toml power power_branches --corner tt,ss_cold,ff_hot \
+	  --schematic -j 1 --out build/power/schematic
 
 # datasheet plots from the latest sign-off run
 plots:
