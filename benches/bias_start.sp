@@ -14,12 +14,25 @@ Vlogic vlogic 0 pwl(0 0 1m {vdd})
 Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
 Xload clk 0 0 vlogic vlogic clk_out sky130_fd_sc_hd__buf_1
 
+* R and C replicas for the period window
+* A second DAC on the same pins and a second capacitor array, each fed 10 nA
+* through a sense source, give R at code 32 and C at this corner and
+* temperature. The array has no DC path, so .ic holds it at 0 V for the
+* operating point.
+Irdac  0      rsense 10n
+Vrdac  rsense rref   0
+Xrdac  vdd 0 rref code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
+Icint  0      csense 10n
+Vcint  csense cref   0
+Xcint  cref 0 snarl_cint
+.ic v(cref)=0
+
 .control
   * The record runs 1.2 ms past the ramp, so that a bias that never settles
   * is reported above the 1 ms limit rather than at it.
-  save v(clk) v(xdut.vr)
+  save v(clk) v(xdut.vr) v(rref) i(vrdac) v(cref) i(vcint)
   tran 100n 2.2m 0 1u
-  wrdata bias_start.txt v(clk) v(xdut.vr)
+  wrdata bias_start.txt v(clk) v(xdut.vr) v(rref) i(vrdac) v(cref) i(vcint)
 .endc
 
 .end
