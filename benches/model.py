@@ -3,22 +3,35 @@
 # =============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from snarl.model import (buffer_gain, c0_from_load, comparator_gain, error_pct,  # noqa: E402
-                         fit_dac, tc_of)
+from snarl.model import (buffer_gain, c0_from_load, check_defaults, comparator_gain,  # noqa: E402
+                         dac_resistance, error_pct, fit_dac, fit_line, parse_defaults, tc_of)
 from snarl.period import MeasurementError  # noqa: E402
-from snarl.sim import (BLOCKS, ROOT, TC_DESIGN, bits, osc_netlist, period,  # noqa: E402
-                       printed_figures as figures, run_deck)
+from snarl.sim import (BLOCKS, ROOT, TARGET_PERIOD, TC_DESIGN, bits, osc_netlist,  # noqa: E402
+                       period, printed_figures as figures, run_deck)
 
-CODES = (8, 28, 56)
-DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+# -----------------------------------------------------------------------------
+# Codes and settings
+# -----------------------------------------------------------------------------
+FIT_CODES = (0, 21, 42, 63)
+COMPARED_CODES = (12, 40, 56)
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63) + COMPARED_CODES
+PARTS = ("tau_rc", "kappa_tau1", "tau_buf", "tau_rst")
 EXTRA_LOAD = 30e-15
 TEMP_STEP = 20.0
+SPLIT_PERIODS = 4
+MODEL_SOURCE = ROOT / "model" / "snarl_period.sv"
+DEFAULTS_LIMIT = 1e-3
+
+# The comparator deck's own start at 180 us left the period at code 56 still
+# 0.2 % short at tt, so the split waits longer.
+SPLIT_SETTLE = 0.4e-3
 
 temp = float(os.environ["SIGNOFF_TEMP"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -61,18 +74,72 @@ def passives(deck_temp, name):
 
 
 # -----------------------------------------------------------------------------
-# Comparator at code 28
+# Period split at the fit codes
 # -----------------------------------------------------------------------------
-def comparator():
+def require_once(text, pattern, what):
+    if len(re.findall(pattern, text, re.MULTILINE)) != 1:
+        raise MeasurementError(f"benches/comp.sp has no single {what}")
+
+
+def replace_once(text, pattern, new, what):
+    require_once(text, pattern, what)
+    return re.sub(pattern, lambda match: new, text, flags=re.MULTILINE)
+
+
+def split_control(tag, stop):
+    """Mean of each part over SPLIT_PERIODS periods after SPLIT_SETTLE."""
+    conditions = {"release": "v(rst)=$half fall=1", "trip": "v(vint)=v(vr) rise=1",
+                  "out": "v(out)=$half fall=1", "reset": "v(rst)=$half rise=1"}
+    events = [("release", 0)]
+    for n in range(SPLIT_PERIODS):
+        events += [("trip", n), ("out", n), ("reset", n), ("release", n + 1)]
+
+    lines = [f"  tran 20n {stop:.4g} 0 100n", f"  set from = {SPLIT_SETTLE:.4g}"]
+    for event, n in events:
+        lines += [f"  meas tran {event}{n}_{tag} when {conditions[event]} from=$from",
+                  f"  set from = \"$&{event}{n}_{tag}\""]
+
+    bounds = {"tau_rc": ("release", 0, "trip", 0), "kappa_tau1": ("trip", 0, "out", 0),
+              "tau_buf": ("out", 0, "reset", 0), "tau_rst": ("reset", 0, "release", 1)}
+    for part in PARTS:
+        start, start_shift, end, end_shift = bounds[part]
+        total = " + ".join(f"({end}{n + end_shift}_{tag} - {start}{n + start_shift}_{tag})"
+                           for n in range(SPLIT_PERIODS))
+        lines += [f"  let {part}_{tag} = ({total}) / {SPLIT_PERIODS}",
+                  f"  echo {part}_{tag}_s = $&{part}_{tag}"]
+    return lines
+
+
+def split_deck(code, loaded):
+    """The comparator deck at one code, with a second run under EXTRA_LOAD if loaded."""
     text = (ROOT / "benches" / "comp.sp").read_text()
-    schematic = ".include ../blocks/snarl_osc.spice"
-    if text.count(schematic) != 1:
-        raise MeasurementError(f"benches/comp.sp has no single line '{schematic}' to replace")
-    text = text.replace(schematic,
-                        f".include {os.environ['SIGNOFF_HEADER']}\n{osc_netlist()}\n.temp {temp}")
-    output = run_deck(text, "comparator")
-    return figures(output, ["tau_rc_us", "kappa_tau1_us", "tau_buf_us", "tau_rst_us",
-                            "kappa_tau1_more_us"], "comparator")
+    text = replace_once(text, r"^\.include \.\./blocks/snarl_osc\.spice$",
+                        f".include {os.environ['SIGNOFF_HEADER']}\n{osc_netlist()}\n.temp {temp}",
+                        "schematic include")
+    for k, level in enumerate(bits(code, 6)):
+        text = replace_once(text, rf"^Rc{k} (low|vdd) code{k} 1k$",
+                            f"Rc{k} {'vdd' if level else 'low'} code{k} 1k", f"resistor Rc{k}")
+    require_once(text, r"^Cmore voutp 0 0$", "load Cmore on the CG output")
+    text = replace_once(text, r"^\.control$(?s:.*)", "", ".control section")
+
+    stop = SPLIT_SETTLE + (SPLIT_PERIODS + 2) * 2.2 * TARGET_PERIOD
+    lines = [".control", "  save v(vint) v(vr) v(out) v(rst)", f"  set half = {vdd / 2:g}"]
+    lines += split_control("bare", stop)
+    if loaded:
+        lines += [f"  alter Cmore = {EXTRA_LOAD:.4g}"] + split_control("loaded", stop)
+    return text + "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def split(code, loaded=False):
+    output = run_deck(split_deck(code, loaded), f"split_code{code}")
+    failed = re.findall(r"^.*(?:failed!|[Ee]rror).*$", output, re.MULTILINE)
+    if failed:
+        raise MeasurementError(f"split at code {code}: {failed[0].strip()}")
+    names = [f"{part}_bare_s" for part in PARTS]
+    if loaded:
+        names.append("kappa_tau1_loaded_s")
+    found = figures(output, names, f"split at code {code}")
+    return {name.removesuffix("_s"): value for name, value in found.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -83,11 +150,12 @@ def model_periods(params):
     measures = "\n".join(
         f"        code = 6'd{c}; #1; @(posedge clk); @(posedge clk); t0 = $realtime;\n"
         f"        @(posedge clk); t1 = $realtime;\n"
-        f"        $display(\"period_model_us_c{c} = %.6f\", (t1 - t0) / 1000.0);"
-        for c in CODES)
+        f"        $display(\"period_model_us_c{c} = %.6f\", (t1 - t0) / 1000.0);\n"
+        f"        $display(\"r_model_ohm_c{c} = %.3f\", dut.resistance(6'd{c}, {temp}, 1.0));"
+        for c in COMPARED_CODES)
     bench = f"""`timescale 1ns/1ps
 module model_tb;
-    logic [5:0] code = 6'd28;
+    logic [5:0] code = 6'd{COMPARED_CODES[0]};
     logic run = 1'b1;
     logic clk;
     real t0, t1;
@@ -104,7 +172,7 @@ endmodule
     work.mkdir(parents=True, exist_ok=True)
     (work / "model_tb.sv").write_text(bench)
     build = subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", "model_tb.sv",
-                            str(ROOT / "model" / "snarl_period.sv")],
+                            str(MODEL_SOURCE)],
                            cwd=work, capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasurementError(f"iverilog failed: {build.stderr}")
@@ -113,62 +181,91 @@ endmodule
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasurementError("vvp failed")
-    found = figures(result.stdout, [f"period_model_us_c{c}" for c in CODES], "icarus")
-    return {c: found[f"period_model_us_c{c}"] * 1e-6 for c in CODES}
+    names = [f"{kind}_c{c}" for c in COMPARED_CODES
+             for kind in ("period_model_us", "r_model_ohm")]
+    found = figures(result.stdout, names, "icarus")
+    return ({c: found[f"period_model_us_c{c}"] * 1e-6 for c in COMPARED_CODES},
+            {c: found[f"r_model_ohm_c{c}"] for c in COMPARED_CODES})
 
 
 # -----------------------------------------------------------------------------
-# Fit and comparison
+# Fit
 # -----------------------------------------------------------------------------
-def main():
+def fit():
     here = passives(temp, "passives")
     warm = passives(temp + TEMP_STEP, "passives_warm")
-    comp = comparator()
+    r_dac = {c: here[f"r_code{c}_ohm"] for c in DAC_CODES}
 
     switches = [here[f"r_sw{k}_ohm"] for k in range(6)]
     switches_warm = [warm[f"r_sw{k}_ohm"] for k in range(6)]
-    base, segments = fit_dac({c: here[f"r_code{c}_ohm"] for c in DAC_CODES}, switches)
+    base, segments = fit_dac(r_dac, switches)
     base_warm, segments_warm = fit_dac({c: warm[f"r_code{c}_ohm"] for c in DAC_CODES},
                                        switches_warm)
     c_int = here["c_int_f"]
 
     params = {"T_FIT_C": temp, "R_BASE": base,
-              "TC_BASE": tc_of(base, base_warm, temp, temp + TEMP_STEP, temp),
-              "TC_SEG": tc_of(sum(segments), sum(segments_warm), temp, temp + TEMP_STEP, temp),
-              "TC_SW": tc_of(sum(switches), sum(switches_warm), temp, temp + TEMP_STEP, temp),
-              "C_INT": c_int}
+              "TC_BASE": tc_of(base, base_warm, temp, temp + TEMP_STEP, temp)}
     for k in range(6):
         params[f"R_SEG{k}"] = segments[k]
+    params["TC_SEG"] = tc_of(sum(segments), sum(segments_warm), temp, temp + TEMP_STEP, temp)
+    for k in range(6):
         params[f"R_SW{k}"] = switches[k]
+    params["TC_SW"] = tc_of(sum(switches), sum(switches_warm), temp, temp + TEMP_STEP, temp)
 
-    r28 = base + sum(segments[k] if 28 >> k & 1 else switches[k] for k in range(6))
-    c0 = c0_from_load(comp["kappa_tau1_us"], comp["kappa_tau1_more_us"], EXTRA_LOAD)
-    params["A_RC"] = comp["tau_rc_us"] * 1e-6 / (r28 * c_int)
+    # Each part is a line in R over the fit codes, none of them a compared code.
+    low = FIT_CODES[0]
+    parts = {c: split(c, loaded=c == low) for c in FIT_CODES}
+    r_fit = [dac_resistance(c, base, segments, switches) for c in FIT_CODES]
+    lines = {part: fit_line(r_fit, [parts[c][f"{part}_bare"] for c in FIT_CODES])
+             for part in PARTS}
+
+    # C0 from the slope part of kappa*tau1 alone
+    fixed_cmp = lines["kappa_tau1"][1]
+    c0 = c0_from_load(parts[low]["kappa_tau1_bare"] - fixed_cmp,
+                      parts[low]["kappa_tau1_loaded"] - fixed_cmp, EXTRA_LOAD)
+
+    params["C_INT"] = c_int
+    params["A_RC"] = lines["tau_rc"][0] / c_int
+    params["TAU_RC_FIXED"] = lines["tau_rc"][1]
     params["C0"] = c0
-    params["K_CMP"] = comparator_gain(comp["kappa_tau1_us"] * 1e-6, r28, c0, c_int, temp)
-    params["K_BUF"] = buffer_gain(comp["tau_buf_us"] * 1e-6, r28, temp)
-    params["TAU_RST"] = comp["tau_rst_us"] * 1e-6
+    params["K_CMP"] = comparator_gain(lines["kappa_tau1"][0], c0, c_int, temp)
+    params["TAU_CMP_FIXED"] = fixed_cmp
+    params["K_BUF"] = buffer_gain(lines["tau_buf"][0], temp)
+    params["TAU_BUF_FIXED"] = lines["tau_buf"][1]
+    params["K_RST"] = buffer_gain(lines["tau_rst"][0], temp)
+    params["TAU_RST_FIXED"] = lines["tau_rst"][1]
+    return params, r_dac, parts
 
-    model = model_periods(params)
-    transistors = {c: period(c, temp, vdd) for c in CODES}
+
+# -----------------------------------------------------------------------------
+# Comparison
+# -----------------------------------------------------------------------------
+def main():
+    params, r_dac, parts = fit()
+    model, r_model = model_periods(params)
+    transistors = {c: period(c, temp, vdd) for c in COMPARED_CODES}
 
     print(f"error_pct = {error_pct(model, transistors):.4f}")
-    print(f"r_base_ohm = {base:.6g}")
-    for k in range(6):
-        print(f"r_seg{k}_ohm = {segments[k]:.6g}")
-        print(f"r_sw{k}_ohm = {switches[k]:.6g}")
-    print(f"tc_base_ppm = {params['TC_BASE'] * 1e6:.2f}")
-    print(f"tc_seg_ppm = {params['TC_SEG'] * 1e6:.2f}")
-    print(f"tc_sw_ppm = {params['TC_SW'] * 1e6:.2f}")
-    print(f"c_int_pf = {c_int * 1e12:.5g}")
-    print(f"a_rc = {params['A_RC']:.5g}")
-    print(f"c0_ff = {c0 * 1e15:.4g}")
-    print(f"k_cmp = {params['K_CMP']:.5g}")
-    print(f"k_buf_s_k_per_ohm = {params['K_BUF']:.5g}")
-    print(f"tau_rst_us = {params['TAU_RST'] * 1e6:.4g}")
-    for c in CODES:
+    for c in COMPARED_CODES:
         print(f"period_model_us_c{c} = {model[c] * 1e6:.4f}")
         print(f"period_transistor_us_c{c} = {transistors[c] * 1e6:.4f}")
+        print(f"error_pct_c{c} = {(model[c] / transistors[c] - 1) * 100:.4f}")
+        print(f"r_model_ohm_c{c} = {r_model[c]:.7g}")
+        print(f"r_dac_ohm_c{c} = {r_dac[c]:.7g}")
+    for c in FIT_CODES:
+        for part in PARTS:
+            print(f"{part}_us_c{c} = {parts[c][part + '_bare'] * 1e6:.4f}")
+    print(f"kappa_tau1_loaded_us_c{FIT_CODES[0]} = "
+          f"{parts[FIT_CODES[0]]['kappa_tau1_loaded'] * 1e6:.4f}")
+
+    # parameters as pasted into the module's defaults
+    for name, value in params.items():
+        print(f"{name} = {value:.7g}")
+
+    # The logic bench runs the module's defaults, so they must stay the tt fit.
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
+        worst = check_defaults(parse_defaults(MODEL_SOURCE.read_text()), params, DEFAULTS_LIMIT)
+        print(f"defaults_off_pct = {worst * 100:.5f}")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from snarl.model import parse_defaults  # noqa: E402
 from snarl.period import rising_edges  # noqa: E402
 from snarl.sim import NUMBER  # noqa: E402
 from snarl.waveform import read_wrdata  # noqa: E402
@@ -91,17 +92,14 @@ def calibration_trace(target):
     fig.savefig(target)
 
 
-def model_parameters(values, temp):
-    """Overrides of snarl_period from the figures that the model bench prints."""
-    params = {"T_FIT_C": temp, "R_BASE": values["r_base_ohm"],
-              "TC_BASE": values["tc_base_ppm"] * 1e-6, "TC_SEG": values["tc_seg_ppm"] * 1e-6,
-              "TC_SW": values["tc_sw_ppm"] * 1e-6, "C_INT": values["c_int_pf"] * 1e-12,
-              "A_RC": values["a_rc"], "C0": values["c0_ff"] * 1e-15, "K_CMP": values["k_cmp"],
-              "K_BUF": values["k_buf_s_k_per_ohm"], "TAU_RST": values["tau_rst_us"] * 1e-6}
-    for k in range(6):
-        params[f"R_SEG{k}"] = values[f"r_seg{k}_ohm"]
-        params[f"R_SW{k}"] = values[f"r_sw{k}_ohm"]
-    return params
+def model_parameters(values):
+    """Overrides of snarl_period: every default of the module, as the model bench
+    prints its fit ("NAME = value")."""
+    names = parse_defaults((ROOT / "model" / "snarl_period.sv").read_text())
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"the model bench printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
 
 
 def model_curve(params, temp):
@@ -133,9 +131,12 @@ def period_against_code(target):
     for corner in CORNERS:
         values = figures(SPEC / "model" / corner / "command.log")
         temp = CORNER_TEMPS[corner]
-        line, = axes.plot(range(64), model_curve(model_parameters(values, temp), temp),
+        line, = axes.plot(range(64), model_curve(model_parameters(values), temp),
                           label=f"{corner}, model (error {values['error_pct']:.2f} %)")
-        codes = [8, 28, 56]
+        codes = sorted(int(name.rsplit("_c", 1)[1]) for name in values
+                       if name.startswith("period_transistor_us_c"))
+        if not codes:
+            raise ValueError(f"the model bench printed no transistor period at {corner}")
         axes.plot(codes, [values[f"period_transistor_us_c{c}"] for c in codes], marker="o",
                   linestyle="none", color=line.get_color())
     axes.axhline(1e6 / 32768, color="grey", linewidth=0.8)

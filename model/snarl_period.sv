@@ -6,35 +6,44 @@
 
 module snarl_period #(
     // Defaults are the tt fit of the model bench on the extracted core
-    // (signoff sim signoff/snarl.toml model --corner tt).
+    // (signoff sim signoff/snarl.toml model --corner tt), pasted from the
+    // "NAME = value" lines that it prints. At tt the bench fails when they
+    // differ from its fit by more than 0.1 %.
+
     // resistor DAC at the fit temperature
-    parameter real T_FIT_C = 27.0,
-    parameter real R_BASE  = 1.1777e6,    // ohm, base and TC trim section
-    parameter real TC_BASE = 664.6e-6,    // 1/C
-    parameter real R_SEG0  = 27.968e3,    // ohm, segment of bit k
-    parameter real R_SEG1  = 55.968e3,
-    parameter real R_SEG2  = 111.96e3,
-    parameter real R_SEG3  = 223.94e3,
-    parameter real R_SEG4  = 447.89e3,
-    parameter real R_SEG5  = 895.78e3,
-    parameter real TC_SEG  = 560.4e-6,    // 1/C
-    parameter real R_SW0   = 378.2,       // ohm, closed switch of bit k
-    parameter real R_SW1   = 378.2,
-    parameter real R_SW2   = 378.2,
-    parameter real R_SW3   = 378.2,
-    parameter real R_SW4   = 378.2,
-    parameter real R_SW5   = 378.2,
-    parameter real TC_SW   = 4.529e-3,    // 1/C
+    parameter real T_FIT_C       = 27,
+    parameter real R_BASE        = 1181983,       // ohm, fixed base
+    parameter real TC_BASE       = 0.0006866665,  // 1/C
+    parameter real R_SEG0        = 27091.12,      // ohm, segment of bit k
+    parameter real R_SEG1        = 55271.12,
+    parameter real R_SEG2        = 111561.1,
+    parameter real R_SEG3        = 223971.1,
+    parameter real R_SEG4        = 448231.1,
+    parameter real R_SEG5        = 895451.1,
+    parameter real TC_SEG        = 0.0005536925,  // 1/C
+    parameter real R_SW0         = 381.121,       // ohm, closed switch of bit k
+    parameter real R_SW1         = 381.122,
+    parameter real R_SW2         = 381.124,
+    parameter real R_SW3         = 381.125,
+    parameter real R_SW4         = 381.126,
+    parameter real R_SW5         = 381.127,
+    parameter real TC_SW         = 0.004535595,   // 1/C
 
-    // capacitor array and comparator
-    parameter real C_INT   = 10.585e-12,  // F
-    parameter real A_RC    = 1.007,       // ramp time over R*C
-    parameter real C0      = 31.66e-15,   // F, CG output node
-    parameter real K_CMP   = 1.3765,      // kappa*tau1 over R*sqrt(C0*C/VT)
+    // ramp
+    parameter real C_INT         = 1.05851e-11,   // F
+    parameter real A_RC          = 1.013039,      // slope of tau_rc in R, over C
+    parameter real TAU_RC_FIXED  = -1.60806e-07,  // s
 
-    // buffer and reset
-    parameter real K_BUF   = 2.8751e-11,  // s*K/ohm, tau_buf*T/R
-    parameter real TAU_RST = 0.9882e-6    // s, clock pulse
+    // comparator
+    parameter real C0            = 2.947829e-14,  // F, CG output node
+    parameter real K_CMP         = 1.366268,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
+    parameter real TAU_CMP_FIXED = 3.667111e-07,  // s
+
+    // buffer and reset pulse
+    parameter real K_BUF         = 2.228729e-11,  // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 3.814635e-08,  // s
+    parameter real K_RST         = 1.384612e-10,  // s*K/ohm, slope of tau_rst in R, times T
+    parameter real TAU_RST_FIXED = 7.603376e-08   // s
 ) (
     input  logic [5:0] code,
     input  real        temp_c,
@@ -63,23 +72,29 @@ module snarl_period #(
         return total;
     endfunction
 
+    // No part of the period is proportional to R alone, so each is a line in R,
+    // fitted over four codes, with a fixed part.
     function automatic real tau_rc(input logic [5:0] value, input real temp, input real scale);
-        return A_RC * resistance(value, temp, scale) * C_INT;
+        return A_RC * resistance(value, temp, scale) * C_INT + TAU_RC_FIXED;
     endfunction
 
     function automatic real kappa_tau1(input logic [5:0] value, input real temp, input real scale);
         real vt;
         vt = K_OVER_Q * (temp + KELVIN);
-        return K_CMP * resistance(value, temp, scale) * $sqrt(C0 * C_INT / vt);
+        return K_CMP * resistance(value, temp, scale) * $sqrt(C0 * C_INT / vt) + TAU_CMP_FIXED;
     endfunction
 
     function automatic real tau_buf(input logic [5:0] value, input real temp, input real scale);
-        return K_BUF * resistance(value, temp, scale) / (temp + KELVIN);
+        return K_BUF * resistance(value, temp, scale) / (temp + KELVIN) + TAU_BUF_FIXED;
+    endfunction
+
+    function automatic real tau_rst(input logic [5:0] value, input real temp, input real scale);
+        return K_RST * resistance(value, temp, scale) / (temp + KELVIN) + TAU_RST_FIXED;
     endfunction
 
     function automatic real period_s(input logic [5:0] value, input real temp, input real scale);
         return tau_rc(value, temp, scale) + kappa_tau1(value, temp, scale)
-             + tau_buf(value, temp, scale) + TAU_RST;
+             + tau_buf(value, temp, scale) + tau_rst(value, temp, scale);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -87,17 +102,18 @@ module snarl_period #(
     // -------------------------------------------------------------------------
     // Each period takes the code present when the ramp starts, at the end of
     // the reset pulse; the logic changes the code within that pulse.
-    real period_ns;
+    real period_ns, pulse_ns;
 
     initial clk = 1'b0;
 
     always begin
         wait (run);
         period_ns = 1.0e9 * period_s(code, temp_c, r_scale);
-        #(period_ns - 1.0e9 * TAU_RST);
+        pulse_ns  = 1.0e9 * tau_rst(code, temp_c, r_scale);
+        #(period_ns - pulse_ns);
         if (run) begin
             clk = 1'b1;
-            #(1.0e9 * TAU_RST);
+            #(pulse_ns);
             clk = 1'b0;
         end
     end

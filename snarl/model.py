@@ -3,8 +3,10 @@
 # =============================================================================
 
 import math
+import re
 
 from snarl.period import MeasurementError
+from snarl.sim import NUMBER
 
 K_OVER_Q = 8.617333e-5
 KELVIN = 273.15
@@ -40,6 +42,13 @@ def fit_dac(r_code, r_switch):
     return base, segments
 
 
+def dac_resistance(code, base, segments, switches):
+    """R(code) of the model at the fit temperature."""
+    if not 0 <= code < 1 << BITS:
+        raise MeasurementError(f"code {code} out of range")
+    return base + sum(segments[k] if code >> k & 1 else switches[k] for k in range(BITS))
+
+
 def tc_of(value_low, value_high, temp_low, temp_high, temp_fit):
     """Linear TC referred to temp_fit from two points."""
     value_low = _finite("low value", value_low)
@@ -50,8 +59,22 @@ def tc_of(value_low, value_high, temp_low, temp_high, temp_fit):
 
 
 # -----------------------------------------------------------------------------
-# Comparator
+# Period parts against R
 # -----------------------------------------------------------------------------
+def fit_line(resistances, parts):
+    """Least-squares slope per ohm and fixed part of a period part against R."""
+    if len(resistances) != len(parts) or len(parts) < 2:
+        raise MeasurementError("a line needs a part at two codes or more")
+    r = [_finite("R", value) for value in resistances]
+    y = [_finite("period part", value) for value in parts]
+    r_mean, y_mean = sum(r) / len(r), sum(y) / len(y)
+    spread = sum((value - r_mean) ** 2 for value in r)
+    if not min(r) > 0 or spread <= 0:
+        raise MeasurementError("the fit codes need distinct, positive resistances")
+    slope = sum((a - r_mean) * (b - y_mean) for a, b in zip(r, y)) / spread
+    return slope, y_mean - slope * r_mean
+
+
 def c0_from_load(kappa_tau1, kappa_tau1_loaded, extra):
     """C0 from kappa*tau1 growing as the root of the CG output capacitance."""
     ratio = _finite("kappa_tau1_loaded", kappa_tau1_loaded) / _finite("kappa_tau1", kappa_tau1)
@@ -60,15 +83,15 @@ def c0_from_load(kappa_tau1, kappa_tau1_loaded, extra):
     return extra / (ratio * ratio - 1.0)
 
 
-def comparator_gain(kappa_tau1, resistance, c0, c_int, temp):
-    """K_CMP of kappa*tau1 = K_CMP * R * sqrt(C0 * C / VT)."""
+def comparator_gain(slope, c0, c_int, temp):
+    """K_CMP of kappa*tau1 = K_CMP * R * sqrt(C0 * C / VT) + fixed part."""
     vt = K_OVER_Q * (temp + KELVIN)
-    return _finite("kappa_tau1", kappa_tau1) / (resistance * math.sqrt(c0 * c_int / vt))
+    return _finite("kappa_tau1 slope", slope) / math.sqrt(c0 * c_int / vt)
 
 
-def buffer_gain(tau_buf, resistance, temp):
-    """K_BUF of tau_buf = K_BUF * R / T."""
-    return _finite("tau_buf", tau_buf) * (temp + KELVIN) / resistance
+def buffer_gain(slope, temp):
+    """K of a delay K * R / T + fixed part, from its slope per ohm."""
+    return _finite("delay slope", slope) * (temp + KELVIN)
 
 
 def error_pct(model, transistors):
@@ -76,3 +99,45 @@ def error_pct(model, transistors):
     if set(model) != set(transistors) or not model:
         raise MeasurementError("model and transistor periods cover different codes")
     return max(abs(model[c] - transistors[c]) / transistors[c] * 100.0 for c in model)
+
+
+# -----------------------------------------------------------------------------
+# Defaults of the SystemVerilog model
+# -----------------------------------------------------------------------------
+def parse_defaults(text):
+    """{name: value} of every "parameter real NAME = value" in a module."""
+    defaults = {}
+    for name, value in re.findall(r"\bparameter\s+real\s+(\w+)\s*=\s*([^,)\s/]*)", text):
+        if not re.fullmatch(NUMBER, value):
+            raise MeasurementError(f"default of {name} is {value!r}, not a number")
+        if name in defaults:
+            raise MeasurementError(f"{name} is declared twice")
+        defaults[name] = float(value)
+    return defaults
+
+
+def check_defaults(defaults, fit, limit=1e-3):
+    """Worst relative offset of the defaults from the fit.
+
+    Raises, naming each parameter, when a fitted parameter has no default or
+    one more than limit away.
+    """
+    faults = []
+    worst = 0.0
+    for name, value in fit.items():
+        value = _finite(name, value)
+        if name not in defaults:
+            faults.append(f"{name} has no default")
+            continue
+        if value == 0.0:
+            off = 0.0 if defaults[name] == 0.0 else math.inf
+        else:
+            off = abs(defaults[name] - value) / abs(value)
+        if not off <= limit:
+            faults.append(f"{name} default {defaults[name]:.7g} is {off * 100:.3g} % from the fit "
+                          f"{value:.7g}")
+        worst = max(worst, off)
+    if faults:
+        raise MeasurementError("defaults differ from the tt fit by more than "
+                               f"{limit * 100:g} %: " + "; ".join(faults))
+    return worst
