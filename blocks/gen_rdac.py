@@ -13,7 +13,8 @@ R0        = 1.96e6    # resistance at code 28, tt, 27 C
 BASE_FIX  = 7         # fixed units outside the trim section (0.1 of R0)
 TRIM_PART = 0.5       # trim section share of R0
 
-GENERIC_W = 0.35      # res_generic_po width (um); a fifth of the W=1 substrate capacitance
+GENERIC_W = 0.5       # res_generic_po width (um); a third of the W=1 substrate capacitance, and a width
+                      # tolerance that keeps the code range at the resistor corners
 HIGH_CELL = "sky130_fd_pr__res_high_po_0p69"
 HIGH_W    = 0.69
 
