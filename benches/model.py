@@ -53,7 +53,10 @@ def passives_deck(deck_temp):
         code_bits = " ".join("vdd" if b else "0" for b in bits(code, 6))
         lines.append(f"I{code} 0 top{code} 10n")
         lines.append(f"Xd{code} vdd 0 top{code} {code_bits} {tc_bits} snarl_rdac")
-    lines += ["Icap 0 vint 10n", "Xcint vint 0 snarl_cint", ".ic v(vint)=0",
+    # The array's current starts after the operating point and a 1 Tohm leak
+    # gives it a DC path. A floating array made the operating point fall back
+    # to gmin stepping, which left R at code 0 up to 2.4 % high.
+    lines += ["Icap 0 vint pwl(0 0 1n 10n)", "Rcap vint 0 1T", "Xcint vint 0 snarl_cint",
               ".control", "op"]
     for code in DAC_CODES:
         lines.append(f"let r{code} = v(top{code}) / 10n")
@@ -62,12 +65,15 @@ def passives_deck(deck_temp):
         lines.append(f"let sw{k} = 1 / @m.xd0.xswc{k}.msky130_fd_pr__nfet_01v8[gds]")
         lines.append(f"echo r_sw{k}_ohm = $&sw{k}")
     lines += ["tran 1u 20u uic", "meas tran vcap find v(vint) at=20u",
-              "let c_int = 10n * 20u / vcap", "echo c_int_f = $&c_int", ".endc", ".end"]
+              "let c_int = 10n * (20u - 0.5n) / vcap", "echo c_int_f = $&c_int", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def passives(deck_temp, name):
     output = run_deck(passives_deck(deck_temp), name)
+    trouble = re.search(r"^.*(?:singular matrix|stepping failed|[Ee]rror).*$", output, re.MULTILINE)
+    if trouble:
+        raise MeasurementError(f"{name}: {trouble.group(0).strip()}")
     names = ([f"r_code{c}_ohm" for c in DAC_CODES] + [f"r_sw{k}_ohm" for k in range(6)]
              + ["c_int_f"])
     return figures(output, names, name)

@@ -12,38 +12,38 @@ module snarl_period #(
 
     // resistor DAC at the fit temperature
     parameter real T_FIT_C       = 27,
-    parameter real R_BASE        = 1181983,       // ohm, fixed base
-    parameter real TC_BASE       = 0.0006866665,  // 1/C
-    parameter real R_SEG0        = 27091.12,      // ohm, segment of bit k
-    parameter real R_SEG1        = 55271.12,
-    parameter real R_SEG2        = 111561.1,
-    parameter real R_SEG3        = 223971.1,
-    parameter real R_SEG4        = 448231.1,
-    parameter real R_SEG5        = 895451.1,
-    parameter real TC_SEG        = 0.0005536925,  // 1/C
-    parameter real R_SW0         = 381.121,       // ohm, closed switch of bit k
-    parameter real R_SW1         = 381.122,
-    parameter real R_SW2         = 381.124,
-    parameter real R_SW3         = 381.125,
-    parameter real R_SW4         = 381.126,
-    parameter real R_SW5         = 381.127,
-    parameter real TC_SW         = 0.004535595,   // 1/C
+    parameter real R_BASE        = 1177723,       // ohm, fixed base
+    parameter real TC_BASE       = 0.0006645272,  // 1/C
+    parameter real R_SEG0        = 27981.11,      // ohm, segment of bit k
+    parameter real R_SEG1        = 55981.11,
+    parameter real R_SEG2        = 111981.1,
+    parameter real R_SEG3        = 223981.1,
+    parameter real R_SEG4        = 447971.1,
+    parameter real R_SEG5        = 895961.1,
+    parameter real TC_SEG        = 0.0005603465,  // 1/C
+    parameter real R_SW0         = 381.109,       // ohm, closed switch of bit k
+    parameter real R_SW1         = 381.11,
+    parameter real R_SW2         = 381.111,
+    parameter real R_SW3         = 381.112,
+    parameter real R_SW4         = 381.113,
+    parameter real R_SW5         = 381.115,
+    parameter real TC_SW         = 0.004535351,   // 1/C
 
     // ramp
     parameter real C_INT         = 1.05851e-11,   // F
-    parameter real A_RC          = 1.013039,      // slope of tau_rc in R, over C
-    parameter real TAU_RC_FIXED  = -1.60806e-07,  // s
+    parameter real A_RC          = 1.01193,       // slope of tau_rc in R, over C
+    parameter real TAU_RC_FIXED  = -1.068256e-07, // s
 
     // comparator
-    parameter real C0            = 2.947829e-14,  // F, CG output node
-    parameter real K_CMP         = 1.366268,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
-    parameter real TAU_CMP_FIXED = 3.667111e-07,  // s
+    parameter real C0            = 2.926979e-14,  // F, CG output node
+    parameter real K_CMP         = 1.369447,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
+    parameter real TAU_CMP_FIXED = 3.917303e-07,  // s
 
     // buffer and reset pulse
-    parameter real K_BUF         = 2.228729e-11,  // s*K/ohm, slope of tau_buf in R, times T
-    parameter real TAU_BUF_FIXED = 3.814635e-08,  // s
-    parameter real K_RST         = 1.384612e-10,  // s*K/ohm, slope of tau_rst in R, times T
-    parameter real TAU_RST_FIXED = 7.603376e-08   // s
+    parameter real K_BUF         = 2.216484e-11,  // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 3.866252e-08,  // s
+    parameter real K_RST         = 1.380321e-10,  // s*K/ohm, slope of tau_rst in R, times T
+    parameter real TAU_RST_FIXED = 7.940533e-08   // s
 ) (
     input  logic [5:0] code,
     input  real        temp_c,
