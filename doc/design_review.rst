@@ -63,9 +63,11 @@ The findings are listed in the following table, most serious first.
      - Bias loop crossover of 30 kHz or more, vbp loads only the matched
        PMOS and the amplifier, and the CS stage and the buffer take a
        separate copy of vbp. The step bench showed that the step is
-       slew-limited as well, so each amplifier branch carries about I/2.
-       The count window is then within 0.09 % at ss_cold and 0.16 % at
-       the ss_cold_rclow crossing.
+       slew-limited as well, so the amplifier inputs were widened. Each
+       amplifier branch carries 15.9 nA, 1.38 I, at tt (make power,
+       schematic core). The count window is within 0.10 % at ss_cold and
+       0.14 % at the ss_cold_rclow crossing with the DAC's poly
+       capacitance (Section 4, finding 3.5).
      - step bench (row step_settling), calibrated
    * - 4
      - A plain inverter behind a starved stage draws 1.5 to 2.3 pC of
@@ -252,8 +254,9 @@ on the extracted core unless another run is named.
        while the loop bench ran only code 31.
      - low
      - The loop bench sweeps codes 0, 31 and 63 and reports the worst.
-       The extracted core keeps at least 50.6 degrees at the three
-       corners and 48.8 degrees at the crossings.
+       The extracted core keeps at least 52.8 degrees at the three
+       corners and 48.2 degrees at the crossings, with the DAC's poly
+       capacitance.
      - pdamp_loop bench in signoff/snarl.toml and signoff/core.toml
    * - C12
      - The window count read one cycle less than the reference cycles
@@ -261,5 +264,100 @@ on the extracted core unless another run is named.
        rather than 488.3, about 0.15 % long in period.
      - low
      - The cycle that detects the first edge is counted. The logic bench
-       gives a worst error of 0.83 % over 301 cases.
+       gave a worst error of 0.83 % over 301 cases, and 0.86 % over 295 cases
+       with the model of finding 4.1.
      - logic bench (rows logic_bench and logic_converge)
+
+4. Review of the next stage and of the landed design
+=====================================================
+
+The plan of the next stage (matching, amplifier modes, TC-code search and
+the drawn timer) was reviewed by reading it against the netlists and the
+kit's model files, and one of its findings (3.5) was run on a copy of the
+design. The landed design was then reviewed with one full sign-off run and
+runs at further corners. The findings repaired so far are listed in the
+following table, numbered as in the review. The other findings of the
+plan's review (3.1 to 3.4 and 3.6 to 3.8) belong to the matching, power
+and TC-search work, which is not built yet. The figures in the fix column
+come from the signoff run of signoff/snarl.toml at tt, ss_cold and ff_hot,
+from make crossings and, for W = 0.35, from a signoff run on a copy, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.5
+     - The kit's res_generic_po has no capacitance to the substrate. The
+       DAC's 85 generic pieces of W = 1 carry about 5 pF once drawn, 4.2 pF
+       of it in the trim section at the top of the string. With that
+       capacitance the count window after a code step was 0.35 % off at tt,
+       against 0.2 %.
+     - high
+     - gen_rdac.py puts an estimate from the kit's Magic rules for poly
+       over field beside every generic piece. The trim section moved to the
+       ground end, and the generic pieces are drawn at W = 0.5 (1.78 pF in
+       all). W = 0.35 met the window but cut range_low at ss_cold to
+       19.3 % through the film's width tolerance. The window is 0.10 to
+       0.14 % off with at least 48.2 degrees at the three corners and both
+       crossings, and range_low and range_high keep 20.1 and 20.2 % at
+       their worst. The TC bits' resistance shift at ss_cold grew from 1.6
+       to 2.4 %.
+     - rows step_settling and pdamp_loop, dac bench (tc_bits_shift),
+       make crossings, design notes Section 4
+   * - 4.1
+     - The model row compared the model with the transistors at its own
+       fit code 28, so it tested two codes rather than three.
+     - high
+     - Every part of the period is a line in R fitted at codes 0, 21, 42
+       and 63, and the model is compared at codes 12, 40 and 56, with R
+       from the DAC bench at each. The reset pulse, held constant before,
+       runs from 0.62 to 1.43 us over the codes and caused most of the old
+       error. The worst error is 0.08, 0.04 and 0.21 % at tt, ss_cold and
+       ff_hot. The bench's DAC deck also had a floating capacitor that
+       pushed its operating point into gmin stepping, which is mended.
+     - row model
+   * - 4.2
+     - The supply figure was the largest deviation from the frequency at
+       1.8 V, half the change across the range.
+     - medium
+     - The figure is (max - min) over the frequency at 1.8 V, over 1.6,
+       1.8 and 2.0 V.
+     - row supply, tests/test_tc.py
+   * - 4.3
+     - A bias in a steady wrong state, such as the 1 nA state of the design
+       notes, would have been taken as settled.
+     - medium
+     - Both start-up benches also hold the final Vr within n*VT*ln 2 for n
+       of 1.0 to 1.5 at the corner's temperature and the final period
+       within 1.34 to 2.23 times R*C, with R and C from replicas in the
+       same run.
+     - rows startup and bias_start, tests/test_startup.py (a steady 2 mV
+       state fails)
+   * - 4.4
+     - The logic bench ran the model with defaults typed in from an older
+       fit, which nothing compared with the current one.
+     - low
+     - At tt the model bench fails when a default of the module differs
+       from its fit by more than 0.1 %.
+     - row model at tt, tests/test_model.py
+   * - 4.5
+     - The flow bench timed the routed logic without parasitics when the
+       SPEF was missing.
+     - low
+     - A missing or empty SPEF fails the bench.
+     - row flow_setup and flow_hold, tests/test_flow_reports.py
+   * - 4.6
+     - The pending reason of comparator_mismatch named seven attempts with
+       four records numbered otherwise, and the box TC of the mismatch
+       samples came from an older R0 without saying so.
+     - low
+     - One record for each attempt of the design notes, numbered as there,
+       and a pending reason for the mismatch samples that names its run on
+       the current design.
+     - signoff/attempts, signoff/pending, make mismatch

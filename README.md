@@ -27,27 +27,28 @@ A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/snarl.toml`, the check that continuous integration runs, at tt, ss_cold and ff_hot. snarl_core is drawn in Magic (layout/snarl_core.tcl) and simulated as its capacitance extraction, beside the schematic DAC, capacitor array and buffer. Each cell gives the schematic figure from `make schematic` and then the extracted one. C0 is trimmed for the extracted core, so the schematic alone misses the CTAT share and the loop's phase margin and is shown for comparison only.
+The figures below come from `signoff run signoff/snarl.toml`, the check that continuous integration runs, at tt, ss_cold and ff_hot. snarl_core is drawn in Magic (layout/snarl_core.tcl) and simulated as its capacitance extraction, beside the schematic DAC, capacitor array and buffer. Each cell gives the schematic figure from `make schematic` and then the extracted one. C0 is trimmed for the extracted core, so the schematic alone misses the CTAT share and the code-range margin at ff_hot and is shown for comparison only.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.11 / 0.14 (code 25) | 0.52 / 0.73 (code 11) | 0.19 / 0.19 (code 44) |
-| Worst error over three mismatch samples (%) | 1.5 | 0.72, extracted | not run | not run |
-| Periods from reset release to done | 40 | 31.4 / 29.4 | 30.8 / 30.8 | 27.8 / 29.2 |
-| Power after done (nW) | 200 at tt (100 stretch) | 137.3 / 159.8 | 108.6 / 130.1 | 175.8 / 198.1 |
-| Start-up after a 10 us ramp (us) | 1000 | 99.7 / 129.5 | 115.5 / 195.0 | 67.7 / 115.5 |
-| Bias loop phase margin, worst of codes 0, 31, 63 (deg) | 45 | 40.7 / 52.3 | 41.9 / 53.6 | 40.2 / 51.4 |
-| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 202.3 / 41.9 | 216.8 / 49.4 | 180.1 / 69.6 |
-| Frequency change over 1.6 to 2.0 V (%) | 3 | 1.01 / 0.84 | 0.92 / 0.89 | 1.16 / 0.84 |
+| Calibrated frequency error (%) | 1.5 | 0.12 / 0.19 (code 25) | 0.33 / 0.05 (code 11) | 0.34 / 0.36 (code 45) |
+| Worst error over three mismatch samples (%) | 1.5 | 0.87, extracted | not run | not run |
+| Periods from reset release to done | 40 | 30.4 / 29.4 | 31.2 / 31.2 | 27.4 / 28.8 |
+| Power after done (nW) | 200 at tt (100 stretch) | 136.9 / 160.2 | 109.6 / 129.3 | 174.9 / 197.9 |
+| Start-up after a 10 us ramp (us) | 1000 | 101.1 / 99.0 | 118.2 / 198.4 | 68.5 / 117.0 |
+| Bias loop phase margin, worst of codes 0, 31, 63 (deg) | 45 | 50.9 / 54.7 | 52.6 / 55.8 | 49.9 / 52.8 |
+| Count-window error after a code step (%) | 0.2 (own row) | 0.059 / 0.115 | 0.058 / 0.098 | 0.053 / 0.127 |
+| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 203.3 / 42.1 | 220.2 / 51.3 | 180.2 / 71.5 |
+| Frequency change across 1.6 to 2.0 V, (max - min)/f(1.8 V) (%) | 3 | 2.01 / 1.70 | 1.71 / 1.68 | 2.27 / 1.60 |
 | Period spread over 12 mismatch samples (sigma/mean) | 0.015 (own row) | 0.065, extracted | not run | not run |
-| Period jitter, .noise estimate (ns rms) | reported | 28.8 / 21.0 | 33.7 / 26.0 | 24.7 / 16.9 |
-| Period model against transistors, worst of codes 8, 28, 56 (%) | 1 | 0.76, extracted | 0.58, extracted | 0.85, extracted |
+| Period jitter, .noise estimate (ns rms) | reported | 29.1 / 21.1 | 34.1 / 26.2 | 24.8 / 16.9 |
+| Period model against transistors, worst of codes 12, 40, 56 (%) | 1 | 0.08, extracted | 0.04, extracted | 0.21, extracted |
 
-The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 301 cases around the model has no failure, a worst calibrated error of 0.83 % (limit 1.5 %) and done within 32.2 periods, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 196.2 ns and a worst hold slack of 0.096 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, and 2.2 nW of leakage at tt.
+The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 295 cases around the model has no failure, a worst calibrated error of 0.86 % (limit 1.5 %) and done within 32.1 periods, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 196.2 ns and a worst hold slack of 0.096 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, and 2.2 nW of leakage at tt.
 
-The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures 25 071 um2. The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but one are met. The period spread under mismatch is 6.5 % against the 1.5 % of the offset budget, and the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the box TC of mismatch samples, the missed power stretch row and the digital reference clock of the cal bench. Four plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png) and the period against code from the model and the transistors (doc/period_vs_code.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures 25 071 um2. The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but one are met. The DAC's generic poly carries an estimate of its capacitance to the substrate, which the kit's model leaves out, and is drawn at W = 0.5 um with its TC-trim section at the ground end, so that the code-step settling and the code range hold at every corner and crossing. The period spread under mismatch is 6.5 % against the 1.5 % of the offset budget, and the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the box TC of mismatch samples (two of six above 300 ppm/C, `make mismatch`), the missed power stretch row and the digital reference clock of the cal bench. Four plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png) and the period against code from the model and the transistors (doc/period_vs_code.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
 
-`signoff run signoff/snarl.toml --release` was tried and ends in SIGNOFF OPEN, so no release is signed off. Every other row and the four planted faults pass, and comparator_mismatch stands as unmet and recorded out of reach. `signoff run signoff/core.toml --release` ends in SIGNOFF PASS for the drawn core alone.
+No release is signed off. The release run (`signoff run signoff/snarl.toml --release`) was not repeated on this design, and with comparator_mismatch unmet it cannot end in SIGNOFF PASS. The four planted faults pass in the signoff run.
 
 ## 3. Use
 
@@ -61,7 +62,7 @@ The tests, the sign-off and the pending list:
 
     make check
 
-Both commands install the Python packages that they need. `make check` is what continuous integration runs. `make layout` builds the core's GDS from its script, and `make check` does so before the sign-off. `make flow` runs the logic through the stock OpenROAD flow into build/flow. Longer targets are run by hand: `make crossings` runs the short benches at the corners where the specification's ranges cross (benches/crossings.toml), `make schematic` runs the timer's benches on the schematic core, `make mismatch` records the trim code and box TC of six fixed-seed mismatch samples at tt, and `make plots` and `make layout-plot` redraw the datasheet plots.
+Both commands install the Python packages that they need. `make check` is what continuous integration runs. `make layout` builds the core's GDS from its script, and `make check` does so before the sign-off. `make flow` runs the logic through the stock OpenROAD flow into build/flow. Longer targets are run by hand: `make crossings` runs the short benches at the corners where the specification's ranges cross (benches/crossings.toml), `make schematic` runs the timer's benches on the schematic core, `make mismatch` records the trim code and box TC of six fixed-seed mismatch samples at tt, `make power` splits the supply current by block and by branch on the schematic core, and `make plots` and `make layout-plot` redraw the datasheet plots.
 
 ## 4. Repository
 

@@ -42,6 +42,8 @@ Each design failure met while building the first circuit is kept here with its c
 | Supply currents rang by about 100 nA and one run showed a false high-current state. | Trapezoidal integration rings on the stiff nodes of this circuit. | Every bench runs with method=gear, set once in the sign-off configuration. |
 | The DAC bench lost its vectors between operating points, and a comparison wrote a file named 0. | Each op opens a new plot, and ngspice reads `>` in a let as a redirection. | The bench keeps its results in one plot and compares with gt, lt and eq. |
 | The start-up bench found that the bias never settled to 2 %. | The DAC voltage moves by about 6 % within each period, stirred by the comparator's edges. | The bias is judged by its mean over each period. |
+| With the substrate capacitance of its generic poly added to the DAC, the count window after the step from 32 to 16 was 0.35 % off at tt, against 0.2 %, and the loop's crossover at code 31 fell from 48 to 34 kHz (`signoff sim signoff/snarl.toml step pdamp_loop --corner tt` on a scratch copy). | The kit's res_generic_po is a bare resistor, while res_high_po carries its own capacitance. The 85 generic pieces of W = 1 carry about 5.0 pF once drawn (0.106 fF/um2 and 0.055 fF/um, the kit's Magic rules for poly over field), 4.2 pF of it in the trim section at the top of the string, where it loads vr inside the bias loop. | gen_rdac.py puts the estimate beside each generic piece, half at each end. The trim section moved to the ground end, where its capacitance sees a small share of Vr (0.157 % at tt with W = 1). Magic leaves resistor layers out of its extraction, so the estimate stays until the DAC is drawn with a rule of its own. |
+| With the generic pieces at W = 0.35 (1.06 pF in all) the code-step window was 0.09 to 0.13 % off, but the period at code 0 at ss_cold lay only 19.34 % below the target, against the 19.5 % of range_low (signoff run of signoff/snarl.toml on a clean clone). | The narrow pieces carry the width tolerance of the generic film, which the kit moves with the resistor corner. R at code 28 rose 1.4 % at ss_cold and fell 1.2 % at ff_hot against W = 1, and the resistance shift of the TC bits from 6 to 15 grew from 1.6 to 3.3 % at ss_cold. | The generic pieces are drawn at W = 0.5, 1.78 pF in all. The window is then 0.115, 0.098 and 0.127 % off with 54.7, 55.8 and 52.8 degrees at tt, ss_cold and ff_hot, range_low is 20.15 % at ss_cold and range_high 20.48 % at ff_hot (`signoff sim` of dac, step, pdamp_loop and range at each corner on a scratch copy), and the crossings give 0.140 and 0.105 % with 48.2 and 60.3 degrees (`make crossings`). The TC bits' shift is 2.44 % at ss_cold. W = 0.5 for the trim section alone, with the units at 0.35, gave 20.10 and 20.25 % and 0.124 %. |
 
 ## 5. Calibration logic and start-up measurement
 
@@ -60,7 +62,7 @@ Each design failure met while building the first circuit is kept here with its c
 | Magic's DRC reported capm.2b_a and capm.11 at the MIM bottom plates. | A track of the resistor channel ran 1.0 um below the plates, where 1.34 um is needed. | 1.8 um of clearance. |
 | LVS refused the core. | The estimated wire loads are ideal capacitors, which the layout cannot contain. | They left the core's subcircuits once the core was drawn. |
 | The planted start-up fault was no longer caught once the benches simulated the extracted core. | The patch changed only the schematic, which the benches no longer simulate. | The patch draws the same slip in the layout script too. |
-| On the extracted core, after the C0 retrim, the count window after the step from 32 to 16 was 0.28 to 0.42 % off (signoff run of signoff/snarl.toml), against 0.04 to 0.06 % on the schematic with its wire-load estimates. | The downward step is slew-limited, because the amplifier must pull the compensation network down with its branch current. The extracted core loads vbp (101 fF) and vbn (77 fF) more than the estimates did. C0 from 2.0 to 3.4 um moved the error by only 0.06 %, and compensation of 7.4 to 9.7 pF with 0.52 or 0.6 Mohm left 0.32 to 0.48 % (`signoff sim` of step and pdamp_loop on scratch copies, tt, ss_cold and ff_hot). | Amplifier inputs of W=2.5 with current limits of W=12 (L=3). The window is then 0.09 to 0.12 % off at the three corners and both crossings, with at least 48.8 degrees. Inputs of W=2 left 0.22 % at ss_cold_rclow, and W=3 left 43 degrees at code 0. |
+| On the extracted core, after the C0 retrim, the count window after the step from 32 to 16 was 0.28 to 0.42 % off (signoff run of signoff/snarl.toml), against 0.04 to 0.06 % on the schematic with its wire-load estimates. | The downward step is slew-limited, because the amplifier must pull the compensation network down with its branch current. The extracted core loads vbp (101 fF) and vbn (77 fF) more than the estimates did. C0 from 2.0 to 3.4 um moved the error by only 0.06 %, and compensation of 7.4 to 9.7 pF with 0.52 or 0.6 Mohm left 0.32 to 0.48 % (`signoff sim` of step and pdamp_loop on scratch copies, tt, ss_cold and ff_hot). | Amplifier inputs of W=2.5 with current limits of W=12 (L=3). The window is then 0.09 to 0.12 % off at the three corners and both crossings, with at least 48.8 degrees. Inputs of W=2 left 0.22 % at ss_cold_rclow, and W=3 left 43 degrees at code 0. Each amplifier branch then carries 15.9 nA, 1.38 I, rather than the I/2 of Section 3, and the amplifier draws 44 % of the core's 72.7 nA at tt (`make power`, schematic core, code 28). |
 | Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
 
 The extracted core holds 234 fF between the compensation node and vdd (signoff run of signoff/core.toml, netlist of snarl_core). That is about the metal4-to-metal3 area capacitance over the three compensation MIMs, which the MIM's top plate shields in silicon. It is kept in every simulation, and it adds about 5 % to the 4.9 pF network.
@@ -90,3 +92,10 @@ The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, firs
 The 0.5 mV budget is out of reach in this topology. M3/M4 mismatch moves Vr, and kappa*tau1 scales with 1/Vr, so it enters the period as well as the M4/M6 offset. Meeting 1.5 % needs NMOS units of about 125 um2 and a PMOS current mismatch of about 0.4 %, and both conflict with the vbn pole, the comparator's output load and the step settling. The comparator_mismatch row therefore stays on the pending list with its best figure. Calibration absorbs the frequency error of the offset (row calibrated_mismatch), but not its effect on the TC, which `make mismatch` records.
 
 The code range was centred for this spread. R0 rose from 1.8 to 1.96 Mohm in two steps, so a DAC unit is 28.0 kohm. The range bench holds the period at code 0 at least 19.5 % below the target and the period at code 63 at least 19.5 % above it, three times the 6.5 % spread that the comparator_mismatch row measures on the extracted core. At 1.9 Mohm the period at code 63 at ff_hot lay only 17.4 % above the target on the extracted core (signoff run of signoff/snarl.toml), and at 1.96 Mohm the worst margin is 19.6 %, at the ss_cold_rclow crossing.
+
+## 8. Period model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Compared with the transistors at codes away from its fit, the model was 0.76 to 0.90 % off, long at code 8 and short at code 56, against the 1 % row (model bench at codes 8, 28 and 56, fitted at code 28, `signoff sim signoff/snarl.toml model` at tt, ss_cold and ff_hot). At code 28 it matched by construction. | The model scaled every part of the period by R from its value at code 28. No part is proportional to R. The reset pulse, held constant, runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, kappa*tau1 over R falls 3.7 % across the codes, and tau_rc over R rises 5.7 % at ss_cold (comparator deck at codes 0 to 63 on scratch copies). | Each part is a line in R with a fixed part, fitted at codes 0, 21, 42 and 63, and the reset pulse follows R/T like the buffer delay. The model is compared at codes 12, 40 and 56, none of them a fit code, and is off by 0.083, 0.044 and 0.214 % at tt, ss_cold and ff_hot (model bench of the signoff run of signoff/snarl.toml, DAC at W = 0.5). |
+| The model bench's DAC fit put 2.4 % too much resistance in the base and 17 % too little in segment 0 with the generic pieces at W = 0.5, and 0.4 % and 3 % at W = 0.35 (model bench at tt). The module's defaults, taken from the fit at W = 0.35, then failed their check. | The DAC deck of the bench charged the capacitor array from a current source with no DC path. The operating point then fell back to gmin and source stepping, which stopped short on the DAC's nodes. | The array's current starts after the operating point and a 1 Tohm leak gives it a DC path. R at code 0 now agrees with the DAC bench (1.18001 Mohm at tt), and the bench fails on any stepping or singular-matrix message. |
