@@ -48,6 +48,9 @@ Xb3 l3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 Xb4 l4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 Xb5 l5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
 
+* amplifier hold from done
+Xhold done 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
+
 * TC bits at the design value 6
 Xt0 vss_tie 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
 Xt1 vlogic  0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
@@ -58,7 +61,7 @@ Rtie vss_tie 0 1k
 * ----------------------------------------------------------------------------
 * Timer
 * ----------------------------------------------------------------------------
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_osc
 
 .control
   save v(vdd) v(clk) v(done) v(fail) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd)

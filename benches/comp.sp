@@ -20,7 +20,8 @@ Rt3 low tc3 1k
 
 * timer built from its leaves as in snarl_osc, so that the bench can load
 * the CG output (voutp) with a capacitor of its own
-Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp snarl_core
+* amplifier in hold, the mode after calibration
+Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp vdd snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xcint vint 0 snarl_cint
 Xbuf  vdd 0 out vbp2 vbn rst clk snarl_buf

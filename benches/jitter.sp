@@ -28,7 +28,8 @@ Rt3 low tc3 1k
 Vrst rst_src 0 0
 Rrst rst_src rst 1k
 Vint vint 0 dc 0.02 ac 1
-Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp snarl_core
+* amplifier in hold, the mode after calibration
+Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp vdd snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xbuf  vdd 0 out vbp2 vbn rst_load clk snarl_buf
 Cclk  clk 0 10f

@@ -1,4 +1,4 @@
-Snarl bias loop gain at codes 0, 31 and 63, broken between vbp_amp and vbp
+Snarl bias loop gain at codes 0, 31 and 63 in both amplifier modes, broken between vbp_amp and vbp
 
 .include ../blocks/snarl_osc.spice
 
@@ -34,11 +34,14 @@ Rt3 tc3_src tc3 1k
 * core held in reset, with its real DAC, capacitor and buffer load
 Vrst rst_src 0 {vdd}
 Rrst rst_src rst 1k
-Xcore vdd 0 vbp vbp_amp vr vint rst out vbp2 vbn voutp snarl_core
+Xcore vdd 0 vbp vbp_amp vr vint rst out vbp2 vbn voutp hold snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xcint vint 0 snarl_cint
 Xbuf  vdd 0 out vbp2 vbn rst_load clk snarl_buf
 Cclk  clk 0 10f
+
+* amplifier mode, calibration first, then hold
+Vhold hold 0 0
 
 * break: amplifier side nx, gate-line side ny
 Vmx  vbp_amp nx  0
@@ -52,11 +55,13 @@ Iinj 0       nx  dc 0 ac 0
   setplot new
   set keep = $curplot
   let high_level = {$first}.vdd
-  let pm_all = vector(3)
+  let pm_all = vector(6)
   let index = 0
 
+  foreach mode 0 1
   foreach code 0 31 63
     setplot $keep
+    alter Vhold dc = $mode * high_level
     let bit0 = $code - 2 * floor($code / 2)
     let bit1 = floor($code / 2) - 2 * floor($code / 4)
     let bit2 = floor($code / 4) - 2 * floor($code / 8)
@@ -69,6 +74,11 @@ Iinj 0       nx  dc 0 ac 0
     alter Vc3 dc = bit3 * high_level
     alter Vc4 dc = bit4 * high_level
     alter Vc5 dc = bit5 * high_level
+    if $mode = 1
+      set tag = hold_code{$code}
+    else
+      set tag = code{$code}
+    end
 
     * voltage injection, then current injection
     alter Vinj acmag=1
@@ -88,19 +98,22 @@ Iinj 0       nx  dc 0 ac 0
     meas ac phase_ugf find loop_deg at=ugf_hz
     let pm = 180 + phase_ugf
     let dc_gain = loop_db[0]
-    echo pm_code{$code}_deg = $&pm
-    echo ugf_code{$code}_hz = $&ugf_hz
-    echo dc_gain_code{$code}_db = $&dc_gain
+    echo pm_{$tag}_deg = $&pm
+    echo ugf_{$tag}_hz = $&ugf_hz
+    echo dc_gain_{$tag}_db = $&dc_gain
 
     set last = $curplot
     setplot $keep
     let pm_all[index] = {$last}.pm
     let index = index + 1
   end
+  end
 
-  * worst of the three codes
-  let pm_deg = vecmin(pm_all)
+  * worst of the three codes in each mode
+  let pm_deg = vecmin(pm_all[0,2])
+  let pm_hold_deg = vecmin(pm_all[3,5])
   echo pm_deg = $&pm_deg
+  echo pm_hold_deg = $&pm_hold_deg
 .endc
 
 .end

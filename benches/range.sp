@@ -28,7 +28,8 @@ Vt3 tc3_src 0 0
 Rt3 tc3_src tc3 1k
 
 * timer, clock loaded as it leaves the IP
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+* amplifier in calibration mode, in which the search meets the range
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 0 clk snarl_osc
 Cclk clk 0 10f
 
 .control

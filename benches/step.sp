@@ -38,7 +38,8 @@ Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
 Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
 
 * timer
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+* amplifier in calibration mode, in which the code steps
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 0 clk snarl_osc
 
 .control
   save v(clk) v(step)

@@ -7,10 +7,10 @@
 .include snarl_cint.spice
 .include snarl_buf.spice
 
-.subckt snarl_osc vdd vss code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk
+.subckt snarl_osc vdd vss code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk
 
 * core, amplifier output joined to the gate line
-Xcore vdd vss vbp vbp vr vint rst out vbp2 vbn voutp snarl_core
+Xcore vdd vss vbp vbp vr vint rst out vbp2 vbn voutp hold snarl_core
 
 * passives
 Xdac  vdd vss vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac

@@ -2,18 +2,31 @@
 * snarl_pdamp.spice  pseudo-differential amplifier of the bias loop
 * =============================================================================
 
-.subckt snarl_pdamp vdd vss inp inn out
+.subckt snarl_pdamp vdd vss inp inn out hold
 
 * input pair
 * Small inputs keep the capacitance on vx low, because it sets the loop
-* crossover. They are still wider than the NMOS unit, because the amplifier
-* must slew the compensation network within a period of a code step. On the
-* extracted core W=1 left the count window 0.42 % off after the step from 32
-* to 16, and W=3 left 43 degrees of phase margin at code 0.
-XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=2.5 L=3 nf=1
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=2.5 L=3 nf=1
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
+* crossover. During calibration they are still wider than the NMOS unit,
+* because the amplifier must slew the compensation network within a period
+* of a code step. On the extracted core W=1 left the count window 0.42 % off
+* after the step from 32 to 16, and W=3 left 43 degrees of phase margin at
+* code 0. Each input is split, and in hold only the W=0.5 part conducts.
+XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1     $ I/3 in hold
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=2 L=3 nf=1       $ with Ma, W=2.5 in calibration
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=2 L=3 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold switches
+* In the source rather than the drain, so that neither the output nor the
+* mirror node carries their capacitance.
+XMsa sas     run     sa   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsb sbs     run     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * current limit
 * While vx is still high during start-up, an unlimited input drew microamps
@@ -32,5 +45,11 @@ XMc  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold inverter
+XMhp run     hold    vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhn run     hold    vss  vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends snarl_pdamp

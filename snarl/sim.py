@@ -52,7 +52,10 @@ def bits(value, count):
 
 
 def period_deck(code, temp, vdd, settle, periods):
-    """Deck that prints the mean period over `periods` periods after `settle` seconds."""
+    """Deck that prints the mean period over `periods` periods after `settle` seconds.
+
+    The amplifier is in hold, the mode that the timer keeps after calibration.
+    """
     if not 0 <= code <= 63:
         raise MeasurementError(f"code {code} out of range")
     sources = []
@@ -67,7 +70,7 @@ def period_deck(code, temp, vdd, settle, periods):
 .temp {temp}
 Vdd vdd 0 pwl(0 0 10u {vdd})
 {chr(10).join(sources)}
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 clk snarl_osc
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 vdd clk snarl_osc
 Cload clk 0 5f
 .control
   save v(clk)
