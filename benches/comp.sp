@@ -20,8 +20,10 @@ Rt3 low tc3 1k
 
 * timer built from its leaves as in snarl_osc, so that the bench can load
 * the CG output (voutp) with a capacitor of its own
-* amplifier in hold, the mode after calibration
-Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp vdd snarl_core
+* amplifier in hold from 200 us, once the bias has started in calibration
+* mode as after power-up
+Vhold hold 0 pwl(0 0 200u 0 {200u+20n} {vdd})
+Xcore vdd 0 vbp vbp vr vint rst out vbp2 vbn voutp hold snarl_core
 Xdac  vdd 0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xcint vint 0 snarl_cint
 Xbuf  vdd 0 out vbp2 vbn rst clk snarl_buf
@@ -37,12 +39,12 @@ Cmore voutp 0 0
 
 .control
   save v(vdd) v(vint) v(vr) v(out) v(rst)
-  tran 20n 300u 0 100n
+  tran 20n 470u 0 100n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
 
   * one period after start-up: release, trip, CS output, reset, release
-  meas tran t_release when v(rst)=$half fall=1 from=180u
+  meas tran t_release when v(rst)=$half fall=1 from=350u
   set from = "$&t_release"
   meas tran t_trip when v(vint)=v(vr) rise=1 from=$from
   set from = "$&t_trip"
@@ -69,8 +71,8 @@ Cmore voutp 0 0
   * kappa*tau1 against 30 fF more on the CG output
   set kt1 = "$&kappa_tau1_us"
   alter Cmore = 30f
-  tran 20n 300u 0 100n
-  meas tran t_release2 when v(rst)=$half fall=1 from=180u
+  tran 20n 470u 0 100n
+  meas tran t_release2 when v(rst)=$half fall=1 from=350u
   set from = "$&t_release2"
   meas tran t_trip2 when v(vint)=v(vr) rise=1 from=$from
   set from = "$&t_trip2"

@@ -35,8 +35,10 @@ Rt3 low      tc3   1k
 * -----------------------------------------------------------------------------
 * Timer built from its leaves as in snarl_osc, one supply each
 * -----------------------------------------------------------------------------
-* amplifier in hold, the mode after calibration
-Xcore vdd_core 0 vbp vbp vr vint rst out vbp2 vbn voutp vdd_core snarl_core
+* amplifier in hold from 200 us, once the bias has started in calibration
+* mode as after power-up
+Vhold hold 0 pwl(0 0 200u 0 {200u+20n} {vdd})
+Xcore vdd_core 0 vbp vbp vr vint rst out vbp2 vbn voutp hold snarl_core
 Xdac  vdd_dac  0 vr code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 snarl_rdac
 Xcint vint 0 snarl_cint
 Xbuf  vdd_buf  0 out vbp2 vbn rst clk snarl_buf

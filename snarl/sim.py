@@ -54,7 +54,8 @@ def bits(value, count):
 def period_deck(code, temp, vdd, settle, periods):
     """Deck that prints the mean period over `periods` periods after `settle` seconds.
 
-    The amplifier is in hold, the mode that the timer keeps after calibration.
+    The amplifier starts in calibration mode, as after power-up, and enters
+    hold, the mode that the timer keeps after calibration, at 200 us.
     """
     if not 0 <= code <= 63:
         raise MeasurementError(f"code {code} out of range")
@@ -69,8 +70,9 @@ def period_deck(code, temp, vdd, settle, periods):
 {osc_netlist()}
 .temp {temp}
 Vdd vdd 0 pwl(0 0 10u {vdd})
+Vhold hold 0 pwl(0 0 200u 0 200.02u {vdd})
 {chr(10).join(sources)}
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 vdd clk snarl_osc
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_osc
 Cload clk 0 5f
 .control
   save v(clk)
