@@ -23,12 +23,17 @@ XM2c   m2_2   vbp  vdd    vdd  sky130_fd_pr__pfet_01v8  W=1 L=20 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS diode and beta = 2 pair
-XM3   vbn    vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The unit is 17 um2, twice the former W=2, L=4, for the M4/M6 offset. Its
+* W/L is 0.4 rather than 0.5 because the kit's NMOS threshold falls with L;
+* at L=6.5 this width carries the current of the old unit at the same vbn, so
+* the amplifier inputs and the buffer's vbn devices keep their currents. A
+* longer unit slows the comparator's reset as the square of L.
+XM3   vbn    vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2.6 L=6.5 nf=1
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2.6 L=6.5 nf=1
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2.6 L=6.5 nf=1
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * loop compensation, 0.52 Mohm and 9.7 pF
 * A larger resistor puts the pole of the vbp gate load near crossover. The
@@ -49,10 +54,10 @@ XCc3  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40
 XCs   start  vdd    sky130_fd_pr__cap_mim_m3_1  W=10 L=10      $ about 5x the start node load
 XMlk  start  vbn  vbp    vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=4 nf=1    $ pA once running
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsd1 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1       $ 2*I clears start in 30 us
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsd2 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=2 L=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd1 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1       $ I each, least gate on vbn
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsd2 start  vbn  vss    vss  sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The start-up sinks the capacitor node rather than vbp, so the network is
 * charged at once and vbp follows through the resistor.

@@ -18,12 +18,14 @@ XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=2.5 L=3 nf=1
 * current limit
 * While vx is still high during start-up, an unlimited input drew microamps
 * and drove vbp up against the start-up, into a bias state near 1 nA that
-* took 1.5 ms to leave. Each branch is limited by an NMOS on vbn. A wider
-* limit (W=15) cost 3.6 degrees at code 0 through its gate load on vbn.
-XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=12 L=3 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58                $ 4.8x the input W/L
-XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=12 L=3 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* took 1.5 ms to leave. Each branch is limited by an NMOS on vbn. It sits in
+* triode with its whole channel on vbn, so it is short: W=7, L=0.8 carries
+* 8*I when saturated, as W=12, L=3 did with a sixth of the gate area. Shorter
+* devices lose current to the kit's higher threshold at small L.
+XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=7 L=0.8 nf=1
++ ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=7 L=0.8 nf=1
++ ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * mirror load
 * The load is not a scaled copy of the PMOS unit, whose gate capacitance would
