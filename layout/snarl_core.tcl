@@ -7,24 +7,24 @@
 # -----------------------------------------------------------------------------
 set size {
   pmos_unit      {1     20}
-  nmos_unit      {2     4}
+  nmos_unit      {2.6   6.5}
   amp_input      {0.5   3}
   amp_switched   {2     3}
-  amp_limit      {12    3}
+  amp_limit      {7     0.8}
   amp_load       {0.42  8}
   hold_switch    {0.42  0.5}
   hold_inverter  {0.42  0.5}
   startup_up     {0.42  4}
-  startup_dn     {2     4}
+  startup_dn     {1     1}
   startup_sw     {1     4}
-  cs_input       {1.5   1}
+  cs_input       {2.25  1}
   cs_load        {1     2}
-  copy_n         {2     20}
+  copy_n         {0.7   5}
   reset_sw       {1     0.5}
   comp_res       {0.35  175}
   comp_cap       {40    40}
   start_cap      {10    10}
-  trim_cap       {2     2}
+  trim_cap       {3.6   3.6}
 }
 
 # -----------------------------------------------------------------------------
@@ -82,6 +82,11 @@ set devices {
   Mcsp7  cs_load        pfet  {out      vbp2     vdd}
   Mcsp8  cs_load        pfet  {out      vbp2     vdd}
   Mcsp9  cs_load        pfet  {out      vbp2     vdd}
+  Mcsp10 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp11 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp12 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp13 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp14 cs_load        pfet  {out      vbp2     vdd}
   Mbp    cs_load        pfet  {vbp2     vbp2     vdd}
   Mbn    copy_n         nfet  {vbp2     vbn      vss}
   Mrst   reset_sw       nfet  {vint     rst      vss}
@@ -112,8 +117,8 @@ set devices {
 set top_caps {Cc1 Cc2 Cc3}
 
 set bands {
-  {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 | Mhp}
-   left  {DP3 M2b M1b M5b DP4 | Mcsp5 Mcsp6 Mcsp7 Mcsp8 Mcsp9 | Mlk}}
+  {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 | Mhp}
+   left  {DP3 M2b M1b M5b DP4 | Mcsp7 Mcsp8 Mcsp9 Mcsp10 Mcsp11 Mcsp12 Mcsp13 Mcsp14 | Mlk}}
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
    right {Mla Mlb | Mhn Msa Msb | Mcsn | C0 | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
