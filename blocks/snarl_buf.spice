@@ -19,6 +19,9 @@ XN1s    b1    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
 * The holding side carries the boost, and a3 moves the boost to the other
 * side after the trip, so a rising a1 trips near vdd-|Vtp| and a falling one
 * near Vtn.
+* The NMOS copies on vbn stay at L=1, where their current keeps its ratio to
+* M3 at every corner. Copies of L=0.5 at half the area drift by a fifth, and
+* that slowed the reset at ss_cold.
 XP2w0   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2w1   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
@@ -63,54 +66,40 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock stretch
-* s is charged at once when rst rises and discharged at I, so clk stays high
-* for 2.2 to 3 us over the corners, whatever the reset width.
-XP7     s     a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+* s is emptied while rst is high and then charged slowly until the detector
+* trips near Vtn, so clk stays high for the reset time and the ramp. The
+* nodes after the detector stay at their rails until P7f snaps s to vdd, so
+* no inverter draws crowbar current from the slow ramp.
+XN7     s     rst   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN7     s     a4    s7    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1     $ narrow: same current at every corner
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN7s    s7    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6   $ 15 fF, sets the clk width
+XP7f    s     c8    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ snap: lifts s once c8 falls
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5   $ 4.5 fF of area, sets the clk width
 
-* clock Schmitt trigger, as above
-XP8w0   t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+* clock detector
+* The pull-up of c8 is a copy of the vbp2 diode, so N8 trips it as soon as s
+* reaches Vtn. N8e opens the pull-down during reset, so P8r does not fight N8.
+XP8s    t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8w1   t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8b0   t8b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8b1   t8b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8b2   t8b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8b3   t8b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP8e    t8    c9    t8b   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP8     c8    s     t8    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN8     c8    s     b8    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN8e    b8    c9    b8b   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XN8e    b8    a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN8b    b8b   vbn   vss   vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XN8w    b8    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP8r    c8    a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock driver
-XP9     c9    c8    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
+XP9     c9    c8    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN9     c9    c8    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XN9     c9    c8    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP10    c10   c9    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XP11    clk   c9    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN10    c10   c9    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP11    clk   c10   vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN11    clk   c10   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XN11    clk   c9    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load estimates
