@@ -22,19 +22,18 @@ XM6b  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 nf=1
 * its TC is only -1/(2T) plus that of R. On the schematic 3.6 x 3.6 um gives
 * a CTAT share of 0.33 and a box TC of 43 ppm/C at tt. The drawn core carries
 * about 30 fF more on voutp, so the trim must shrink once it is extracted.
-XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3
 
 * CS stage
-* W/L of 4.5 old M3 units (W=2, L=4) at a quarter of their length, matched to
-* the 4.5*I load. A device of the matched unit's size would put 90 fF of gate
-* on voutp. The static switching point lies about 25 mV above vbn, and about
-* 50 mV while voutp slews.
-XMcsn out   voutp vss  vss sky130_fd_pr__nfet_01v8 W=2.25 L=1 nf=1
-+ ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+* W/L of six old M3 units (W=2, L=4) at a quarter of their length, matched to
+* the 6*I load. A device of the matched unit's size would put 90 fF of gate
+* on voutp.
+XMcsn out   voutp vss  vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* CS load, fifteen copies of the vbp2 diode for 4.5*I
+* CS load, twenty copies of the vbp2 diode for 6*I
 * The load is built of copies of the diode, because pfet_01v8 current does
-* not scale with W at this level (W=9 gives only twice W=1). It was 3*I; the
+* not scale with W at this level (W=9 gives only twice W=1). It was 3*I. The
 * larger matched unit slows the fall of voutp after reset, and the faster
 * rise of out wins that time back.
 XMcsp0 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
@@ -67,12 +66,23 @@ XMcsp13 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcsp14 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcsp15 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcsp16 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcsp17 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcsp18 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcsp19 out   vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp2 copy, 0.3*I
-* Mbn is short and narrow to keep its gate off vbn. At L=5 the kit's threshold
-* gives 0.3*I at W/L = 0.14.
-XMbn  vbp2  vbn   vss  vss sky130_fd_pr__nfet_01v8 W=0.7 L=5 nf=1
-+ ad=0.203 as=0.203 pd=1.98 ps=1.98
+* At L=12 the kit's threshold gives 0.28*I at every corner, as the old W=2,
+* L=20 did, with 40 % of its gate on vbn. W=0.7, L=5 drifted from 0.27*I at
+* ss_cold to 0.35*I at ff_hot, which cost range margin through the buffer.
+XMbn  vbp2  vbn   vss  vss sky130_fd_pr__nfet_01v8 W=1.3 L=12 nf=1
++ ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMbp  vbp2  vbp2  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
