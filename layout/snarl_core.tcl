@@ -17,14 +17,14 @@ set size {
   startup_up     {0.42  4}
   startup_dn     {1     1}
   startup_sw     {1     4}
-  cs_input       {2.25  1}
+  cs_input       {3     1}
   cs_load        {1     2}
-  copy_n         {0.7   5}
+  copy_n         {1.3   12}
   reset_sw       {1     0.5}
   comp_res       {0.35  175}
   comp_cap       {40    40}
   start_cap      {10    10}
-  trim_cap       {3.6   3.6}
+  trim_cap       {3.3   3.3}
 }
 
 # -----------------------------------------------------------------------------
@@ -87,6 +87,11 @@ set devices {
   Mcsp12 cs_load        pfet  {out      vbp2     vdd}
   Mcsp13 cs_load        pfet  {out      vbp2     vdd}
   Mcsp14 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp15 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp16 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp17 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp18 cs_load        pfet  {out      vbp2     vdd}
+  Mcsp19 cs_load        pfet  {out      vbp2     vdd}
   Mbp    cs_load        pfet  {vbp2     vbp2     vdd}
   Mbn    copy_n         nfet  {vbp2     vbn      vss}
   Mrst   reset_sw       nfet  {vint     rst      vss}
@@ -117,8 +122,8 @@ set devices {
 set top_caps {Cc1 Cc2 Cc3}
 
 set bands {
-  {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 | Mhp}
-   left  {DP3 M2b M1b M5b DP4 | Mcsp7 Mcsp8 Mcsp9 Mcsp10 Mcsp11 Mcsp12 Mcsp13 Mcsp14 | Mlk}}
+  {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 Mcsp15 Mcsp16 Mcsp17 | Mhp}
+   left  {DP3 M2b M1b M5b DP4 | Mcsp7 Mcsp8 Mcsp9 Mcsp10 Mcsp11 Mcsp12 Mcsp13 Mcsp14 Mcsp18 Mcsp19 | Mlk}}
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
    right {Mla Mlb | Mhn Msa Msb | Mcsn | C0 | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
@@ -303,7 +308,7 @@ proc elements {group} {
       cap {lappend result [list cap $name $width $length $nets]}
       default {
         set count [fingers $width]
-        set finger [expr {round($width / $count * 200.0) / 200.0}]
+        set finger [expr {round(double($width) / $count * 200.0) / 200.0}]
         for {set index 1} {$index <= $count} {incr index} {
           set id [expr {$count > 1 ? "${name}_$index" : $name}]
           lappend result [list $kind $id $finger $length $nets]
