@@ -7,9 +7,9 @@ Snarl period shift when the amplifier enters hold at code 28
 Vdd    vdd    0 pwl(0 0 10u {vdd})
 Vlogic vlogic 0 pwl(0 0 10u {vdd})
 
-* done rises at 0.72 ms and reaches hold through a kit buffer, as in the cal
+* done rises at 0.8 ms and reaches hold through a kit buffer, as in the cal
 * bench
-Vdone done_src 0 pwl(0 0 0.72m 0 {0.72m+20n} {vdd})
+Vdone done_src 0 pwl(0 0 0.8m 0 {0.8m+20n} {vdd})
 Rdone done_src done 1k
 Xhold done 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
 
@@ -32,16 +32,16 @@ Xclk clk 0 0 vlogic vlogic clk_buf sky130_fd_sc_hd__buf_1
 
 .control
   save v(clk) v(vdd) v(hold)
-  tran 50n 1.25m 0 200n
+  tran 50n 1.35m 0 200n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set half = "$&half"
 
   * eight periods in calibration mode, then eight in hold after 140 us
   * A window that runs past the switch fails its measure and voids the run.
-  meas tran t_cal_a  when v(clk)=$half rise=1 from=350u to=720u
-  meas tran t_cal_b  when v(clk)=$half rise=9 from=350u to=720u
-  meas tran t_hold_a when v(clk)=$half rise=1 from=860u
-  meas tran t_hold_b when v(clk)=$half rise=9 from=860u
+  meas tran t_cal_a  when v(clk)=$half rise=1 from=350u to=800u
+  meas tran t_cal_b  when v(clk)=$half rise=9 from=350u to=800u
+  meas tran t_hold_a when v(clk)=$half rise=1 from=940u
+  meas tran t_hold_b when v(clk)=$half rise=9 from=940u
   meas tran t_switch when v(hold)=$half rise=1
   let period_cal_us = (t_cal_b - t_cal_a) / 8 * 1e6
   let period_hold_us = (t_hold_b - t_hold_a) / 8 * 1e6

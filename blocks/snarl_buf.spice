@@ -4,6 +4,17 @@
 
 .subckt snarl_buf vdd vss in vbp2 vbn rst clk
 
+* filtered copy of vbn
+* The starving NMOS below switch their drains rail to rail, and their
+* gate-drain charge kicked vbn by some 15 mV at each edge. The bias loop
+* rectifies the kicks differently in each amplifier mode, so the period moved
+* by -0.18 % when the amplifier entered hold (hold bench, tt, schematic).
+* Behind 0.35 Mohm and 0.2 pF the kicks reach vbn smoothed, and the move is
+* -0.06 %. No DC current flows, so the copies keep their ratio to M3.
+XRf1    vbn   vbnf1 vss   sky130_fd_pr__res_high_po_0p35 L=175
+XRf2    vbnf1 vbnf  vss   sky130_fd_pr__res_high_po_0p35 L=175
+XCf     vbnf  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10     $ about the starving gates' own load
+
 * starved inverter, about 30 nA
 * A W=1 L=0.5 PMOS on vbp2 passes about 30 nA (25 to 35 nA over the corners).
 XP1s0   t1    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
@@ -12,14 +23,14 @@ XP1     a1    in    t1    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN1     a1    in    b1    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1s    b1    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
+XN1s    b1    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * starved Schmitt trigger, 60 nA pulling and 180 nA holding
 * The holding side carries the boost, and a3 moves the boost to the other
 * side after the trip, so a rising a1 trips near vdd-|Vtp| and a falling one
 * near Vtn.
-* The NMOS copies on vbn stay at L=1, where their current keeps its ratio to
+* The NMOS copies on vbnf stay at L=1, where their current keeps its ratio to
 * M3 at every corner. Copies of L=0.5 at half the area drift by a fifth, and
 * that slowed the reset at ss_cold.
 XP2w0   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
@@ -42,9 +53,9 @@ XN2     a2    a1    b2    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN2e    b2    a3    b2b   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN2b    b2b   vbn   vss   vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1
+XN2b    b2b   vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-XN2w    b2    vbn   vss   vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1
+XN2w    b2    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * long inverter

@@ -12,8 +12,8 @@
 * the extracted core, whose inner devices are renumbered.
 .subckt snarl_core vdd vss vbp vbp_amp vr vint rst out vbp2 vbn voutp hold
 
-Xbias vdd vss vbp vbn vx vr snarl_bias
-Xamp  vdd vss vbn vx vbp_amp hold snarl_pdamp
+Xbias vdd vss vbp vbn vx vr run snarl_bias
+Xamp  vdd vss vbn vx vbp_amp hold run snarl_pdamp
 Xcomp vdd vss vbp vbn vint out vbp2 voutp snarl_comp
 Xrst  vint vss rst snarl_rstsw
 

@@ -2,7 +2,7 @@
 * snarl_pdamp.spice  pseudo-differential amplifier of the bias loop
 * =============================================================================
 
-.subckt snarl_pdamp vdd vss inp inn out hold
+.subckt snarl_pdamp vdd vss inp inn out hold run
 
 * input pair
 * Small inputs keep the capacitance on vx low, because it sets the loop
@@ -49,6 +49,7 @@ XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold inverter
+* Its output run also drives the hold switch of the compensation in snarl_bias.
 XMhp run     hold    vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhn run     hold    vss  vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1

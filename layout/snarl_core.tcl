@@ -21,6 +21,7 @@ set size {
   cs_load        {1     2}
   copy_n         {1.3   12}
   reset_sw       {1     0.5}
+  comp_switch    {1     0.5}
   comp_res       {0.35  175}
   comp_cap       {40    40}
   start_cap      {10    10}
@@ -97,7 +98,10 @@ set devices {
   Mrst   reset_sw       nfet  {vint     rst      vss}
   Rc1    comp_res       res   {vbp      comp1}
   Rc2    comp_res       res   {comp2    comp1}
-  Rc3    comp_res       res   {comp     comp2}
+  Rc3    comp_res       res   {comp3    comp2}
+  Rh1    comp_res       res   {comp3    comp4}
+  Rh2    comp_res       res   {comp     comp4}
+  Msh    comp_switch    nfet  {comp3    run      comp}
   Cc1    comp_cap       cap   {comp     vdd}
   Cc2    comp_cap       cap   {comp     vdd}
   Cc3    comp_cap       cap   {comp     vdd}
@@ -127,7 +131,7 @@ set bands {
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
    right {Mla Mlb | Mhn Msa Msb | Mcsn | C0 | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
-  {left  {Mbn | Mrst | Msd1 Msd2 Msu}
+  {left  {Mbn | Mrst | Msd1 Msd2 Msu | Msh | Rh1 Rh2}
    left  {Rc1 Rc2 Rc3 | Cs}}
 }
 
