@@ -19,10 +19,13 @@ XM6b  voutp vbn  vint  vss sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 nf=1
 
 * output trim
 * The CG output integrates, so kappa*tau1 grows about as the root of C0 and
-* its TC is only -1/(2T) plus that of R. On the schematic 3.6 x 3.6 um gives
+* its TC is only -1/(2T) plus that of R. On the schematic 3.6 x 3.6 um gave
 * a CTAT share of 0.33 and a box TC of 43 ppm/C at tt. The drawn core carries
-* about 30 fF more on voutp, so the trim must shrink once it is extracted.
-XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3
+* about 30 fF more on voutp, so the trim is smaller than the schematic wants.
+* At 3.3 um the extracted share was 0.42 and the period at code 0 at ss_cold
+* only 12.5 % under the target; at 1.6 um, with C at 0.97 of its former
+* value, both code-range margins keep 20 % at the corners and crossings.
+XC0   voutp vss  sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
 * CS stage
 * W/L of six old M3 units (W=2, L=4) at a quarter of their length, matched to

@@ -11,14 +11,19 @@
 * of a code step. On the extracted core W=1 left the count window 0.42 % off
 * after the step from 32 to 16, and W=3 left 43 degrees of phase margin at
 * code 0. Each input is split, and in hold only the W=0.5 part conducts.
+* Once vbn was freed and the period shortened by the smaller C0, W=2.5 left
+* the window 0.31 % off at ss_cold; W=3.5 leaves 0.12 to 0.13 %, with at least
+* 51 degrees in calibration and 47.9 in hold. W=4.5 left 0.08 %, but its idle
+* drain and gate-drain charge took the margin in hold to 45.2 degrees at
+* ss_cold.
 XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1     $ I/3 in hold
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=2 L=3 nf=1       $ with Ma, W=2.5 in calibration
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=2 L=3 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=3 L=3 nf=1       $ with Ma, W=3.5 in calibration
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=3 L=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold switches
 * In the source rather than the drain, so that neither the output nor the

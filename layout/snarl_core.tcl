@@ -9,7 +9,7 @@ set size {
   pmos_unit      {1     20}
   nmos_unit      {2.6   6.5}
   amp_input      {0.5   3}
-  amp_switched   {2     3}
+  amp_switched   {3     3}
   amp_limit      {7     0.8}
   amp_load       {0.42  8}
   hold_switch    {0.42  0.5}
@@ -25,7 +25,7 @@ set size {
   comp_res       {0.35  175}
   comp_cap       {40    40}
   start_cap      {10    10}
-  trim_cap       {3.3   3.3}
+  trim_cap       {1.6   1.6}
 }
 
 # -----------------------------------------------------------------------------

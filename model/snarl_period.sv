@@ -30,20 +30,20 @@ module snarl_period #(
     parameter real TC_SW         = 0.004535351,   // 1/C
 
     // ramp
-    parameter real C_INT         = 1.05851e-11,   // F
-    parameter real A_RC          = 1.01193,       // slope of tau_rc in R, over C
-    parameter real TAU_RC_FIXED  = -1.068256e-07, // s
+    parameter real C_INT         = 1.02646e-11,   // F
+    parameter real A_RC          = 0.9975611,     // slope of tau_rc in R, over C
+    parameter real TAU_RC_FIXED  = 3.217902e-08,  // s
 
     // comparator
-    parameter real C0            = 2.926979e-14,  // F, CG output node
-    parameter real K_CMP         = 1.369447,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
-    parameter real TAU_CMP_FIXED = 3.917303e-07,  // s
+    parameter real C0            = 3.398749e-14,  // F, CG output node
+    parameter real K_CMP         = 1.409681,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
+    parameter real TAU_CMP_FIXED = 4.058607e-07,  // s
 
     // buffer and reset pulse
-    parameter real K_BUF         = 2.216484e-11,  // s*K/ohm, slope of tau_buf in R, times T
-    parameter real TAU_BUF_FIXED = 3.866252e-08,  // s
-    parameter real K_RST         = 1.380321e-10,  // s*K/ohm, slope of tau_rst in R, times T
-    parameter real TAU_RST_FIXED = 7.940533e-08   // s
+    parameter real K_BUF         = 2.410561e-11,  // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 3.423115e-08,  // s
+    parameter real K_RST         = 1.423775e-10,  // s*K/ohm, slope of tau_rst in R, times T
+    parameter real TAU_RST_FIXED = 8.133873e-08   // s
 ) (
     input  logic [5:0] code,
     input  real        temp_c,

@@ -22,6 +22,8 @@ Each design failure met while building the first circuit is kept here with its c
 | A textbook Schmitt trigger inside starved supplies had its thresholds at the rails. | The starving currents, not the feedback devices, set the trip points. | A Schmitt trigger that moves its extra current from one side to the other at the trip. |
 | The buffer delay was 1.3 us and the time from trip to release 2.5 us. | The Schmitt trigger ran at 3 and 12 nA. | 60 and 180 nA, which gives 0.2 us of buffer delay. |
 | The reset pulse (about 0.4 us) was too short to serve as the clock. | The capacitor resets fast, and the pulse ends with it. | The clock has its own stretch, a 7 fF capacitor discharged at 10 nA ahead of a second Schmitt trigger. |
+| The buffer held 47 um2 of starving gate on vbn, a quarter of the 180 um2 of gate that loaded vbn outside the matched units, and drew 9.16 nA at tt on the extracted core (power bench of the signoff run of signoff/snarl.toml, before the core was redrawn). | The second Schmitt trigger of the clock stretch had its own starving devices on vbn, and its slow input drew crowbar current. | The stretch capacitor is emptied during reset and charged from a narrow copy of vbp2 into a detector that trips near Vtn and snaps the ramp to vdd, so no gate sees a slow edge. The buffer keeps 21 um2 on vbn and draws 5.93 nA at tt (`signoff sim signoff/snarl.toml power --corner tt`, extracted core). The clock pulse is 2.66 us at tt (cal bench, tt). |
+| The starving NMOS of the buffer kicked vbn by about 15 mV at each edge (hold bench at tt, schematic core, vbn recorded over 2.4 ms on a scratch copy). | Their drains swing from rail to rail, and their gate-drain charge lands on vbn, a node of about 3 Mohm. | They take vbn through 0.35 Mohm and a 0.2 pF MIM capacitor (Section 9). |
 
 ## 3. Whole timer
 
@@ -64,12 +66,15 @@ Each design failure met while building the first circuit is kept here with its c
 | The planted start-up fault was no longer caught once the benches simulated the extracted core. | The patch changed only the schematic, which the benches no longer simulate. | The patch draws the same slip in the layout script too. |
 | On the extracted core, after the C0 retrim, the count window after the step from 32 to 16 was 0.28 to 0.42 % off (signoff run of signoff/snarl.toml), against 0.04 to 0.06 % on the schematic with its wire-load estimates. | The downward step is slew-limited, because the amplifier must pull the compensation network down with its branch current. The extracted core loads vbp (101 fF) and vbn (77 fF) more than the estimates did. C0 from 2.0 to 3.4 um moved the error by only 0.06 %, and compensation of 7.4 to 9.7 pF with 0.52 or 0.6 Mohm left 0.32 to 0.48 % (`signoff sim` of step and pdamp_loop on scratch copies, tt, ss_cold and ff_hot). | Amplifier inputs of W=2.5 with current limits of W=12 (L=3). The window is then 0.09 to 0.12 % off at the three corners and both crossings, with at least 48.8 degrees. Inputs of W=2 left 0.22 % at ss_cold_rclow, and W=3 left 43 degrees at code 0. Each amplifier branch then carries 15.9 nA, 1.38 I, rather than the I/2 of Section 3, and the amplifier draws 44 % of the core's 72.7 nA at tt (`make power`, schematic core, code 28). |
 | Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
+| The core was half white space, at 3.5:1, and measured 25 071 um2. | It was drawn as one long PMOS row over one long NMOS row, with the compensation MIMs and resistors at the ends. | The script now reads a table of sizes, devices and bands: the compensation MIMs form a row on top, and three bands of two facing rows share a routing channel each. The PMOS thirds form a 3 x 3 Latin square, devices wider than 4 um are folded into fingers and the compensation resistor into a serpentine. The cell is 147.9 x 139.6 um, 20 717 um2 (`make layout`). |
+| The redrawn core drew the amplifier's current limits Mla and Mlb at W = 6, where the schematic has W = 7. | Tcl divides two integers as integers, so a width of 7 over two fingers gave fingers of 3. | The finger width divides as a real number, double($width)/$count. |
+| LVS failed once the hold-mode segments of the compensation resistor joined its chain: the junction between the calibration and hold segments had no terminal. | A resistor chain is drawn with terminals only at its two free ends, so an inner junction cannot reach the switch that shorts the hold segments. | The hold segments form a chain of their own in the row above, which left the cell at the same size. |
 
 The extracted core holds 234 fF between the compensation node and vdd (signoff run of signoff/core.toml, netlist of snarl_core). That is about the metal4-to-metal3 area capacitance over the three compensation MIMs, which the MIM's top plate shields in silicon. It is kept in every simulation, and it adds about 5 % to the 4.9 pF network.
 
 ## 7. Matching and code range
 
-The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, first circuit), against the 1.5 % that the plan's 0.5 mV offset budget allows. The attempts to size the matched devices for that budget are listed in the following table. Each figure is the sigma over the mean of the period over twelve samples at tt with seed 1, on the schematic (`signoff sim signoff/snarl.toml comp --corner tt --samples 12 --seed 1`).
+The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, first circuit), against the 1.5 % that the plan's 0.5 mV offset budget allows. The attempts to size the matched devices for that budget are listed in the following table. Each figure is the sigma over the mean of the period over twelve samples at tt with seed 1, on the schematic (`signoff sim signoff/snarl.toml comp --corner tt --samples 12 --seed 1`) unless the row says otherwise. Attempts 8 and 9 ran on scratch copies of the design with vbn freed, described below the table of failures.
 
 | Attempt | NMOS unit (M3, M4, M6) | PMOS unit (M1, M2, M5) | Compensation | Spread | Why it was not kept |
 |---|---|---|---|---|---|
@@ -79,7 +84,10 @@ The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, firs
 | 4 | W=3.5, L=10 | W=1, L=60 | 0.45 Mohm, 9.7 to 12.2 pF | 3.3 % | 44.8 degrees, or a step window 0.22 to 0.50 % off |
 | 5 | W=2.4, L=6 | W=1, L=60 | 9.7 and 10.7 pF | 3.9 % | Step window 0.232 % off at ff_hot and 0.228 % at ss_cold_rclow |
 | 6 | W=2, L=4 | W=1, L=60 | 8.3 pF | 4.8 % | Step window 0.187 % off at tt, too near the 0.2 % limit |
-| kept | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 %, and 6.5 % on the extracted core with C0 retrimmed (signoff run of signoff/snarl.toml) | |
+| 7 | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 %, and 6.5 % on the extracted core with C0 retrimmed (signoff run of signoff/snarl.toml) | Kept until vbn was freed (below) |
+| 8 | W=2.6, L=6.5 | W=0.5, L=120 | 0.52 Mohm (0.87 in hold), 9.7 pF | 1.88 %, against 4.18 % with the PMOS unit of W=1, L=60 on the same copy | Step window 0.70 % off at tt, 47.0 degrees at code 63 |
+| 9 | W=2.6, L=6.5 | W=0.5, L=120, amplifier inputs of W=0.5 + 4.5 in calibration | as 8 | not run | Step window 0.29 % off and 43.6 degrees at tt |
+| kept | W=2.6, L=6.5 | W=1, L=60 | 0.52 Mohm (0.87 in hold), 9.7 pF | 4.18 % on the schematic, 3.35 % on the extracted core (`signoff sim signoff/snarl.toml comp --corner tt`, 12 samples) | |
 
 | Failure | Cause | Fix |
 |---|---|---|
