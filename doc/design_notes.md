@@ -101,9 +101,63 @@ The 0.5 mV budget is out of reach in this topology. M3/M4 mismatch moves Vr, and
 
 The code range was centred for this spread. R0 rose from 1.8 to 1.96 Mohm in two steps, so a DAC unit is 28.0 kohm. The range bench holds the period at code 0 at least 19.5 % below the target and the period at code 63 at least 19.5 % above it, three times the 6.5 % spread that the comparator_mismatch row measures on the extracted core. At 1.9 Mohm the period at code 63 at ff_hot lay only 17.4 % above the target on the extracted core (signoff run of signoff/snarl.toml), and at 1.96 Mohm the worst margin is 19.6 %, at the ss_cold_rclow crossing.
 
+### Matching with vbn freed
+
+The review of the plan counted 40 um2 of gate on vbn in the matched units against about 180 um2 elsewhere (Snarl design review of the plan, Section 3.1), which held the loop's second pole low and capped the matched units. Each copy on vbn now keeps the ratio of its W/L to M3's at the smallest gate area for which the kit's L-dependent threshold keeps that ratio, or sits behind a filter. The loads of vbn are listed in the following table, in um2 of gate.
+
+| Device | Before | After | Gate on vbn, before and after |
+|---|---|---|---|
+| Matched units M3, M4a, M4b, M6a, M6b | W=2, L=4 | W=2.6, L=6.5 | 40, 84.5 |
+| Amplifier current limits Mla, Mlb | W=12, L=3 | W=7, L=0.8 | 72, 11.2 |
+| Buffer's starving NMOS | on vbn | 21 um2, behind 0.35 Mohm and 0.2 pF (Section 9) | 47, none direct |
+| vbp2 copy Mbn | W=2, L=20 | W=1.3, L=12 | 40, 15.6 |
+| Start-up sinks Msd1, Msd2 | | W=1, L=1 | 18, 2 |
+| Amplifier input on vbn, Ma with Mas | W=2.5, L=3 | W=0.5 + 3, L=3 | 7.5, 10.5 |
+
+The NMOS unit doubled its area to W=2.6, L=6.5. Its W/L is 0.4 rather than 0.5, because the kit's NMOS threshold falls with L, and at L=6.5 this width carries the old unit's current at the same vbn. The figures of the intermediate sizes tried on the way were not kept; the kept unit was checked against the limits that the plan sets for it, as listed in the following table (extracted core unless said).
+
+| Check | Limit | Figure | Run |
+|---|---|---|---|
+| Inversion coefficient of M3 at code 0 at ff_hot | about 0.3 | about 0.32: 25.3 nA with gm*UT/ID = 0.611, taken as IC for n = 1.3 in the EKV relation | operating point of the pdamp_loop deck at ff_hot, schematic core on a scratch copy |
+| CTAT share at tt | 0.29 to 0.53 | {{SHARE}} | comp bench of the signoff run of signoff/snarl.toml |
+| Reset time at tt | no longer than before, 0.97 us | {{RST}}, not met | same |
+| Phase margin at code 0 at ff_hot | 45 degrees | {{PM0FF}} | pdamp_loop bench of the same run |
+| Count-window error after a code step | 0.2 % | {{STEP}} at tt, ss_cold and ff_hot | step bench of the same run |
+| Period spread, sigma/mean of 12 samples at tt | 0.015 | {{SPREAD}}, against 0.065 before | comparator_mismatch row of the same run |
+
+The reset time is longer than before, because the larger M6 slows the CG output after reset, as the first failure of the table above found with M6 at W=6, L=20. The spread halved, but it misses 0.015. The PMOS mirror in stronger inversion (attempts 8 and 9 of the matching table) halved it again, at the cost of the code-step settling and the phase margin.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| On the extracted core the period at code 0 at ss_cold lay only 12.5 % under the target, against the 19.5 % of range_low, and the CTAT share was 0.42 (`signoff sim signoff/snarl.toml range --corner ss_cold` and `comp --corner tt`). | The larger M6 slowed the comparator, kappa*tau1 rose from 9.7 to 13.1 us at tt, and C0 had been trimmed on the schematic (3.3 um), whose voutp carries about 30 fF less. Every period grew by about 9 %, and the ratio of the period at code 63 at ff_hot to that at code 0 at ss_cold fell to 1.482, under the 1.484 that both margins need. | C0 of 1.6 um cuts kappa*tau1 more at ss_cold than at ff_hot and raises the ratio to 1.508, and C at 0.97 of its value (unit side 23.73 um) centres the range. On scratch copies the margins were then 20.05 % (code 0, ss_cold), 20.63 % (code 63, ff_hot), 20.75 % (code 63, ss_cold_rclow) and 21.54 % (code 0, ff_hot_lowv), against 17.0 to 20.96 % with C0 of 2.0 or 1.2 um. The CTAT share fell to 0.37, and the box TC at tt from 100.8 to 38.2 ppm/C (tc bench at tt). |
+| After the smaller C0 the count window after the step from 32 to 16 was 0.31 % off at ss_cold (`signoff sim signoff/snarl.toml step --corner ss_cold`). | The period is 9 % shorter, so the loop has less time to settle in the one settling period. | The switched part of each amplifier input is W=3 rather than 2, W=3.5 in calibration. On a scratch copy the window is then 0.123, 0.131 and 0.130 % off at tt, ss_cold and ff_hot. W=4 gave 0.075 % at ss_cold but 45.2 degrees in hold there, since the idle devices stay on the amplifier's nodes. Power after done does not change, since the part is off in hold. |
+
 ## 8. Period model
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Compared with the transistors at codes away from its fit, the model was 0.76 to 0.90 % off, long at code 8 and short at code 56, against the 1 % row (model bench at codes 8, 28 and 56, fitted at code 28, `signoff sim signoff/snarl.toml model` at tt, ss_cold and ff_hot). At code 28 it matched by construction. | The model scaled every part of the period by R from its value at code 28. No part is proportional to R. The reset pulse, held constant, runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, kappa*tau1 over R falls 3.7 % across the codes, and tau_rc over R rises 5.7 % at ss_cold (comparator deck at codes 0 to 63 on scratch copies). | Each part is a line in R with a fixed part, fitted at codes 0, 21, 42 and 63, and the reset pulse follows R/T like the buffer delay. The model is compared at codes 12, 40 and 56, none of them a fit code, and is off by 0.083, 0.044 and 0.214 % at tt, ss_cold and ff_hot (model bench of the signoff run of signoff/snarl.toml, DAC at W = 0.5). |
 | The model bench's DAC fit put 2.4 % too much resistance in the base and 17 % too little in segment 0 with the generic pieces at W = 0.5, and 0.4 % and 3 % at W = 0.35 (model bench at tt). The module's defaults, taken from the fit at W = 0.35, then failed their check. | The DAC deck of the bench charged the capacitor array from a current source with no DC path. The operating point then fell back to gmin and source stepping, which stopped short on the DAC's nodes. | The array's current starts after the operating point and a 1 Tohm leak gives it a DC path. R at code 0 now agrees with the DAC bench (1.18001 Mohm at tt), and the bench fails on any stepping or singular-matrix message. |
+
+## 9. Amplifier hold mode and power
+
+After done the amplifier only has to hold the bias, so in hold each input keeps only its always-on part, W = 0.5 of its W = 3.5, and each branch carries about I/3. The hold input comes from done of snarl_cal through a kit buffer in the benches. The failures met on the way are listed in the following table.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| In hold the loop had 46.5 degrees at code 63 at tt on the schematic core and 38.1 degrees on the extracted core (pdamp_loop bench at tt). | The amplifier's gm falls about fourfold, so the crossover falls towards the compensation zero (1/(2 pi Rc Cc), about 10 kHz) and the zero gives less phase lead. | Two more compensation segments (0.35 Mohm) in series in hold raise gm*Rc and lower the zero. The hold margin on the schematic core is then 60.2 degrees at code 63 at tt. |
+| With the hold segments shorted by a PMOS during calibration, the calibration margin fell from 55.0 to 40.3 degrees at code 0 at tt (pdamp_loop bench, schematic core on a scratch copy). | vbp lies near 0.65 V, so a PMOS with its gate at 0 V and its source on vbp does not turn on, and the segments stayed in the loop in both modes. | An NMOS whose gate is the amplifier's run signal (the inverse of hold) shorts them. |
+| The period moved by -0.18 % on the schematic core and by +0.105 % on the extracted core when the amplifier entered hold, against the 0.1 % of hold_shift (hold bench at tt). | Not the settling of the switch: the period stays at its new value from 0.1 to 1.4 ms after it. An operating point of the core in reset moves Vr by only -0.02 % between the modes. The comparator's and the buffer's edges kick vbn and vbp by 15 and 20 mV peak to peak on the schematic core in each period, and the loop smooths the kicks differently in each mode. | Recorded attempts in signoff/attempts (hold_shift_1 to hold_shift_4): the hold segments, M5's gate on the compensation node, and the filtered vbn of the buffer. The filter met the row on the schematic core (-0.056 %) but not on the extracted one, where the change is {{HOLDSHIFT}} at tt, ss_cold and ff_hot. The row stays on the pending list. |
+
+The supply current after done at tt fell from 75.7 to {{CORE_NA}} nA in the core and from 9.16 to {{BUF_NA}} nA in the buffer chain (power bench of the signoff run before and after), and the power after done at tt from 160.2 to {{CAL_PW}} nW (cal bench). The 100 nW of power_stretch is missed. The steps taken are listed in the following table, on the extracted core at tt.
+
+| Attempt | Change | Power after done at tt | Run |
+|---|---|---|---|
+| 0 | The design before the hold mode | 160.2 nW | cal bench of the signoff run of signoff/snarl.toml |
+| 1 | Hold mode: each amplifier branch at about I/3 after done | not run alone | |
+| 2 | Buffer: the clock stretch as a ramp into a detector, 26 um2 of starving gate off vbn | not run alone | |
+| 3 | The two together, with the hold segments and the buffer's filtered vbn | 113.6 nW at code 28 (power bench), with C0 of 3.3 um | `signoff sim signoff/snarl.toml power --corner tt` |
+| 4 | As 3, with C0 of 1.6 um and amplifier inputs of W=3.5 in calibration | {{POWER_PW}} nW at code 28 (power bench), {{CAL_PW}} nW after calibration at code {{CAL_CODE}} (cal bench) | signoff run of signoff/snarl.toml |
+
+What remains is the bias itself: the mirror branches M1, M2 and M5 carry about 3 I, the amplifier about 2 I/3, the vbp2 copy and the CS stage the rest ({{BRANCH_NOTE}}). Reaching 100 nW would need a lower I, which the code range, the comparator's delay and the phase margin are all sized around.
+
