@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout flow cal test signoff check crossings mismatch power schematic plots layout-plot clean
+.PHONY: all setup rtl layout flow cal test signoff check crossings mismatch spread power schematic plots layout-plot clean
 
 all: rtl
 
@@ -81,7 +81,7 @@ crossings: setup rtl
 
 # the timer's benches on the schematic core at the three corners, for the
 # schematic column of the datasheet, outside continuous integration
-SCHEMATIC_BENCHES := cal startup bias_start pdamp_loop tc supply comp step range jitter
+SCHEMATIC_BENCHES := cal startup bias_start pdamp_loop hold tc supply comp step range jitter
 schematic: setup rtl
 	signoff sim signoff/snarl.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ff_hot \
 	  --schematic --samples 0 -j 6 --out build/schematic
@@ -97,6 +97,13 @@ mismatch: setup
 	cat build/mismatch.log; \
 	$(PYTHON) -m snarl.mismatch build/mismatch --log build/mismatch.log \
 	  --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_RUN)" && exit $$status
+
+# period spread over twelve fixed-seed mismatch samples at the two extreme
+# corners, for the check of the code range against three sigma at each corner,
+# outside continuous integration (the comparator_mismatch row gives tt)
+spread: setup rtl
+	signoff sim signoff/snarl.toml comp --corner ss_cold,ff_hot --samples 12 --seed 1 \
+	  -j 4 --out build/spread
 
 # supply current by block and by core branch on the schematic core, outside
 # continuous integration; the branch deck reads devices by instance name

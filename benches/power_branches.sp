@@ -71,6 +71,16 @@ Cw_clk  clk  0 10f
   save @m.xcore.xcomp.xmcsp7.msky130_fd_pr__pfet_01v8[id]
   save @m.xcore.xcomp.xmcsp8.msky130_fd_pr__pfet_01v8[id]
   save @m.xcore.xcomp.xmcsp9.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp10.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp11.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp12.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp13.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp14.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp15.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp16.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp17.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp18.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xcomp.xmcsp19.msky130_fd_pr__pfet_01v8[id]
   save @m.xcore.xbias.xmlk.msky130_fd_pr__pfet_01v8[id]
   save @m.xcore.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
   tran 20n 900u 0 100n
@@ -100,6 +110,16 @@ Cw_clk  clk  0 10f
   meas tran cs7_avg  avg @m.xcore.xcomp.xmcsp7.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
   meas tran cs8_avg  avg @m.xcore.xcomp.xmcsp8.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
   meas tran cs9_avg  avg @m.xcore.xcomp.xmcsp9.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs10_avg avg @m.xcore.xcomp.xmcsp10.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs11_avg avg @m.xcore.xcomp.xmcsp11.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs12_avg avg @m.xcore.xcomp.xmcsp12.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs13_avg avg @m.xcore.xcomp.xmcsp13.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs14_avg avg @m.xcore.xcomp.xmcsp14.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs15_avg avg @m.xcore.xcomp.xmcsp15.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs16_avg avg @m.xcore.xcomp.xmcsp16.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs17_avg avg @m.xcore.xcomp.xmcsp17.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs18_avg avg @m.xcore.xcomp.xmcsp18.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
+  meas tran cs19_avg avg @m.xcore.xcomp.xmcsp19.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
   meas tran mlk_avg  avg @m.xcore.xbias.xmlk.msky130_fd_pr__pfet_01v8[id] from=$first to=$last
   meas tran msu_avg  avg @m.xcore.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] from=$first to=$last
 
@@ -115,7 +135,7 @@ Cw_clk  clk  0 10f
   let amp_output_na = mc_avg * 1e9 - startup_na
   let amp_mirror_na = md_avg * 1e9
   let vbp2_copy_na = mbp_avg * 1e9
-  let cs_na = (cs0_avg + cs1_avg + cs2_avg + cs3_avg + cs4_avg + cs5_avg + cs6_avg + cs7_avg + cs8_avg + cs9_avg) * 1e9
+  let cs_na = (cs0_avg + cs1_avg + cs2_avg + cs3_avg + cs4_avg + cs5_avg + cs6_avg + cs7_avg + cs8_avg + cs9_avg + cs10_avg + cs11_avg + cs12_avg + cs13_avg + cs14_avg + cs15_avg + cs16_avg + cs17_avg + cs18_avg + cs19_avg) * 1e9
   let amp_ratio = (amp_output_na + amp_mirror_na) / (2 * m1_na)
 
   * closure against the core supply
