@@ -35,24 +35,29 @@ XM4a  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2.6 L=6.5 nf=1
 XM4b  vx     vbn  vr     vss  sky130_fd_pr__nfet_01v8  W=2.6 L=6.5 nf=1
 + ad=0.754 as=0.754 pd=5.78 ps=5.78
 
-* loop compensation, 0.52 Mohm and 9.7 pF during calibration
-* A larger resistor puts the pole of the vbp gate load near crossover. The
-* capacitor holds 45 degrees at code 0 at ff_hot, where the crossover is
+* loop compensation, 0.69 Mohm and 9.7 pF during calibration
+* The capacitor holds 45 degrees at code 0 at ff_hot, where the crossover is
 * highest. The count window after a code step rings with it: 8.3 pF and
-* 11.7 pF both left more than 0.15 %, 9.7 pF leaves under 0.08 %.
+* 11.7 pF both left more than 0.15 %, 9.7 pF leaves under 0.08 %. Three
+* segments (0.52 Mohm) left 45.9 degrees at code 63 at the ss_cold_rclow
+* crossing, where the crossover lies nearest the zero; the fourth lowers the
+* zero and still leaves 49.7 degrees at code 0 at ff_hot.
 XRc1  vbp    comp1  vss  sky130_fd_pr__res_high_po_0p35  L=175
 XRc2  comp1  comp2  vss  sky130_fd_pr__res_high_po_0p35  L=175
-XRc3  comp2  comp3  vss  sky130_fd_pr__res_high_po_0p35  L=175
+XRc3  comp2  comp5  vss  sky130_fd_pr__res_high_po_0p35  L=175
+XRc4  comp5  comp3  vss  sky130_fd_pr__res_high_po_0p35  L=175
 
-* hold: 0.87 Mohm
+* hold: 1.21 Mohm
 * In hold the amplifier's gm falls about fourfold, the crossover falls toward
 * the zero and the margin with it (46 degrees at code 63 at tt, schematic).
-* Two more segments raise the resistor by 0.67, which lowers the zero and
-* restores the mid-band gain. In calibration an NMOS shorts them: vbp lies
-* near 0.65 V, too low for a PMOS switch to turn on from a 0 V gate.
+* More segments raise gm*R, which lowers the zero and restores the mid-band
+* gain: two left 42.4 degrees at code 63 at ss_cold_rclow, three leave 47.6.
+* In calibration an NMOS shorts them: vbp lies near 0.65 V, too low for a
+* PMOS switch to turn on from a 0 V gate.
 XRh1  comp3  comp4  vss  sky130_fd_pr__res_high_po_0p35  L=175
-XRh2  comp4  comp   vss  sky130_fd_pr__res_high_po_0p35  L=175
-XMsh  comp3  run    comp   vss  sky130_fd_pr__nfet_01v8  W=1 L=0.5 nf=1   $ some 10 kohm against 0.35 Mohm
+XRh2  comp4  comp6  vss  sky130_fd_pr__res_high_po_0p35  L=175
+XRh3  comp6  comp   vss  sky130_fd_pr__res_high_po_0p35  L=175
+XMsh  comp3  run    comp   vss  sky130_fd_pr__nfet_01v8  W=1 L=0.5 nf=1   $ some 10 kohm against 0.52 Mohm
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCc1  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40
 XCc2  comp   vdd    sky130_fd_pr__cap_mim_m3_1  W=40 L=40

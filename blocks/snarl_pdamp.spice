@@ -12,18 +12,17 @@
 * after the step from 32 to 16, and W=3 left 43 degrees of phase margin at
 * code 0. Each input is split, and in hold only the W=0.5 part conducts.
 * Once vbn was freed and the period shortened by the smaller C0, W=2.5 left
-* the window 0.31 % off at ss_cold; W=3.5 leaves 0.12 to 0.13 %, with at least
-* 51 degrees in calibration and 47.9 in hold. W=4.5 left 0.08 %, but its idle
-* drain and gate-drain charge took the margin in hold to 45.2 degrees at
-* ss_cold.
+* the window 0.31 % off at ss_cold and W=3.5 0.236 % at the ss_cold_rclow
+* crossing. W=4.5 leaves 0.134 % there. W=5.5 left 0.156 %, and its idle
+* drain and gate-drain charge took the margin in hold to 43.3 degrees.
 XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1     $ I/3 in hold
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=3 L=3 nf=1       $ with Ma, W=3.5 in calibration
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=3 L=3 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=4 L=3 nf=1       $ with Ma, W=4.5 in calibration
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=4 L=3 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold switches
 * In the source rather than the drain, so that neither the output nor the

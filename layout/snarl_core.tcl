@@ -9,7 +9,7 @@ set size {
   pmos_unit      {1     20}
   nmos_unit      {2.6   6.5}
   amp_input      {0.5   3}
-  amp_switched   {3     3}
+  amp_switched   {4     3}
   amp_limit      {7     0.8}
   amp_load       {0.42  8}
   hold_switch    {0.42  0.5}
@@ -98,9 +98,11 @@ set devices {
   Mrst   reset_sw       nfet  {vint     rst      vss}
   Rc1    comp_res       res   {vbp      comp1}
   Rc2    comp_res       res   {comp2    comp1}
-  Rc3    comp_res       res   {comp3    comp2}
+  Rc3    comp_res       res   {comp5    comp2}
+  Rc4    comp_res       res   {comp3    comp5}
   Rh1    comp_res       res   {comp3    comp4}
-  Rh2    comp_res       res   {comp     comp4}
+  Rh2    comp_res       res   {comp6    comp4}
+  Rh3    comp_res       res   {comp     comp6}
   Msh    comp_switch    nfet  {comp3    run      comp}
   Cc1    comp_cap       cap   {comp     vdd}
   Cc2    comp_cap       cap   {comp     vdd}
@@ -131,8 +133,8 @@ set bands {
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
    right {Mla Mlb | Mhn Msa Msb | Mcsn | C0 | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
-  {left  {Mbn | Mrst | Msd1 Msd2 Msu | Msh | Rh1 Rh2}
-   left  {Rc1 Rc2 Rc3 | Cs}}
+  {left  {Mbn | Mrst | Msd1 Msd2 Msu | Msh | Rh1 Rh2 Rh3}
+   left  {Rc1 Rc2 Rc3 Rc4 | Cs}}
 }
 
 set sensitive {vx mirror vbp_amp voutp}
