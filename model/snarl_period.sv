@@ -31,19 +31,19 @@ module snarl_period #(
 
     // ramp
     parameter real C_INT         = 1.02646e-11,   // F
-    parameter real A_RC          = 0.9965807,     // slope of tau_rc in R, over C
-    parameter real TAU_RC_FIXED  = 3.993473e-09,  // s
+    parameter real A_RC          = 0.9984735,     // slope of tau_rc in R, over C
+    parameter real TAU_RC_FIXED  = 3.222849e-08,  // s
 
     // comparator
-    parameter real C0            = 3.408743e-14,  // F, CG output node
-    parameter real K_CMP         = 1.412205,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
-    parameter real TAU_CMP_FIXED = 4.174332e-07,  // s
+    parameter real C0            = 3.381749e-14,  // F, CG output node
+    parameter real K_CMP         = 1.414095,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
+    parameter real TAU_CMP_FIXED = 3.703504e-07,  // s
 
     // buffer and reset pulse
-    parameter real K_BUF         = 2.39971e-11,   // s*K/ohm, slope of tau_buf in R, times T
-    parameter real TAU_BUF_FIXED = 3.549496e-08,  // s
-    parameter real K_RST         = 1.422869e-10,  // s*K/ohm, slope of tau_rst in R, times T
-    parameter real TAU_RST_FIXED = 8.390247e-08   // s
+    parameter real K_BUF         = 2.43191e-11,   // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 3.232166e-08,  // s
+    parameter real K_RST         = 1.424131e-10,  // s*K/ohm, slope of tau_rst in R, times T
+    parameter real TAU_RST_FIXED = 7.775807e-08   // s
 ) (
     input  logic [5:0] code,
     input  real        temp_c,
