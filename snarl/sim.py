@@ -100,8 +100,14 @@ def run_deck(text, name):
     return result.stdout
 
 
-def period(code, temp, vdd, settle=0.35e-3, periods=4):
-    """Mean oscillator period in seconds at one code, temperature and supply."""
+def period(code, temp, vdd, settle=0.6e-3, periods=4):
+    """Mean oscillator period in seconds at one code, temperature and supply.
+
+    The window starts 0.4 ms after the amplifier enters hold. At code 56 at
+    ss_cold a window from 0.35 ms read 54.86 us against the 55.80 us that
+    every window from 0.55 ms reads, because the bias in hold was still
+    settling.
+    """
     name = f"code{code}_t{temp:g}_v{vdd:g}"
     output = run_deck(period_deck(code, temp, vdd, settle, periods), name)
     found = re.findall(rf"^period_s = ({NUMBER})\s*$", output, re.MULTILINE)
