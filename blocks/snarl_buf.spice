@@ -26,7 +26,7 @@ XN1     a1    in    b1    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 XN1s    b1    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* starved Schmitt trigger, 60 nA pulling and 180 nA holding
+* starved Schmitt trigger, pulling with a third of its holding current
 * The holding side carries the boost, and a3 moves the boost to the other
 * side after the trip, so a rising a1 trips near vdd-|Vtp| and a falling one
 * near Vtn.

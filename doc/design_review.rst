@@ -277,11 +277,11 @@ kit's model files, and one of its findings (3.5) was run on a copy of the
 design. The landed design was then reviewed with one full sign-off run and
 runs at further corners. The findings repaired so far are listed in the
 following table, numbered as in the review. The other findings of the
-plan's review (3.1 to 3.4 and 3.6 to 3.8) belong to the matching, power
-and TC-search work, which is not built yet. The figures in the fix column
-come from the signoff run of signoff/snarl.toml at tt, ss_cold and ff_hot,
-from make crossings and, for W = 0.35, from a signoff run on a copy, on the
-extracted core.
+plan's review (3.3, 3.4, 3.6 and 3.8) belong to the TC-code search, which
+is not built yet. The figures in the fix column come from the signoff run
+of signoff/snarl.toml at tt, ss_cold and ff_hot, from make crossings and,
+where a row says so, from runs on copies of the design, on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,57 @@ extracted core.
      - Severity
      - Fix
      - Covered by
+   * - 3.1
+     - The period spread has a floor from the PMOS mirror, about 2.7 % on
+       the schematic, so no NMOS area reaches the 1.5 % of
+       comparator_mismatch. The spread was 6.5 % on the extracted core, and
+       two of six mismatch samples exceeded 300 ppm/C of box TC before the
+       TC trim.
+     - high
+     - vbn freed and the NMOS unit doubled (finding 3.2): the spread is
+       2.83 % at tt on the extracted core. The six samples
+       of the new row box_tc_samples lie at 48.7 to 131.0 ppm/C, all
+       within 300. The PMOS mirror in stronger inversion (W = 0.5,
+       L = 120) gave 1.9 % on the schematic but left the code-step window
+       0.70 % off and 47 degrees, and a faster amplifier with it 0.29 % and
+       43.6 degrees (attempts 8 and 9). comparator_mismatch stays pending
+       as out of reach after ten recorded attempts.
+     - rows comparator_mismatch and box_tc_samples, signoff/attempts,
+       design notes Section 7
+   * - 3.2
+     - Growing the unit only in L moves M3 out of weak inversion, and a
+       copy on vbn that keeps its own W/L carries many times its current;
+       M6's gate area slows the comparator.
+     - high
+     - Every copy on vbn keeps its ratio to M3 at the least area (limits
+       W = 7, L = 0.8; vbp2 copy W = 1.3, L = 12; start-up W = 1, L = 1),
+       and the buffer takes a filtered copy. The unit grew to W = 2.6,
+       L = 6.5 (W/L 0.4 for the kit's L-dependent threshold). M3's
+       inversion coefficient at code 0 at ff_hot is about 0.32 (operating
+       point on a copy, n = 1.3 taken), the CTAT share
+       0.37 at tt after C0 was re-trimmed to
+       1.6 um, the phase margin at code 0 at ff_hot
+       49.7 degrees and the step window
+       0.078 to 0.096 %. The reset time is
+       1.01 us at tt against 0.97 us before, which
+       misses the review's bound of an unchanged reset time; no row gates
+       it.
+     - rows pdamp_loop, comparator_share, step_settling and range_low,
+       comp bench (tau_rst_us), design notes Section 7
+   * - 3.7
+     - The hold budget of 56 nA is 101 nW on the schematic, about 113 nW
+       extracted, so the amplifier's hold mode alone misses the 100 nW
+       stretch.
+     - low
+     - Hold mode (each amplifier branch at about I/3 after done, with three
+       more compensation segments for the margin in hold) and a buffer
+       whose clock stretch is a ramp into a detector, with 26 um2 less
+       starving gate on vbn. The power after done at tt is
+       120.3 nW on the extracted core, against 160.2 nW
+       before; power_stretch stays missed and listed.
+     - rows power and power_stretch, rows pdamp_loop_hold and hold_shift
+       (met after five recorded attempts), power bench,
+       design notes Section 9
    * - 3.5
      - The kit's res_generic_po has no capacitance to the substrate. The
        DAC's 85 generic pieces of W = 1 carry about 5 pF once drawn, 4.2 pF
@@ -303,11 +354,11 @@ extracted core.
        over field beside every generic piece. The trim section moved to the
        ground end, and the generic pieces are drawn at W = 0.5 (1.78 pF in
        all). W = 0.35 met the window but cut range_low at ss_cold to
-       19.3 % through the film's width tolerance. The window is 0.10 to
-       0.14 % off with at least 48.2 degrees at the three corners and both
-       crossings, and range_low and range_high keep 20.1 and 20.2 % at
-       their worst. The TC bits' resistance shift at ss_cold grew from 1.6
-       to 2.4 %.
+       19.3 % through the film's width tolerance. On the present design the
+       window is 0.078 to 0.096 % off with at least
+       47.6 degrees at the three corners and both crossings, and
+       range_low and range_high keep 19.8 and 20.9 % at their worst. The TC
+       bits' resistance shift at ss_cold grew from 1.6 to 2.4 %.
      - rows step_settling and pdamp_loop, dac bench (tc_bits_shift),
        make crossings, design notes Section 4
    * - 4.1

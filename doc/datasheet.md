@@ -2,9 +2,9 @@
 
 ## 1. Description
 
-Snarl is a 32.768 kHz relaxation oscillator for the always-on domain of a sensor chip in SKY130, built with 1.8 V devices. A subthreshold PTAT beta-multiplier (beta = 2) sets a current of about 12 nA at tt and a reference of about 22 mV across a 6-bit resistor DAC of generic and high-resistance poly. A mirrored copy of the current charges a 10.6 pF MIM capacitor, and a common-gate comparator that reuses the bias branches trips when the capacitor reaches the reference. A small common-source stage that switches at the common-gate output level cancels tau_SW, so the comparator adds a CTAT delay of about 0.34 of the period at tt on the extracted core, which offsets the PTAT RC time (Jiang et al., "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability", Sections II and III). The common-gate output has a very high impedance, so the comparator integrates the ramp and its delay grows about as the square root of R·C·C0/VT. Its TC is therefore alpha_R - 1/(2T), and the balance is alpha_R = f_c/(2 T0) rather than f_c/T0 (Section II-B of the paper assumes kappa near 1). A starved buffer chain turns the trip into a reset pulse for the capacitor and a clock pulse.
+Snarl is a 32.768 kHz relaxation oscillator for the always-on domain of a sensor chip in SKY130, built with 1.8 V devices. A subthreshold PTAT beta-multiplier (beta = 2) sets a current of about 11.5 nA at tt and a reference of about 22.6 mV across a 6-bit resistor DAC of generic and high-resistance poly. A mirrored copy of the current charges a 10.3 pF MIM capacitor, and a common-gate comparator that reuses the bias branches trips when the capacitor reaches the reference. A small common-source stage that switches at the common-gate output level cancels tau_SW, so the comparator adds a CTAT delay of about 0.37 of the period at tt on the extracted core, which offsets the PTAT RC time (Jiang et al., "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability", Sections II and III). The common-gate output has a very high impedance, so the comparator integrates the ramp and its delay grows about as the square root of R·C·C0/VT. Its TC is therefore alpha_R - 1/(2T), and the balance is alpha_R = f_c/(2 T0) rather than f_c/T0 (Section II-B of the paper assumes kappa near 1). A starved buffer chain turns the trip into a reset pulse for the capacitor and a clock pulse.
 
-After power-up, the calibration logic counts the chip's 4 MHz crystal clock over four oscillator periods and binary-searches the frequency code against a target of 488 counts. It raises done within about 31 periods and then stops its own clock.
+After power-up, the calibration logic counts the chip's 4 MHz crystal clock over four oscillator periods and binary-searches the frequency code against a target of 488 counts. It raises done within about 32 periods and then stops its own clock. done also puts the bias loop's amplifier into hold, where it draws about a quarter of its calibration current.
 
 ## 2. Ports
 
@@ -15,7 +15,8 @@ The ports of the timer, snarl_osc, are listed in the following table.
 | vdd, vss | supply | 1.6 to 2.0 V |
 | code0 to code5 | input | Frequency code, code5 is the MSB. A higher code gives a longer period. |
 | tc0 to tc3 | input | TC-ratio bits. The design value is 6 (tc1 and tc2 high). |
-| clk | output | One high pulse of 2.4 to 3.2 us each period |
+| hold | input | Amplifier mode: low during calibration, high after it. Driven by done of snarl_cal through a buffer. |
+| clk | output | One high pulse of 2.4 to 2.7 us each period |
 
 The ports of the calibration logic, snarl_cal, are listed in the following table. Every flip-flop runs on clk_ref.
 
@@ -25,89 +26,110 @@ The ports of the calibration logic, snarl_cal, are listed in the following table
 | clk_ref | input | 4 MHz crystal clock |
 | rst_n | input | Asynchronous assert, released two clk_ref cycles after it rises |
 | code[5:0] | output | To code0 to code5 of snarl_osc. Reads 32 during reset. |
-| done | output | High when calibration is finished. The logic's clock is gated off from then on. |
+| done | output | High when calibration is finished. The logic's clock is gated off from then on. Drives hold of snarl_osc. |
 | fail | output | High with done when the target lies outside the code range or clk_osc stopped |
 
 The following rules of use hold for every part.
 
 - rst_n must stay low until 1 ms after the supply has ramped. The oscillator is established within that time at every corner (Section 5). If rst_n is released earlier on a part whose oscillator has not started, 2048 reference cycles without a clk_osc edge end the search, done and fail rise, and the code stays at 32.
+- hold must be low while the code is searched and high after it, as done gives it. In hold the bias loop settles a code step too slowly for the search, and the benches that judge the search (cal, step) run with hold low until done. The period moves by -0.025 to +0.087 % when hold rises (Section 5); the calibrated frequency error of Section 4 is measured after done and includes it.
 - The TC bits must be set before rst_n is released. Any later change needs a new calibration. A TC bit moves current between generic and high poly of equal resistance, so the resistance stays put only at nominal sheet resistances and 27 C. The two films have separate tolerances. At the ss_cold corner, setting the bits from 6 to 15 after calibration moves the DAC resistance by 2.4 % (Section 6) while done stays high.
 
 ## 3. Operation
 
-The supply ramps with code 32 applied and rst_n low. The start-up branch pulls the compensation node of vbp down until the bias runs and then turns itself off. Two clk_ref cycles after rst_n rises the search starts at code 32. Each step lets one oscillator period pass for settling and counts clk_ref cycles over the next four periods in a 10-bit saturating counter. A trial bit is kept when the count is 488 or less. The decision is taken right after the window's last edge, and the next trial code is applied at once. After six steps the logic compares the counts of the last kept and the last dropped trial, which belong to two adjacent codes, and applies the code whose count lies nearer 488. done then rises and the clock gate closes.
+The supply ramps with code 32 applied, hold low and rst_n low. The start-up branch pulls the compensation node of vbp down until the bias runs and then turns itself off. Two clk_ref cycles after rst_n rises the search starts at code 32. Each step lets one oscillator period pass for settling and counts clk_ref cycles over the next four periods in a 10-bit saturating counter. A trial bit is kept when the count is 488 or less. The decision is taken right after the window's last edge, and the next trial code is applied at once. After six steps the logic compares the counts of the last kept and the last dropped trial, which belong to two adjacent codes, and applies the code whose count lies nearer 488. done then rises, the clock gate closes and the amplifier enters hold.
 
 When every trial is dropped, code 0 is never measured, and code 1 is applied if its count lies within half a step (5.5 counts) above 488. fail rises with done when every trial was kept and the count at code 63 still lies more than 7 counts below 488, when every trial was dropped and the count at code 1 lies more than 18 counts above 488, or when no clk_osc edge arrives for 2048 reference cycles. The clk_osc synchroniser resets high, so a clock pulse that is already high when rst_n is released is not taken for an edge.
 
+In hold each amplifier input keeps only its always-on part (W = 0.5 of W = 4.5), so each branch carries about I/3, and three more segments of the compensation resistor (0.52 Mohm) enter the loop, which keeps its phase margin at the lower gm.
+
 ## 4. Characteristics
 
-The figures below are simulated with the kit's device models. The extracted column simulates the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml, which continuous integration runs). The schematic column simulates the same netlists with the schematic of snarl_core (`make schematic`, which runs `signoff sim --schematic`). Note that C0 is trimmed for the extracted core, which carries about 30 fF more on the CG output, so the schematic is shown for comparison only and misses rows that the drawn core meets. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low).
+The figures below are simulated with the kit's device models. The extracted column simulates the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml, which continuous integration runs). The schematic column simulates the same netlists with the schematic of snarl_core (`make schematic`, which runs `signoff sim --schematic`). C0 is trimmed for the extracted core, which carries about 30 fF more on the CG output, and the loop is compensated for the extracted core, which carries more capacitance on the compensation node and on vbp (Snarl design notes, Section 6). The schematic is therefore shown for comparison only: it misses the CTAT share at tt and ff_hot, the phase margin in calibration at tt and ff_hot, hold_shift at ff_hot and range_high at ff_hot, which the drawn core meets. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The supply, TC, jitter, comparator and model benches run with the amplifier in hold, as the timer runs after calibration; the step bench runs in calibration mode.
 
 The characteristics are listed in the following table, as schematic / extracted.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.12 / 0.19 | 0.33 / 0.05 | 0.34 / 0.36 |
-| Calibrated code | | 34 / 25 | 18 / 11 | 56 / 45 |
-| Worst error over three mismatch samples (%) | 1.5 | not run / 0.87 | not run | not run |
-| Periods from reset release to done | 40 | 30.4 / 29.4 | 31.2 / 31.2 | 27.4 / 28.8 |
-| Power after done, reference clock stopped (nW) | 200 at tt (100 stretch) | 136.9 / 160.2 | 109.6 / 129.3 | 174.9 / 197.9 |
+| Calibrated frequency error (%) | 1.5 | 0.42 / 0.20 | 0.04 / 0.23 | 0.44 / 0.26 |
+| Calibrated code | | 32 / 25 | 17 / 11 | 53 / 44 |
+| Worst error over three mismatch samples (%) | 1.5 | not run / 0.75 | not run | not run |
+| Periods from reset release to done | 40 | 31.5 / 29.1 | 32.1 / 32.1 | 28.1 / 28.9 |
+| Power after done, reference clock stopped (nW) | 200 at tt (100 stretch) | 98.2 / 120.3 | 76.9 / 95.7 | 123.9 / 146.6 |
 | Leakage of the routed logic after done, OpenROAD flow (nW) | | 2.2 | not run | not run |
-| Clock pulse width (us) | 1.0 | 2.84 / 2.86 | 2.54 / 2.55 | 3.16 / 3.16 |
-| Box TC over -20 to 70 C after trim at 27 C (ppm/C) | 300 (120 stretch at tt) | 203.3 / 42.1 | 220.2 / 51.3 | 180.2 / 71.5 |
-| Frequency change across 1.6 to 2.0 V at 27 C, (max - min)/f(1.8 V) (%) | 3 | 2.01 / 1.70 | 1.71 / 1.68 | 2.27 / 1.60 |
-| Period at code 28 (us) | | 31.79 (extracted) | 40.08 (extracted) | 24.72 (extracted) |
-| Comparator delay kappa·tau1 at code 28 (us) | | 5.82 / 9.72 | 8.14 / 13.30 | 4.16 / 7.10 |
-| Rise of kappa·tau1 per fF more on the CG output (us/fF) | | 0.128 (extracted) | 0.177 (extracted) | 0.093 (extracted) |
-| CTAT share of the period | 0.29 to 0.53 | 0.24 / 0.34 | 0.26 / 0.36 | 0.23 / 0.33 |
-| Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | not run / 0.065 | not run | not run |
-| Period jitter, .noise estimate (ns rms) | reported | 29.1 / 21.1 | 34.1 / 26.2 | 24.8 / 16.9 |
+| Clock pulse width (us) | 1.0 | 2.41 / 2.72 | 2.22 / 2.37 | 2.40 / 2.59 |
+| Box TC over -20 to 70 C after trim at 27 C (ppm/C) | 300 (120 stretch at tt) | 170.0 / 37.5 | 202.0 / 57.5 | 115.0 / 76.2 |
+| Frequency change across 1.6 to 2.0 V at 27 C, (max - min)/f(1.8 V) (%) | 3 | 1.95 / 1.40 | 1.72 / 1.50 | 1.95 / 1.37 |
+| Period at code 28 (us) | | 28.78 / 31.91 | 36.02 / 40.12 | 22.54 / 24.88 |
+| Comparator delay kappa·tau1 at code 28 (us) | | 7.04 / 10.56 | 9.50 / 14.17 | 5.28 / 7.90 |
+| Reset time at code 28 (us) | | 0.67 / 1.01 | 0.71 / 1.11 | 0.61 / 0.89 |
+| Rise of kappa·tau1 per fF more on the CG output (us/fF) | | 0.141 / 0.124 | 0.195 / 0.170 | 0.101 / 0.090 |
+| CTAT share of the period | 0.29 to 0.53 | 0.28 / 0.37 | 0.29 / 0.39 | 0.27 / 0.36 |
+| Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | not run / 0.0283 | not run | not run |
+| Period jitter, .noise estimate (ns rms) | reported | 21.9 / 19.2 | 26.9 / 24.1 | 17.8 / 15.1 |
 
-The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done rose from 119 nW to 160 nW at tt because the amplifier inputs were widened for code-step settling on the extracted core (Section 5). It is within the 200 nW of the specification at tt, and it misses the 100 nW stretch. The calibration logic adds its leakage, 2.2 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
+The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done is within the 200 nW of the specification at tt and misses the 100 nW stretch (Snarl design notes, Section 9). The calibration logic adds its leakage, 2.2 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
 
-The supply current is split by block in the following table, at code 28 and TC bits 6, averaged over ten whole periods after start-up, as schematic / extracted. The schematic figures come from `make power` (signoff sim of benches/power.toml with --schematic) and the extracted ones from `signoff sim signoff/snarl.toml power` at each corner. The deck gives the core, the buffer and the DAC's switch drivers each their own supply. The cal bench measures at the calibrated code, whose lower R draws more current, so its power at tt (160.2 nW at code 25) lies above the 152.9 nW here.
+The supply current is split by block in the following table, at code 28 and TC bits 6 with the amplifier in hold, averaged over ten whole periods after start-up, as schematic / extracted. The schematic figures come from `make power` (signoff sim of benches/power.toml with --schematic) and the extracted ones from `signoff sim signoff/snarl.toml power` at each corner. The deck gives the core, the buffer and the DAC's switch drivers each their own supply. The cal bench measures at the calibrated code, so its power differs from the power here.
 
 | Current (nA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core | 72.70 / 75.73 | 54.27 / 56.78 | 95.59 / 99.14 |
-| Buffer chain | 9.83 / 9.16 | 4.22 / 3.89 | 22.89 / 21.13 |
+| Core | 51.99 / 57.30 | 37.53 / 41.77 | 70.92 / 77.44 |
+| Buffer chain | 5.83 / 5.94 | 3.01 / 3.02 | 12.52 / 12.04 |
 | DAC switch drivers | 0.03 / 0.03 | 0.02 / 0.02 | 0.05 / 0.05 |
-| Total | 82.56 / 84.92 | 58.52 / 60.69 | 118.54 / 120.32 |
-| Power (nW) | 148.6 / 152.9 | 93.6 / 97.1 | 237.1 / 240.6 |
+| Total | 57.85 / 63.26 | 40.56 / 44.82 | 83.49 / 89.54 |
+| Power (nW) | 104.1 / 113.9 | 64.9 / 71.7 | 167.0 / 179.1 |
 
-The core's current is split by branch in the following table (`make power`, schematic core, device currents averaged over the same ten periods). The branches add up to the core's supply current within 0.002 % at every corner. Each amplifier branch carries about 1.38 I at tt, so the amplifier draws 44 % of the core.
+The core's current is split by branch in the following table (`make power`, schematic core, device currents averaged over the same ten periods, amplifier in hold).
 
 | Branch (nA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mirror M1 | 11.49 | 8.79 | 14.86 |
-| Mirror M2 | 11.49 | 8.79 | 14.86 |
-| C-branch M5 | 11.51 | 8.80 | 14.88 |
-| Amplifier, output branch | 15.86 | 11.48 | 21.21 |
-| Amplifier, mirror branch | 15.84 | 11.46 | 21.18 |
-| Copy of vbp for the CS stage and the buffer | 3.35 | 2.70 | 4.15 |
-| CS stage | 3.16 | 2.25 | 4.45 |
-| Start-up branch | under 0.001 | under 0.001 | under 0.001 |
+| Mirror M1 | 11.52 | 8.83 | 14.88 |
+| Mirror M2 | 11.52 | 8.83 | 14.88 |
+| C-branch M5 | 11.53 | 8.84 | 14.89 |
+| Amplifier, output branch | 3.83 | 2.15 | 6.20 |
+| Amplifier, mirror branch | 3.82 | 2.14 | 6.19 |
+| Copy of vbp for the CS stage and the buffer | 3.24 | 2.38 | 4.36 |
+| CS stage | 6.53 | 4.36 | 9.52 |
+| Start-up branch | under 0.001 | under 0.001 | under 0.01 |
+| Sum against the core supply (%) | -0.013 | -0.007 | -0.011 |
 
 The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 8). All three are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
 
 ## 5. Start-up and stability
 
-The start-up and loop figures are listed in the following table, as schematic / extracted. The loop bench breaks the loop between vbp_amp and vbp by two AC runs of double injection at codes 0, 31 and 63, so the amplifier keeps its real load, and reports the worst margin.
+The start-up and loop figures are listed in the following table, as schematic / extracted. The loop bench breaks the loop between vbp_amp and vbp by two AC runs of double injection at codes 0, 31 and 63 in each amplifier mode, so the amplifier keeps its real load, and reports the worst margin of each mode.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bias and clock established after a 10 us ramp (us) | 1000 | 101.1 / 99.0 | 118.2 / 198.4 | 68.5 / 117.0 |
+| Bias and clock established after a 10 us ramp (us) | 1000 | 125.2 / 149.0 | 153.0 / 181.9 | 95.2 / 137.7 |
 | Bias settled after a 1 ms ramp ends (us) | 1000 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Final Vr after the 10 us ramp, and n·VT·ln 2 for n = 1.26 (mV), extracted | 17.9 to 26.9 at tt | 22.51, 22.59 | 19.17, 19.05 | 25.67, 25.83 |
-| Final period over R·C of replicas at code 32, extracted | 1.34 to 2.23 | 1.530 | 1.540 | 1.526 |
-| Bias loop phase margin, worst of codes 0, 31 and 63 (deg) | 45 | 50.9 / 54.7 | 52.6 / 55.8 | 49.9 / 52.8 |
-| Bias loop phase margin at codes 0, 31 and 63, extracted (deg) | | 60.4, 60.4, 54.7 | 62.2, 61.8, 55.8 | 58.9, 58.3, 52.8 |
-| Bias loop crossover at codes 0, 31 and 63, extracted (kHz) | 30 at code 31 | 93, 45, 29 | 80, 38, 25 | 107, 53, 35 |
-| Count-window error after a code step, worse of 32 to 16 and 32 to 48 (%) | 0.2 | 0.059 / 0.115 | 0.058 / 0.098 | 0.053 / 0.127 |
-| Period margin at code 0 below the target (%) | 19.5 (own row) | 44.5 / 36.9 | 29.6 / 20.1 | 56.8 / 51.0 |
-| Period margin at code 63 above the target (%) | 19.5 (own row) | 37.7 / 55.4 | 72.8 / 95.5 | 7.4 / 20.5 |
+| Final Vr after the 10 us ramp, and n·VT·ln 2 for n = 1.26 (mV), extracted | 17.9 to 26.9 at tt | 22.59, 22.59 | 19.29, 19.05 | 25.73, 25.83 |
+| Final period over R·C of replicas at code 32, extracted | 1.34 to 2.23 | 1.583 | 1.590 | 1.583 |
+| Bias loop phase margin in calibration, worst of codes 0, 31 and 63 (deg) | 45 | 43.3 / 52.7 | 47.5 / 56.8 | 40.4 / 49.7 |
+| Bias loop phase margin in hold, worst of codes 0, 31 and 63 (deg) | 45 (own row) | 66.1 / 58.0 | 63.0 / 54.0 | 60.4 / 59.9 |
+| Phase margin at codes 0, 31 and 63 in calibration, extracted (deg) | | 52.7, 60.9, 58.5 | 56.8, 63.4, 59.7 | 49.7, 58.1, 56.5 |
+| Phase margin at codes 0, 31 and 63 in hold, extracted (deg) | | 69.2, 65.5, 58.0 | 69.9, 62.0, 54.0 | 66.5, 66.3, 59.9 |
+| Crossover at codes 0, 31 and 63 in calibration, extracted (kHz) | 30 at code 31 | 110, 52, 31 | 89, 41, 25 | 131, 64, 40 |
+| Crossover at codes 0, 31 and 63 in hold, extracted (kHz) | | 39, 19, 12 | 25, 13, 8 | 55, 26, 17 |
+| Count-window error after a code step, worse of 32 to 16 and 32 to 48 (%) | 0.2 (own row) | 0.064 / 0.085 | 0.061 / 0.078 | 0.072 / 0.096 |
+| Period change when the amplifier enters hold, code 28 (%) | ±0.1 (own row) | -0.026 / -0.025 | -0.014 / -0.014 | +0.110 / +0.087 |
+| Period margin at code 0 below the target (%) | 19.5 (own row) | 42.9 / 36.5 | 28.0 / 19.8 | 55.3 / 50.5 |
+| Period margin at code 63 above the target (%) | 19.5 (own row) | 40.5 / 55.5 | 75.5 / 95.4 | 9.7 / 20.9 |
 
-The start-up branch holds the compensation node low until vbn has risen, and each amplifier branch is limited by an NMOS on vbn so that the amplifier cannot override it. On a 1 ms ramp the bias has settled before the ramp ends. Both start-up benches also judge the final state against the design, so that a bias resting in a wrong state for the whole record fails. The final Vr, averaged over the last three periods, must lie within n·VT·ln 2 for n of 1.0 to 1.5 at the corner's temperature, and the final period within 1.34 to 2.23 times R·C, from A_RC of 0.95 to 1.05 and the CTAT share of 0.29 to 0.53. R at code 32 and C are measured in the same run from a second DAC and a second capacitor array fed by 10 nA. The Vr window's lower end at tt is 17.9 mV, while the state near 1 nA once seen in the design (Snarl design notes, Section 1) leaves Vr near 2 mV. The loop is compensated by 0.52 Mohm and 9.7 pF from vbp to vdd. The DAC's generic poly carries its estimated capacitance to the substrate in every run (Section 6). The extracted core carries more capacitance on the compensation node and on vbp than the schematic, which moves the loop's zero and gives the drawn core its larger margin. The code-range margins are three times the measured period spread of 6.5 %, so that a part three sigma off still has a code on each side of the target.
+The start-up branch holds the compensation node low until vbn has risen, and each amplifier branch is limited by an NMOS on vbn so that the amplifier cannot override it. On a 1 ms ramp the bias has settled before the ramp ends. Both start-up benches also judge the final state against the design, so that a bias resting in a wrong state for the whole record fails. The final Vr, averaged over the last three periods, must lie within n·VT·ln 2 for n of 1.0 to 1.5 at the corner's temperature, and the final period within 1.34 to 2.23 times R·C, from A_RC of 0.95 to 1.05 and the CTAT share of 0.29 to 0.53. R at code 32 and C are measured in the same run from a second DAC and a second capacitor array fed by 10 nA. The Vr window's lower end at tt is 17.9 mV, while the state near 1 nA once seen in the design (Snarl design notes, Section 1) leaves Vr near 2 mV. The loop is compensated by 0.69 Mohm and 9.7 pF from vbp to vdd during calibration and by 1.21 Mohm and 9.7 pF in hold. The DAC's generic poly carries its estimated capacitance to the substrate in every run (Section 6).
+
+The period moves by at most 0.087 % when the amplifier enters hold, within the project's 0.1 %. The move is steady, not the tail of the switch. It comes from the kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode, so it follows the compensation: with the earlier compensation of 0.52 and 0.87 Mohm it was up to +0.31 % on the extracted core (Snarl design notes, Section 9). The buffer's starving NMOS take vbn through a filter for the same reason.
+
+The code range is checked against the period spread at each corner in the following table: both margins must hold at least three times the period's sigma over the mean. The spread at ss_cold and ff_hot comes from `make spread` (signoff sim of the comparator bench with 12 samples and seed 1 at ss_cold and ff_hot); at tt it is the comparator_mismatch row of the signoff run.
+
+| Corner | Period sigma/mean | Three sigma (%) | Margin at code 0 (%) | Margin at code 63 (%) | Both margins at least three sigma |
+|---|---|---|---|---|---|
+| tt | 0.0283 | 8.5 | 36.5 | 55.5 | yes |
+| ss_cold | 0.0306 | 9.2 | 19.8 | 95.4 | yes |
+| ff_hot | 0.0201 | 6.0 | 50.5 | 20.9 | yes |
+| ss_cold_rclow (make crossings) | 0.0326 | 9.8 | 50.2 | 21.0 | yes |
+| ff_hot_lowv (make crossings) | 0.0263 | 7.9 | 21.4 | 92.7 | yes |
 
 ## 6. Resistor DAC
 
@@ -134,12 +156,12 @@ The last row is why the TC bits must be set before calibration. The kit's resist
 
 snarl_cal is synthesisable SystemVerilog (rtl/snarl_cal.sv). All 68 flip-flops run on clk_ref. The search registers are clocked through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), which closes when done rises, so after calibration only the leakage of the logic remains. Every simulation of the logic, in ngspice through d_cosim and in Icarus, runs the kit's functional model of that cell, which rtl/kit_cells.py extracts from the kit at build time.
 
-The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 295 cases with the present model, because the number of codes within the swept range follows the model's period against code. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table (logic bench of the signoff run of signoff/snarl.toml).
+The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 296 cases with the present model, because the number of codes within the swept range follows the model's period against code. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table (logic bench of the signoff run of signoff/snarl.toml).
 
 | Figure | Limit | Result |
 |---|---|---|
 | Failed checks | 0 | 0 |
-| Worst calibrated error on the model (%) | 1.5 | 0.86 |
+| Worst calibrated error on the model (%) | 1.5 | 0.95 |
 | Worst periods from reset release to done, in nominal periods | 40 | 32.1 |
 | Unknown output bits after reset | 0 | 0 |
 
@@ -181,76 +203,79 @@ The fitted parameters are listed in the following table (model bench of the sign
 | R_SEG0 (kohm) | 27.98 | 30.89 | 24.74 |
 | R_SW, each closed switch (ohm) | 381 | 367 | 394 |
 | TC_BASE, TC_SEG, TC_SW (ppm/C) | 665, 560, 4535 | 588, 466, 5292 | 692, 621, 3965 |
-| C_INT (pF) | 10.59 | 11.90 | 9.35 |
-| A_RC, TAU_RC_FIXED (us) | 1.012, -0.107 | 0.983, -0.069 | 1.033, -0.070 |
-| C0 (fF) | 29.3 | 30.0 | 28.7 |
-| K_CMP, TAU_CMP_FIXED (us) | 1.369, 0.392 | 1.462, 0.350 | 1.284, 0.382 |
-| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.22e-11, 0.039 | 3.20e-11, 0.019 | -0.29e-11, 0.077 |
-| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.38e-10, 0.079 | 1.04e-10, 0.101 | 1.58e-10, 0.107 |
+| C_INT (pF) | 10.26 | 11.54 | 9.06 |
+| A_RC, TAU_RC_FIXED (us) | 0.998, 0.032 | 0.964, 0.190 | 1.020, 0.022 |
+| C0 (fF) | 33.8 | 32.5 | 34.3 |
+| K_CMP, TAU_CMP_FIXED (us) | 1.414, 0.370 | 1.495, 0.544 | 1.336, 0.380 |
+| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.43e-11, 0.032 | 3.45e-11, 0.014 | -1.77e-12, 0.068 |
+| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.42e-10, 0.078 | 1.15e-10, 0.107 | 1.55e-10, 0.092 |
 
 The model and the transistors are compared in the following table. The limit of the specification is 1 % at three codes at each corner.
 
 | Corner | Model at codes 12, 40, 56 (us) | Transistors at codes 12, 40, 56 (us) | Worst error (%) |
 |---|---|---|---|
-| tt | 24.623, 37.155, 44.310 | 24.638, 37.186, 44.307 | 0.083 |
-| ss_cold | 31.091, 46.789, 55.752 | 31.095, 46.809, 55.769 | 0.044 |
-| ff_hot | 19.141, 28.830, 34.362 | 19.156, 28.892, 34.364 | 0.214 |
+| tt | 24.733, 37.265, 44.419 | 24.750, 37.277, 44.392 | 0.069 |
+| ss_cold | 31.155, 46.652, 55.501 | 31.148, 46.850, 55.804 | 0.542 |
+| ff_hot | 19.279, 29.006, 34.559 | 19.296, 29.044, 34.555 | 0.130 |
 
-The buffer delay at ff_hot is nearly flat in R, so its fitted slope is slightly negative there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
+The transistor periods are measured from 0.6 ms, 0.4 ms after the amplifier enters hold; from 0.35 ms the bias at code 56 at ss_cold was still settling and the row read 1.16 % (Snarl design notes, Section 8). The buffer delay at ff_hot is nearly flat in R, so its fitted slope is small there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
 
 ## 9. Layout
 
-snarl_core (bias generator, amplifier, comparator and reset switch) is drawn in Magic by layout/snarl_core.tcl, which places the kit's device generators from one size table and wires them by coordinates. `make layout` builds the GDS from the script. The cell measures about 298 x 84 um (bounding box of 25 071 um2, signoff run of signoff/core.toml), and is shown in doc/snarl_core_layout.png (made by doc/layout_plot.py). The DAC, the capacitor array and the buffer are not drawn.
+snarl_core (bias generator, amplifier, comparator and reset switch) is drawn in Magic by layout/snarl_core.tcl, which places the kit's device generators from one table of sizes, one of devices with their nets and one of bands, and wires them by coordinates. `make layout` builds the GDS from the script. The cell measures about 148 x 149 um (bounding box of 22 092 um2, the core_area figure of the signoff run of signoff/snarl.toml), and is shown in doc/snarl_core_layout.png (made by doc/layout_plot.py). The DAC, the capacitor array and the buffer are not drawn.
 
-A PMOS row in one n-well is placed at the top, inside an n-tap ring on vdd. A routing channel below it holds one metal3 track per net, with the high-impedance nets (vx, the amplifier's mirror node, vbp_amp and voutp) next to their rows. The NMOS row lies under the channel inside the only substrate tap ring, on vss. The MIM capacitors are placed to the right of the NMOS row, and the three compensation resistors run along the bottom. The rows are listed in the following table, left to right.
+The three compensation MIMs form a row on top and drop their stubs through the first band. Below them lie three bands, each of two rows that face one routing channel, the upper row facing down and the lower row up. A channel holds one metal3 track per net, with the high-impedance nets (vx, the amplifier's mirror node, vbp_amp and voutp) next to their rows. Devices wider than 4 um are folded into equal fingers, and each compensation resistor of 175 um into two pieces of a serpentine. The rows are listed in the following table, left to right, with "|" between groups.
 
-| Row | Devices |
+| Band, row | Devices |
 |---|---|
-| PMOS | Mbp, Mcsp0 to Mcsp9, Mlk, Md, Mc, dummy, M1a, M2a, M5a, M5b, M1b, M2b, M2c, M5c, M1c, dummy |
-| NMOS | Mbn, Mrst, Msd1, Msd2, Msu, Mla, Mlb, dummy, Ma, Mb, dummy, dummy, M6a, M4a, M3, M4b, M6b, dummy, Mcsn |
-| Capacitors | C0, Cs, Cc1, Cc2, Cc3 |
+| 1, upper (PMOS) | dummy, M5c, M2c, M1c, dummy \| Mbp, Mcsp0 to Mcsp6, Mcsp15 to Mcsp17 \| Mhp |
+| 1, lower (PMOS) | dummy, M2b, M1b, M5b, dummy \| Mcsp7 to Mcsp14, Mcsp18, Mcsp19 \| Mlk |
+| 2, upper (PMOS, right-aligned) | dummy, M1a, M5a, M2a, dummy \| Md, Mc |
+| 2, lower (NMOS and C0, right-aligned) | Mla, Mlb \| Mhn, Msa, Msb \| Mcsn \| C0 \| dummy, M6a, M4a, M3, M4b, M6b, dummy \| dummy, Mbs, Mb, Ma, Mas, dummy |
+| 3, upper (NMOS and resistors) | Mbn \| Mrst \| Msd1, Msd2, Msu \| Msh \| Rh1, Rh2, Rh3 |
+| 3, lower | Rc1 to Rc4 \| Cs |
 
-Both matched rows are common-centroid. The three L = 20 thirds of M1, M2 and M5 follow the pattern ABC CAB BCA, and M3 sits between the units of M4 with M6 outside them, so that vx stays short. The amplifier pair sits between its own dummies. Every unit is its own instance, and every dummy has all terminals on its rail, so LVS drops it. All ports and the inner net vx are labelled on metal3 in the top cell.
+Both matched groups are common-centroid. The three L = 20 thirds of M1 (A), M5 (B) and M2 (C) form the rows ABC, CAB and BCA, a Latin square that puts each device's centroid on the array's centre, and their drain thirds face the NMOS row across the second channel. M3 sits between the units of M4 with M6 outside them, so that vx and voutp stay within one channel. The amplifier sits under its mirror load, its inputs mirrored about the group's centre (Mbs Mb Ma Mas) between dummies. Every unit is its own instance, and every dummy has all terminals on its rail, so LVS drops it. All ports and the inner net vx are labelled on metal3 in the top cell.
 
 The sign-off of the drawn core is listed in the following table (signoff run of signoff/core.toml).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
-| LVS against blocks/snarl_core.spice | match, 11 ports |
+| LVS against blocks/snarl_core.spice | match, 12 ports |
 | Extraction | capacitance only |
 | Bias loop phase margin on the extracted core | at least 45 degrees at tt, ss_cold and ff_hot |
 | Planted layout fault (M4b wired as a third unit of M6) | caught by LVS |
 
 ## 10. Corner crossings and mismatch
 
-The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml), with the DAC at W = 0.5. `make crossings` ends with a failure, because the period spread misses its row there as it does at tt. ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. The results are listed in the following table.
+The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml). ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. `make crossings` ends with a failure, because the period spread misses comparator_mismatch there as it does at tt; every other row is met at both crossings. `make spread` ends with a failure for the same reason. The results are listed in the following table.
 
 | Figure | Limit | ss_cold_rclow | ff_hot_lowv |
 |---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.06 | 0.17 |
-| Worst error over three mismatch samples (%) | 1.5 | 0.35 | 0.79 |
-| Periods from reset release to done | 40 | 28.6 | 31.6 |
-| Power after done (nW) | 200 | 106.8 | 163.2 |
-| Clock pulse width (us) | 1.0 | 2.54 | 2.42 |
-| Start-up after a 10 us ramp (us) | 1000 | 141.4 | 153.0 |
+| Calibrated frequency error (%) | 1.5 | 0.10 | 0.28 |
+| Worst error over three mismatch samples (%) | 1.5 | 0.64 | 0.80 |
+| Periods from reset release to done | 40 | 28.8 | 31.6 |
+| Power after done (nW) | 200 | 82.9 | 123.4 |
+| Clock pulse width (us) | 1.0 | 2.31 | 2.30 |
+| Start-up after a 10 us ramp (us) | 1000 | 158.0 | 108.7 |
 | Bias settled after a 1 ms ramp ends (us) | 1000 | 0 | 0 |
-| Bias loop phase margin, worst code (deg) | 45 | 48.2 | 60.3 |
-| Count-window error after a code step (%) | 0.2 | 0.140 | 0.105 |
-| Period margin at code 0 and code 63 (%) | 19.5 | 50.6, 20.2 | 21.8, 93.0 |
-| CTAT share of the period | 0.29 to 0.53 | 0.40 | 0.30 |
-| Period spread over 12 mismatch samples | 0.015 | 0.074 | 0.058 |
+| Bias loop phase margin, worst code, calibration and hold (deg) | 45 | 52.6, 47.6 | 48.7, 66.1 |
+| Count-window error after a code step (%) | 0.2 | 0.134 | 0.066 |
+| Period margin at code 0 and code 63 (%) | 19.5 | 50.2, 21.0 | 21.4, 92.7 |
+| CTAT share of the period | 0.29 to 0.53 | 0.43 | 0.32 |
+| Period spread over 12 mismatch samples | 0.015 | 0.0326 | 0.0263 |
 | Worst DNL (LSB) | 0.1 | 0.069 | 0.065 |
-| Period jitter, .noise estimate (ns rms) | reported | 17.8 | 24.8 |
+| Period jitter, .noise estimate (ns rms) | reported | 16.0 | 22.6 |
 
-The period spread over fixed-seed mismatch samples is 6.5 % at tt, against the 1.5 % that the plan's 0.5 mV offset budget allows. Calibration absorbs its effect on the frequency, but not its effect on the TC, because an offset against the PTAT ramp is a CTAT time. The box TC and trim code of six fixed-seed samples at tt are listed in the following table (`make mismatch`, seed 1, on the extracted core with the DAC at W = 0.5).
+The period spread over fixed-seed mismatch samples is 2.83 % at tt, down from 6.5 % before vbn was freed and the NMOS unit doubled, against the 1.5 % that the plan's 0.5 mV offset budget allows. Calibration absorbs its effect on the frequency, but not its effect on the TC, because an offset against the PTAT ramp is a CTAT time. The box TC and trim code of six fixed-seed samples at tt are listed in the following table (row box_tc_samples of the signoff run of signoff/snarl.toml, the tc bench with six samples at 1.8 V; `make mismatch` runs the same).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Trim code | 24 | 25 | 33 | 35 | 30 | 27 |
-| Box TC (ppm/C) | 39.3 | 32.1 | 330.4 | 406.4 | 249.1 | 155.1 |
+| Trim code | 24 | 27 | 23 | 23 | 27 | 25 |
+| Box TC (ppm/C) | 56.4 | 55.5 | 131.0 | 83.0 | 117.2 | 48.7 |
 
-Two of the six samples exceed the 300 ppm/C of the specification before TC trim. The TC bits span about ±95 ppm/C, so they cannot bring such a part back. This stands on the pending list.
+Every sample lies within the 300 ppm/C of the specification before the TC trim, which the row box_tc_samples checks. The TC bits span about ±95 ppm/C.
 
 ## 11. Open items
 
@@ -258,9 +283,8 @@ Every row of the specification is built. The items that are not met stand in the
 
 | Item | Figure | Status |
 |---|---|---|
-| Period spread over 12 mismatch samples (comparator_mismatch) | 0.065 sigma/mean against 0.015, signoff run | Out of reach in this topology after the attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
-| Box TC of mismatch samples before TC trim | 330 and 406 ppm/C in two of six samples, make mismatch | The offset is a CTAT time and the TC bits span about ±95 ppm/C |
-| Power stretch row | 160.2 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing |
+| Period spread over 12 mismatch samples (comparator_mismatch) | 0.0283 sigma/mean against 0.015, signoff run | Out of reach in this topology after the ten attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
+| Power stretch row | 120.3 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing; four recorded steps (Snarl design notes, Section 9) |
 | 4 MHz reference in the cal bench | a digital table that reaches only the logic | An analog clock through a bridge made each run about six times longer |
 
 `signoff run signoff/snarl.toml` ends in SIGNOFF OPEN in continuous integration. Every other row and the four planted faults pass, and comparator_mismatch stands as unmet and out of reach with its attempt records, so the timer is not signed off. The release run (`--release`) was not repeated on this design.

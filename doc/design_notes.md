@@ -66,7 +66,7 @@ Each design failure met while building the first circuit is kept here with its c
 | The planted start-up fault was no longer caught once the benches simulated the extracted core. | The patch changed only the schematic, which the benches no longer simulate. | The patch draws the same slip in the layout script too. |
 | On the extracted core, after the C0 retrim, the count window after the step from 32 to 16 was 0.28 to 0.42 % off (signoff run of signoff/snarl.toml), against 0.04 to 0.06 % on the schematic with its wire-load estimates. | The downward step is slew-limited, because the amplifier must pull the compensation network down with its branch current. The extracted core loads vbp (101 fF) and vbn (77 fF) more than the estimates did. C0 from 2.0 to 3.4 um moved the error by only 0.06 %, and compensation of 7.4 to 9.7 pF with 0.52 or 0.6 Mohm left 0.32 to 0.48 % (`signoff sim` of step and pdamp_loop on scratch copies, tt, ss_cold and ff_hot). | Amplifier inputs of W=2.5 with current limits of W=12 (L=3). The window is then 0.09 to 0.12 % off at the three corners and both crossings, with at least 48.8 degrees. Inputs of W=2 left 0.22 % at ss_cold_rclow, and W=3 left 43 degrees at code 0. Each amplifier branch then carries 15.9 nA, 1.38 I, rather than the I/2 of Section 3, and the amplifier draws 44 % of the core's 72.7 nA at tt (`make power`, schematic core, code 28). |
 | Magic crashed (exit 139) in DRC and LVS when HOME was unset. | A fault of the installed Magic. | Continuous integration gives it an empty HOME when none is set. |
-| The core was half white space, at 3.5:1, and measured 25 071 um2. | It was drawn as one long PMOS row over one long NMOS row, with the compensation MIMs and resistors at the ends. | The script now reads a table of sizes, devices and bands: the compensation MIMs form a row on top, and three bands of two facing rows share a routing channel each. The PMOS thirds form a 3 x 3 Latin square, devices wider than 4 um are folded into fingers and the compensation resistor into a serpentine. The cell is 147.9 x 139.6 um, 20 717 um2 (`make layout`). |
+| The core was half white space, at 3.5:1, and measured 25 071 um2. | It was drawn as one long PMOS row over one long NMOS row, with the compensation MIMs and resistors at the ends. | The script now reads a table of sizes, devices and bands: the compensation MIMs form a row on top, and three bands of two facing rows share a routing channel each. The PMOS thirds form a 3 x 3 Latin square, devices wider than 4 um are folded into fingers and the compensation resistor into a serpentine. The cell was 147.9 x 131.7 um, 19 545 um2 (`make layout`), and is about 148 x 149 um, 22 092 um2, with the compensation segments added since (core_area of the signoff run of signoff/snarl.toml). |
 | The redrawn core drew the amplifier's current limits Mla and Mlb at W = 6, where the schematic has W = 7. | Tcl divides two integers as integers, so a width of 7 over two fingers gave fingers of 3. | The finger width divides as a real number, double($width)/$count. |
 | LVS failed once the hold-mode segments of the compensation resistor joined its chain: the junction between the calibration and hold segments had no terminal. | A resistor chain is drawn with terminals only at its two free ends, so an inner junction cannot reach the switch that shorts the hold segments. | The hold segments form a chain of their own in the row above, which left the cell at the same size. |
 
@@ -85,9 +85,9 @@ The twelve-sample spread of the period at tt was 5.5 % (comp bench, seed 1, firs
 | 5 | W=2.4, L=6 | W=1, L=60 | 9.7 and 10.7 pF | 3.9 % | Step window 0.232 % off at ff_hot and 0.228 % at ss_cold_rclow |
 | 6 | W=2, L=4 | W=1, L=60 | 8.3 pF | 4.8 % | Step window 0.187 % off at tt, too near the 0.2 % limit |
 | 7 | W=2, L=4 | W=1, L=60 | 0.52 Mohm, 9.7 pF | 4.86 %, and 6.5 % on the extracted core with C0 retrimmed (signoff run of signoff/snarl.toml) | Kept until vbn was freed (below) |
-| 8 | W=2.6, L=6.5 | W=0.5, L=120 | 0.52 Mohm (0.87 in hold), 9.7 pF | 1.88 %, against 4.18 % with the PMOS unit of W=1, L=60 on the same copy | Step window 0.70 % off at tt, 47.0 degrees at code 63 |
+| 8 | W=2.6, L=6.5 | W=0.5, L=120 | 0.52 Mohm (0.87 in hold), 9.7 pF, C0 of 3.3 um | 1.88 %, against 4.18 % with the PMOS unit of W=1, L=60 on a copy of the same design | Step window 0.70 % off at tt, 47.0 degrees at code 63 |
 | 9 | W=2.6, L=6.5 | W=0.5, L=120, amplifier inputs of W=0.5 + 4.5 in calibration | as 8 | not run | Step window 0.29 % off and 43.6 degrees at tt |
-| kept | W=2.6, L=6.5 | W=1, L=60 | 0.52 Mohm (0.87 in hold), 9.7 pF | 4.18 % on the schematic, 3.35 % on the extracted core (`signoff sim signoff/snarl.toml comp --corner tt`, 12 samples) | |
+| 10, kept | W=2.6, L=6.5 | W=1, L=60 | 0.69 Mohm (1.21 in hold), 9.7 pF | 4.18 % on the schematic (a copy with C0 of 3.3 um and the earlier compensation), 2.83 % on the extracted core (comparator_mismatch row of the signoff run of signoff/snarl.toml) | |
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -112,25 +112,26 @@ The review of the plan counted 40 um2 of gate on vbn in the matched units agains
 | Buffer's starving NMOS | on vbn | 21 um2, behind 0.35 Mohm and 0.2 pF (Section 9) | 47, none direct |
 | vbp2 copy Mbn | W=2, L=20 | W=1.3, L=12 | 40, 15.6 |
 | Start-up sinks Msd1, Msd2 | | W=1, L=1 | 18, 2 |
-| Amplifier input on vbn, Ma with Mas | W=2.5, L=3 | W=0.5 + 3, L=3 | 7.5, 10.5 |
+| Amplifier input on vbn, Ma with Mas | W=2.5, L=3 | W=0.5 + 4, L=3 | 7.5, 13.5 |
 
 The NMOS unit doubled its area to W=2.6, L=6.5. Its W/L is 0.4 rather than 0.5, because the kit's NMOS threshold falls with L, and at L=6.5 this width carries the old unit's current at the same vbn. The figures of the intermediate sizes tried on the way were not kept; the kept unit was checked against the limits that the plan sets for it, as listed in the following table (extracted core unless said).
 
 | Check | Limit | Figure | Run |
 |---|---|---|---|
 | Inversion coefficient of M3 at code 0 at ff_hot | about 0.3 | about 0.32: 25.3 nA with gm*UT/ID = 0.611, taken as IC for n = 1.3 in the EKV relation | operating point of the pdamp_loop deck at ff_hot, schematic core on a scratch copy |
-| CTAT share at tt | 0.29 to 0.53 | {{SHARE}} | comp bench of the signoff run of signoff/snarl.toml |
-| Reset time at tt | no longer than before, 0.97 us | {{RST}}, not met | same |
-| Phase margin at code 0 at ff_hot | 45 degrees | {{PM0FF}} | pdamp_loop bench of the same run |
-| Count-window error after a code step | 0.2 % | {{STEP}} at tt, ss_cold and ff_hot | step bench of the same run |
-| Period spread, sigma/mean of 12 samples at tt | 0.015 | {{SPREAD}}, against 0.065 before | comparator_mismatch row of the same run |
+| CTAT share at tt | 0.29 to 0.53 | 0.369 | comp bench of the signoff run of signoff/snarl.toml |
+| Reset time at tt | no longer than before, 0.97 us | 1.010 us, not met | same |
+| Phase margin at code 0 at ff_hot | 45 degrees | 49.7 degrees | pdamp_loop bench of the same run |
+| Count-window error after a code step | 0.2 % | 0.085, 0.078 and 0.096 % at tt, ss_cold and ff_hot | step bench of the same run |
+| Period spread, sigma/mean of 12 samples at tt | 0.015 | 0.0283, against 0.065 before | comparator_mismatch row of the same run |
 
-The reset time is longer than before, because the larger M6 slows the CG output after reset, as the first failure of the table above found with M6 at W=6, L=20. The spread halved, but it misses 0.015. The PMOS mirror in stronger inversion (attempts 8 and 9 of the matching table) halved it again, at the cost of the code-step settling and the phase margin.
+The reset time is longer than before, because the larger M6 slows the CG output after reset, as the first failure of the table above found with M6 at W=6, L=20. The spread fell by more than half, but it misses 0.015. The PMOS mirror in stronger inversion (attempts 8 and 9 of the matching table) halved it again, at the cost of the code-step settling and the phase margin.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | On the extracted core the period at code 0 at ss_cold lay only 12.5 % under the target, against the 19.5 % of range_low, and the CTAT share was 0.42 (`signoff sim signoff/snarl.toml range --corner ss_cold` and `comp --corner tt`). | The larger M6 slowed the comparator, kappa*tau1 rose from 9.7 to 13.1 us at tt, and C0 had been trimmed on the schematic (3.3 um), whose voutp carries about 30 fF less. Every period grew by about 9 %, and the ratio of the period at code 63 at ff_hot to that at code 0 at ss_cold fell to 1.482, under the 1.484 that both margins need. | C0 of 1.6 um cuts kappa*tau1 more at ss_cold than at ff_hot and raises the ratio to 1.508, and C at 0.97 of its value (unit side 23.73 um) centres the range. On scratch copies the margins were then 20.05 % (code 0, ss_cold), 20.63 % (code 63, ff_hot), 20.75 % (code 63, ss_cold_rclow) and 21.54 % (code 0, ff_hot_lowv), against 17.0 to 20.96 % with C0 of 2.0 or 1.2 um. The CTAT share fell to 0.37, and the box TC at tt from 100.8 to 38.2 ppm/C (tc bench at tt). |
-| After the smaller C0 the count window after the step from 32 to 16 was 0.31 % off at ss_cold (`signoff sim signoff/snarl.toml step --corner ss_cold`). | The period is 9 % shorter, so the loop has less time to settle in the one settling period. | The switched part of each amplifier input is W=3 rather than 2, W=3.5 in calibration. On a scratch copy the window is then 0.123, 0.131 and 0.130 % off at tt, ss_cold and ff_hot. W=4 gave 0.075 % at ss_cold but 45.2 degrees in hold there, since the idle devices stay on the amplifier's nodes. Power after done does not change, since the part is off in hold. |
+| After the smaller C0 the count window after the step from 32 to 16 was 0.31 % off at ss_cold (`signoff sim signoff/snarl.toml step --corner ss_cold`). | The period is 9 % shorter, so the loop has less time to settle in the one settling period. | The switched part of each amplifier input is W=3 rather than 2, W=3.5 in calibration. The window is then 0.123, 0.131 and 0.130 % off at tt, ss_cold and ff_hot (signoff run of signoff/snarl.toml on that design). W=4 gave 0.075 % at ss_cold on a scratch copy but 45.2 degrees in hold there, since the idle devices stay on the amplifier's nodes. Power after done does not change, since the part is off in hold. |
+| With W=3.5 the crossing ss_cold_rclow (ss, 1.6 V, -20 C, low resistors and capacitors) left the window 0.236 % off, with 45.9 degrees at code 63 in calibration and 42.4 degrees in hold (`make crossings`). | The periods are shortest there among the slow corners, and the crossover at code 63 lies nearest the compensation zero. | Four calibration segments (0.69 Mohm) and three more in hold (1.21 Mohm in all) lower the zero, and the switched input part is W=4, W=4.5 in calibration. On scratch copies at ss_cold_rclow the window is then 0.134 % off, with 52.6 degrees in calibration and 47.6 in hold, and code 0 at ff_hot keeps 49.7 degrees. The resistors alone left 0.203 %; W=5 left 0.156 % but 43.3 degrees in hold. The signoff run of signoff/snarl.toml then gives 0.085, 0.078 and 0.096 % at tt, ss_cold and ff_hot, and make crossings 0.134 and 0.066 % at ss_cold_rclow and ff_hot_lowv. |
 
 ## 8. Period model
 
@@ -138,18 +139,19 @@ The reset time is longer than before, because the larger M6 slows the CG output 
 |---|---|---|
 | Compared with the transistors at codes away from its fit, the model was 0.76 to 0.90 % off, long at code 8 and short at code 56, against the 1 % row (model bench at codes 8, 28 and 56, fitted at code 28, `signoff sim signoff/snarl.toml model` at tt, ss_cold and ff_hot). At code 28 it matched by construction. | The model scaled every part of the period by R from its value at code 28. No part is proportional to R. The reset pulse, held constant, runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, kappa*tau1 over R falls 3.7 % across the codes, and tau_rc over R rises 5.7 % at ss_cold (comparator deck at codes 0 to 63 on scratch copies). | Each part is a line in R with a fixed part, fitted at codes 0, 21, 42 and 63, and the reset pulse follows R/T like the buffer delay. The model is compared at codes 12, 40 and 56, none of them a fit code, and is off by 0.083, 0.044 and 0.214 % at tt, ss_cold and ff_hot (model bench of the signoff run of signoff/snarl.toml, DAC at W = 0.5). |
 | The model bench's DAC fit put 2.4 % too much resistance in the base and 17 % too little in segment 0 with the generic pieces at W = 0.5, and 0.4 % and 3 % at W = 0.35 (model bench at tt). The module's defaults, taken from the fit at W = 0.35, then failed their check. | The DAC deck of the bench charged the capacitor array from a current source with no DC path. The operating point then fell back to gmin and source stepping, which stopped short on the DAC's nodes. | The array's current starts after the operating point and a 1 Tohm leak gives it a DC path. R at code 0 now agrees with the DAC bench (1.18001 Mohm at tt), and the bench fails on any stepping or singular-matrix message. |
+| The model row read 1.16 % at code 56 at ss_cold (signoff run of signoff/snarl.toml), where a design one step earlier had read -0.82 %. | The transistor reference was measured from 0.35 ms, 0.15 ms after the amplifier enters hold, and at code 56 at ss_cold the bias in hold was still settling: windows from 0.35, 0.45 and 0.55 ms read 54.86, 55.90 and 55.80 us, and every later one 55.80 us (the bench's deck rerun with more windows). | The command benches (model, tc and supply) measure from 0.6 ms. The model is then off by 0.069, 0.542 and 0.130 % at tt, ss_cold and ff_hot (model bench of the signoff run of signoff/snarl.toml). |
 
 ## 9. Amplifier hold mode and power
 
-After done the amplifier only has to hold the bias, so in hold each input keeps only its always-on part, W = 0.5 of its W = 3.5, and each branch carries about I/3. The hold input comes from done of snarl_cal through a kit buffer in the benches. The failures met on the way are listed in the following table.
+After done the amplifier only has to hold the bias, so in hold each input keeps only its always-on part, W = 0.5 of its W = 4.5, and each branch carries about I/3. The hold input comes from done of snarl_cal through a kit buffer in the benches. The failures met on the way are listed in the following table.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| In hold the loop had 46.5 degrees at code 63 at tt on the schematic core and 38.1 degrees on the extracted core (pdamp_loop bench at tt). | The amplifier's gm falls about fourfold, so the crossover falls towards the compensation zero (1/(2 pi Rc Cc), about 10 kHz) and the zero gives less phase lead. | Two more compensation segments (0.35 Mohm) in series in hold raise gm*Rc and lower the zero. The hold margin on the schematic core is then 60.2 degrees at code 63 at tt. |
+| In hold the loop had 46.5 degrees at code 63 at tt on the schematic core and 38.1 degrees on the extracted core (pdamp_loop bench at tt). | The amplifier's gm falls about fourfold, so the crossover falls towards the compensation zero (1/(2 pi Rc Cc), about 10 kHz) and the zero gives less phase lead. | More compensation segments in series in hold raise gm*Rc and lower the zero. With two (0.35 Mohm) the hold margin on the schematic core was 60.2 degrees at code 63 at tt; the design keeps three on top of the four of calibration (Section 7). |
 | With the hold segments shorted by a PMOS during calibration, the calibration margin fell from 55.0 to 40.3 degrees at code 0 at tt (pdamp_loop bench, schematic core on a scratch copy). | vbp lies near 0.65 V, so a PMOS with its gate at 0 V and its source on vbp does not turn on, and the segments stayed in the loop in both modes. | An NMOS whose gate is the amplifier's run signal (the inverse of hold) shorts them. |
-| The period moved by -0.18 % on the schematic core and by +0.105 % on the extracted core when the amplifier entered hold, against the 0.1 % of hold_shift (hold bench at tt). | Not the settling of the switch: the period stays at its new value from 0.1 to 1.4 ms after it. An operating point of the core in reset moves Vr by only -0.02 % between the modes. The comparator's and the buffer's edges kick vbn and vbp by 15 and 20 mV peak to peak on the schematic core in each period, and the loop smooths the kicks differently in each mode. | Recorded attempts in signoff/attempts (hold_shift_1 to hold_shift_4): the hold segments, M5's gate on the compensation node, and the filtered vbn of the buffer. The filter met the row on the schematic core (-0.056 %) but not on the extracted one, where the change is {{HOLDSHIFT}} at tt, ss_cold and ff_hot. The row stays on the pending list. |
+| The period moved by -0.18 % on the schematic core and by +0.105 % on the extracted core when the amplifier entered hold, against the 0.1 % of hold_shift (hold bench at tt). | Not the settling of the switch: the period stays at its new value from 0.1 to 1.4 ms after it. An operating point of the core in reset moves Vr by only -0.02 % between the modes. The comparator's and the buffer's edges kick vbn and vbp by 15 and 20 mV peak to peak on the schematic core in each period, and the loop smooths the kicks differently in each mode. | Recorded attempts in signoff/attempts (hold_shift_1 to hold_shift_5): the hold segments, M5's gate on the compensation node, the filtered vbn of the buffer, and the design as built. The filter met the row on the schematic core (-0.056 %) but not on the extracted one, where the change was +0.134 % at tt with C0 of 3.3 um and grew to +0.239 % with C0 of 1.6 um. With the compensation of 0.69 and 1.21 Mohm and inputs of W = 4.5, which the ss_cold_rclow crossing needed (Section 7), it is -0.025, -0.014 and +0.087 % at tt, ss_cold and ff_hot, within the row. The cause was not isolated further; the change follows the loop's response in each mode, so the hold bench is rerun with every change of the loop. |
 
-The supply current after done at tt fell from 75.7 to {{CORE_NA}} nA in the core and from 9.16 to {{BUF_NA}} nA in the buffer chain (power bench of the signoff run before and after), and the power after done at tt from 160.2 to {{CAL_PW}} nW (cal bench). The 100 nW of power_stretch is missed. The steps taken are listed in the following table, on the extracted core at tt.
+The supply current after done at tt fell from 75.7 to 57.30 nA in the core and from 9.16 to 5.94 nA in the buffer chain (power bench of the signoff run of the earlier design, and `signoff sim signoff/snarl.toml power --corner tt` of this one), and the power after done at tt from 160.2 to 120.3 nW (cal bench). The 100 nW of power_stretch is missed. The steps taken are listed in the following table, on the extracted core at tt.
 
 | Attempt | Change | Power after done at tt | Run |
 |---|---|---|---|
@@ -157,7 +159,7 @@ The supply current after done at tt fell from 75.7 to {{CORE_NA}} nA in the core
 | 1 | Hold mode: each amplifier branch at about I/3 after done | not run alone | |
 | 2 | Buffer: the clock stretch as a ramp into a detector, 26 um2 of starving gate off vbn | not run alone | |
 | 3 | The two together, with the hold segments and the buffer's filtered vbn | 113.6 nW at code 28 (power bench), with C0 of 3.3 um | `signoff sim signoff/snarl.toml power --corner tt` |
-| 4 | As 3, with C0 of 1.6 um and amplifier inputs of W=3.5 in calibration | {{POWER_PW}} nW at code 28 (power bench), {{CAL_PW}} nW after calibration at code {{CAL_CODE}} (cal bench) | signoff run of signoff/snarl.toml |
+| 4 | As 3, with C0 of 1.6 um, amplifier inputs of W=4.5 in calibration and the compensation of 0.69 and 1.21 Mohm | 113.9 nW at code 28 (power bench), 120.3 nW after calibration at code 25 (cal bench) | `signoff sim signoff/snarl.toml power --corner tt`; cal bench of the signoff run of signoff/snarl.toml |
 
-What remains is the bias itself: the mirror branches M1, M2 and M5 carry about 3 I, the amplifier about 2 I/3, the vbp2 copy and the CS stage the rest ({{BRANCH_NOTE}}). Reaching 100 nW would need a lower I, which the code range, the comparator's delay and the phase margin are all sized around.
+What remains is the bias itself: the mirror branches M1, M2 and M5 carry about 3 I, the amplifier about 2 I/3, the vbp2 copy and the CS stage the rest (at tt on the schematic core, M1, M2 and M5 carry 11.52, 11.52 and 11.53 nA, the amplifier 7.65 nA in both branches, the vbp2 copy 3.24 nA and the CS stage 6.53 nA, make power). Reaching 100 nW would need a lower I, which the code range, the comparator's delay and the phase margin are all sized around.
 
