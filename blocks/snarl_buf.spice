@@ -81,7 +81,7 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 * trips near Vtn, so clk stays high for the reset time and the ramp. The
 * nodes after the detector stay at their rails until P7f snaps s to vdd, so
 * no inverter draws crowbar current from the slow ramp.
-XN7     s     rst   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XN7     s     rst   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     $ least size: empties 4.5 fF within the reset
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1     $ narrow: same current at every corner
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -92,15 +92,15 @@ XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5   $ 4.5 fF of area, s
 * clock detector
 * The pull-up of c8 is a copy of the vbp2 diode, so N8 trips it as soon as s
 * reaches Vtn. N8e opens the pull-down during reset, so P8r does not fight N8.
-XP8s    t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1
+XP8s    t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1       $ the vbp2 diode's size, so it mirrors its current
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP8     c8    s     t8    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN8     c8    s     b8    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN8e    b8    a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XN8e    b8    a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1   $ least size: logic switch
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP8r    c8    a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XP8r    c8    a4    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ least size: logic switch
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock driver

@@ -27,9 +27,9 @@ XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=4 L=3 nf=1
 * hold switches
 * In the source rather than the drain, so that neither the output nor the
 * mirror node carries their capacitance.
-XMsa sas     run     sa   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
+XMsa sas     run     sa   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1   $ least size: a switch in series with the current limit
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMsb sbs     run     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
+XMsb sbs     run     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1   $ as Msa
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * current limit
@@ -54,9 +54,9 @@ XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
 
 * hold inverter
 * Its output run also drives the hold switch of the compensation in snarl_bias.
-XMhp run     hold    vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
+XMhp run     hold    vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1   $ least W; L=0.5, as minimum-length devices leak
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMhn run     hold    vss  vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
+XMhn run     hold    vss  vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1   $ as Mhp
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends snarl_pdamp

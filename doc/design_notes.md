@@ -149,7 +149,19 @@ After done the amplifier only has to hold the bias, so in hold each input keeps 
 |---|---|---|
 | In hold the loop had 46.5 degrees at code 63 at tt on the schematic core and 38.1 degrees on the extracted core (pdamp_loop bench at tt). | The amplifier's gm falls about fourfold, so the crossover falls towards the compensation zero (1/(2 pi Rc Cc), about 10 kHz) and the zero gives less phase lead. | More compensation segments in series in hold raise gm*Rc and lower the zero. With two (0.35 Mohm) the hold margin on the schematic core was 60.2 degrees at code 63 at tt; the design keeps three on top of the four of calibration (Section 7). |
 | With the hold segments shorted by a PMOS during calibration, the calibration margin fell from 55.0 to 40.3 degrees at code 0 at tt (pdamp_loop bench, schematic core on a scratch copy). | vbp lies near 0.65 V, so a PMOS with its gate at 0 V and its source on vbp does not turn on, and the segments stayed in the loop in both modes. | An NMOS whose gate is the amplifier's run signal (the inverse of hold) shorts them. |
+| The branch deck read the CS stage's current from ten loads, while the stage now has twenty; this was found by reading the deck before `make power` was run on this design. | The deck was written for the earlier CS stage at 3*I. | It reads all twenty; the branches then sum to within 0.013 % of the core's supply current at every corner (`make power`). |
 | The period moved by -0.18 % on the schematic core and by +0.105 % on the extracted core when the amplifier entered hold, against the 0.1 % of hold_shift (hold bench at tt). | Not the settling of the switch: the period stays at its new value from 0.1 to 1.4 ms after it. An operating point of the core in reset moves Vr by only -0.02 % between the modes. The comparator's and the buffer's edges kick vbn and vbp by 15 and 20 mV peak to peak on the schematic core in each period, and the loop smooths the kicks differently in each mode. | Recorded attempts in signoff/attempts (hold_shift_1 to hold_shift_5): the hold segments, M5's gate on the compensation node, the filtered vbn of the buffer, and the design as built. The filter met the row on the schematic core (-0.056 %) but not on the extracted one, where the change was +0.134 % at tt with C0 of 3.3 um and grew to +0.239 % with C0 of 1.6 um. With the compensation of 0.69 and 1.21 Mohm and inputs of W = 4.5, which the ss_cold_rclow crossing needed (Section 7), it is -0.025, -0.014 and +0.087 % at tt, ss_cold and ff_hot, within the row. The cause was not isolated further; the change follows the loop's response in each mode, so the hold bench is rerun with every change of the loop. |
+
+
+The attempts on the period change of hold_shift are listed in the following table, at code 28; each has its record in signoff/attempts.
+
+| Attempt | Change | Period change on entering hold | Run |
+|---|---|---|---|
+| 1 | Hold mode as first built, compensation of 0.52 Mohm and 9.7 pF in both modes | -0.180 % at tt on the schematic core, +0.105 % on the extracted core | `signoff sim signoff/snarl.toml hold --corner tt` |
+| 2 | Two more compensation segments (0.35 Mohm) in hold | -0.205 % at tt on the schematic core | same, on a scratch copy |
+| 3 | M5's gate on the compensation node | +0.298 % at tt on the schematic core, +0.383 % with the filter of attempt 4 | same, on scratch copies |
+| 4 | The buffer's starving NMOS on a filtered copy of vbn | -0.056 % at tt on the schematic core; +0.134, +0.186 and +0.192 % at tt, ss_cold and ff_hot on the extracted core | same, schematic on a scratch copy and extracted at each corner |
+| 5 | The design as built: C0 of 1.6 um, inputs of W=4.5 in calibration, compensation of 0.69 and 1.21 Mohm | -0.025, -0.014 and +0.087 % at tt, ss_cold and ff_hot on the extracted core, met | hold row of the signoff run of signoff/snarl.toml |
 
 The supply current after done at tt fell from 75.7 to 57.30 nA in the core and from 9.16 to 5.94 nA in the buffer chain (power bench of the signoff run of the earlier design, and `signoff sim signoff/snarl.toml power --corner tt` of this one), and the power after done at tt from 160.2 to 120.3 nW (cal bench). The 100 nW of power_stretch is missed. The steps taken are listed in the following table, on the extracted core at tt.
 
