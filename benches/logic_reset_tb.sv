@@ -28,8 +28,8 @@ module logic_reset_tb;
     always #(REF_NS / 2.0) cold_ref = cold_run & ~cold_ref;
     always #(REF_NS / 2.0) warm_ref = ~warm_ref;
 
-    snarl_period cold_model (.code(cold_code), .temp_c, .r_scale, .run, .clk(cold_osc));
-    snarl_period warm_model (.code(warm_code), .temp_c, .r_scale, .run, .clk(warm_osc));
+    snarl_period cold_model (.code(cold_code), .tc(4'd5), .temp_c, .tc_extra(0.0), .r_scale, .run, .clk(cold_osc));
+    snarl_period warm_model (.code(warm_code), .tc(4'd5), .temp_c, .tc_extra(0.0), .r_scale, .run, .clk(warm_osc));
 
     snarl_cal cold (.clk_ref(cold_ref), .rst_n, .clk_osc(cold_osc),
                     .code(cold_code), .done(cold_done), .fail(cold_fail));

@@ -24,7 +24,7 @@ module logic_tb;
     logic [5:0] code;
     logic       done, fail;
 
-    snarl_period model (.code, .temp_c, .r_scale, .run, .clk(clk_osc));
+    snarl_period model (.code, .tc(4'd5), .temp_c, .tc_extra(0.0), .r_scale, .run, .clk(clk_osc));
 
     snarl_cal dut (.clk_ref, .rst_n, .clk_osc, .code, .done, .fail);
 

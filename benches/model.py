@@ -167,7 +167,8 @@ module model_tb;
     real t0, t1;
     snarl_period #(
         {overrides}
-    ) dut (.code(code), .temp_c({temp}), .r_scale(1.0), .run(run), .clk(clk));
+    ) dut (.code(code), .tc(4'd{TC_DESIGN}), .temp_c({temp}), .tc_extra(0.0), .r_scale(1.0),
+           .run(run), .clk(clk));
     initial begin
 {measures}
         $finish;

@@ -13,7 +13,9 @@ module snarl_period #(
     // resistor DAC at the fit temperature
     parameter real T_FIT_C       = 27,
     parameter real R_BASE        = 1177723,       // ohm, fixed base
-    parameter real TC_BASE       = 0.0006645272,  // 1/C
+    parameter real TC_BASE       = 0.0006645272,  // 1/C, at TC code TC_FIT
+    parameter int  TC_FIT        = 5,             // TC code of the fit
+    parameter real TC_BASE_STEP  = 25.2e-6,       // 1/C, base TC change per TC code step
     parameter real R_SEG0        = 27981.11,      // ohm, segment of bit k
     parameter real R_SEG1        = 55981.11,
     parameter real R_SEG2        = 111981.1,
@@ -46,7 +48,9 @@ module snarl_period #(
     parameter real TAU_RST_FIXED = 7.775807e-08   // s
 ) (
     input  logic [5:0] code,
+    input  logic [3:0] tc,
     input  real        temp_c,
+    input  real        tc_extra,          // 1/C, a part's own period TC, zero for the design
     input  real        r_scale,           // spread of the sheet resistance
     input  logic       run,
     output logic       clk
@@ -58,14 +62,18 @@ module snarl_period #(
     // -------------------------------------------------------------------------
     // Equations
     // -------------------------------------------------------------------------
+    // The whole base is the TC trim section. A TC step swaps a fifteenth of it
+    // between the two poly films of equal resistance at 27 C, so it moves the
+    // base's TC and not its resistance.
     function automatic real resistance(input logic [5:0] value, input real temp, input real scale);
         real seg[6];
         real sw[6];
-        real dt, total;
+        real dt, total, base_tc;
         seg = '{R_SEG0, R_SEG1, R_SEG2, R_SEG3, R_SEG4, R_SEG5};
         sw  = '{R_SW0, R_SW1, R_SW2, R_SW3, R_SW4, R_SW5};
         dt = temp - T_FIT_C;
-        total = scale * R_BASE * (1.0 + TC_BASE * dt);
+        base_tc = TC_BASE + (real'(tc) - real'(TC_FIT)) * TC_BASE_STEP;
+        total = scale * R_BASE * (1.0 + base_tc * dt);
         for (int k = 0; k < 6; k++)
             total += value[k] ? scale * seg[k] * (1.0 + TC_SEG * dt)
                               : sw[k] * (1.0 + TC_SW * dt);
@@ -93,8 +101,9 @@ module snarl_period #(
     endfunction
 
     function automatic real period_s(input logic [5:0] value, input real temp, input real scale);
-        return tau_rc(value, temp, scale) + kappa_tau1(value, temp, scale)
-             + tau_buf(value, temp, scale) + tau_rst(value, temp, scale);
+        return (tau_rc(value, temp, scale) + kappa_tau1(value, temp, scale)
+              + tau_buf(value, temp, scale) + tau_rst(value, temp, scale))
+             * (1.0 + tc_extra * (temp - T_FIT_C));
     endfunction
 
     // -------------------------------------------------------------------------
