@@ -51,7 +51,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def period_deck(code, temp, vdd, settle, periods):
+def period_deck(code, temp, vdd, settle, periods, tc=TC_DESIGN):
     """Deck that prints the mean period over `periods` periods after `settle` seconds.
 
     The amplifier starts in calibration mode, as after power-up, and enters
@@ -59,13 +59,15 @@ def period_deck(code, temp, vdd, settle, periods):
     """
     if not 0 <= code <= 63:
         raise MeasurementError(f"code {code} out of range")
+    if not 0 <= tc <= 15:
+        raise MeasurementError(f"TC code {tc} out of range")
     sources = []
     for name, level in zip([f"code{k}" for k in range(6)] + [f"tc{k}" for k in range(4)],
-                           bits(code, 6) + bits(TC_DESIGN, 4)):
+                           bits(code, 6) + bits(tc, 4)):
         sources.append(f"V{name} {name}_src 0 {vdd if level else 0}")
         sources.append(f"R{name} {name}_src {name} 1k")
     stop = settle + (periods + 2) * 1.6 * TARGET_PERIOD
-    return f"""Snarl period at code {code}, {temp} C, {vdd} V
+    return f"""Snarl period at code {code}, TC code {tc}, {temp} C, {vdd} V
 .include {os.environ['SIGNOFF_HEADER']}
 {osc_netlist()}
 .temp {temp}
@@ -100,7 +102,7 @@ def run_deck(text, name):
     return result.stdout
 
 
-def period(code, temp, vdd, settle=0.6e-3, periods=4):
+def period(code, temp, vdd, settle=0.6e-3, periods=4, tc=TC_DESIGN):
     """Mean oscillator period in seconds at one code, temperature and supply.
 
     The window starts 0.4 ms after the amplifier enters hold. At code 56 at
@@ -108,8 +110,8 @@ def period(code, temp, vdd, settle=0.6e-3, periods=4):
     every window from 0.55 ms reads, because the bias in hold was still
     settling.
     """
-    name = f"code{code}_t{temp:g}_v{vdd:g}"
-    output = run_deck(period_deck(code, temp, vdd, settle, periods), name)
+    name = f"code{code}_tc{tc}_t{temp:g}_v{vdd:g}"
+    output = run_deck(period_deck(code, temp, vdd, settle, periods, tc), name)
     found = re.findall(rf"^period_s = ({NUMBER})\s*$", output, re.MULTILINE)
     if len(found) != 1:
         raise MeasurementError(f"{name}: no period printed")
