@@ -33,11 +33,20 @@ agate [d_xtal d_run] d_ref gate
 .model gate d_and
 
 Xclkbuf clk 0 0 vlogic vlogic clk_osc sky130_fd_sc_hd__buf_1
-aadc [clk_osc rst_n] [d_osc d_rst] adc
+
+* TC code 5 on tc_in, a reading of 27 C on temp, tc_sample low
+Xtiehi vlogic  0 0 vlogic vlogic tie_hi sky130_fd_sc_hd__buf_1
+Xtielo vss_tie 0 0 vlogic vlogic tie_lo sky130_fd_sc_hd__buf_1
+Rtie vss_tie 0 1k
+
+* The cosim vectors are listed from their top bit down to bit 0.
+aadc [clk_osc rst_n tie_hi tie_lo] [d_osc d_rst d_hi d_lo] adc
 .model adc adc_bridge(in_low=0.5 in_high=1.0)
-acal [d_osc d_rst d_ref] [d_fail d_done d5 d4 d3 d2 d1 d0] cal
+acal [d_lo d_lo d_lo d_lo d_hi d_hi d_lo d_hi d_hi d_lo d_hi d_lo d_hi d_osc d_rst d_ref]
++    [d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snarl_cal.vvp"]
-adac [d_fail d_done d5 d4 d3 d2 d1 d0] [fail done l5 l4 l3 l2 l1 l0] dac
+adac [d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0]
++    [tc_fail tc_done lt3 lt2 lt1 lt0 fail done l5 l4 l3 l2 l1 l0] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * code through kit buffers
@@ -51,12 +60,11 @@ Xb5 l5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
 * amplifier hold from done
 Xhold done 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
 
-* TC bits at the design value 6
-Xt0 vss_tie 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
-Xt1 vlogic  0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
-Xt2 vlogic  0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
-Xt3 vss_tie 0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
-Rtie vss_tie 0 1k
+* TC bits through kit buffers
+Xt0 lt0 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
+Xt1 lt1 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
+Xt2 lt2 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
+Xt3 lt3 0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Timer
@@ -65,6 +73,7 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_os
 
 .control
   save v(vdd) v(clk) v(done) v(fail) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(Vdd)
+  save v(tc0) v(tc1) v(tc2) v(tc3)
   tran 20n 2.7m 0 100n
   wrdata cal.txt v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
@@ -89,6 +98,10 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_os
   meas tran c3 find v(code3) at=$tb
   meas tran c4 find v(code4) at=$tb
   meas tran c5 find v(code5) at=$tb
+  meas tran k0 find v(tc0) at=$tb
+  meas tran k1 find v(tc1) at=$tb
+  meas tran k2 find v(tc2) at=$tb
+  meas tran k3 find v(tc3) at=$tb
 
   let freq = 5 / (t_b - t_a)
   let freq_error_pct = 100 * abs(freq - 32768) / 32768
@@ -97,6 +110,7 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_os
   let power_nw = -i_avg * 1e9 * 2 * $half
   let code = (c0 gt $half) + 2*(c1 gt $half) + 4*(c2 gt $half) + 8*(c3 gt $half) + 16*(c4 gt $half) + 32*(c5 gt $half)
   let failed = fail_level gt $half
+  let tc = (k0 gt $half) + 2*(k1 gt $half) + 4*(k2 gt $half) + 8*(k3 gt $half)
 
   echo freq_hz = $&freq
   echo freq_error_pct = $&freq_error_pct
@@ -105,6 +119,7 @@ Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_os
   echo clk_high_us = $&clk_high_us
   echo code = $&code
   echo fail = $&failed
+  echo tc = $&tc
 .endc
 
 .end

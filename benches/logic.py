@@ -18,7 +18,8 @@ from snarl.sim import printed_figures as figures  # noqa: E402
 # Benches and the figures each must print
 # -----------------------------------------------------------------------------
 BENCHES = {
-    "logic_tb":       ("cases", "failures", "worst_error_pct", "worst_done_periods"),
+    "logic_tb":       ("cases", "failures", "worst_error_pct", "worst_done_periods", "tc_cases",
+                       "tc_worst_code_error", "tc_worst_rerun_periods"),
     "logic_reset_tb": ("reset_unknowns", "failures"),
 }
 
@@ -83,6 +84,9 @@ def main():
     print(f"worst_error_pct = {main_bench['worst_error_pct']:.3f}")
     print(f"worst_done_periods = {main_bench['worst_done_periods']:.2f}")
     print(f"cases = {main_bench['cases']:.0f}")
+    print(f"tc_cases = {main_bench['tc_cases']:.0f}")
+    print(f"tc_worst_code_error = {main_bench['tc_worst_code_error']:.0f}")
+    print(f"tc_worst_rerun_periods = {main_bench['tc_worst_rerun_periods']:.2f}")
     print(f"reset_unknowns = {results['logic_reset_tb']['reset_unknowns']:.0f}")
 
 

@@ -24,17 +24,28 @@ module logic_reset_tb;
     logic       cold_osc, warm_osc;
     logic [5:0] cold_code, warm_code;
     logic       cold_done, warm_done, cold_fail, warm_fail;
+    logic [3:0] cold_tc, warm_tc;
+    logic       cold_tc_done, warm_tc_done, cold_tc_fail, warm_tc_fail;
+
+    // TC inputs driven as on the chip: the stored code, a reading, no sample
+    logic [3:0] tc_in     = 4'd9;
+    logic [7:0] temp      = 8'd27;
+    logic       tc_sample = 1'b0;
 
     always #(REF_NS / 2.0) cold_ref = cold_run & ~cold_ref;
     always #(REF_NS / 2.0) warm_ref = ~warm_ref;
 
-    snarl_period cold_model (.code(cold_code), .tc(4'd5), .temp_c, .tc_extra(0.0), .r_scale, .run, .clk(cold_osc));
-    snarl_period warm_model (.code(warm_code), .tc(4'd5), .temp_c, .tc_extra(0.0), .r_scale, .run, .clk(warm_osc));
+    snarl_period cold_model (.code(cold_code), .tc(cold_tc), .temp_c, .tc_extra(0.0), .r_scale, .run,
+                             .clk(cold_osc));
+    snarl_period warm_model (.code(warm_code), .tc(warm_tc), .temp_c, .tc_extra(0.0), .r_scale, .run,
+                             .clk(warm_osc));
 
-    snarl_cal cold (.clk_ref(cold_ref), .rst_n, .clk_osc(cold_osc),
-                    .code(cold_code), .done(cold_done), .fail(cold_fail));
-    snarl_cal warm (.clk_ref(warm_ref), .rst_n, .clk_osc(warm_osc),
-                    .code(warm_code), .done(warm_done), .fail(warm_fail));
+    snarl_cal cold (.clk_ref(cold_ref), .rst_n, .clk_osc(cold_osc), .tc_in, .temp, .tc_sample,
+                    .code(cold_code), .done(cold_done), .fail(cold_fail),
+                    .tc(cold_tc), .tc_done(cold_tc_done), .tc_fail(cold_tc_fail));
+    snarl_cal warm (.clk_ref(warm_ref), .rst_n, .clk_osc(warm_osc), .tc_in, .temp, .tc_sample,
+                    .code(warm_code), .done(warm_done), .fail(warm_fail),
+                    .tc(warm_tc), .tc_done(warm_tc_done), .tc_fail(warm_tc_fail));
 
     // -------------------------------------------------------------------------
     // Sampling
@@ -42,7 +53,7 @@ module logic_reset_tb;
     int unknowns = 0;
     int failures = 0;
 
-    function automatic int unknown_bits(input logic [7:0] value);
+    function automatic int unknown_bits(input logic [13:0] value);
         unknown_bits = 0;
         foreach (value[k])
             if (value[k] !== 1'b0 && value[k] !== 1'b1) unknown_bits++;
@@ -56,23 +67,24 @@ module logic_reset_tb;
     endtask
 
     // Every sample counts the unknown output bits of both parts; `expect_reset`
-    // also checks the reset values, code 32 with done and fail low.
+    // also checks the reset values, code 32 and tc_in with every flag low.
     task automatic sample(input string name, input bit expect_reset);
+        logic [13:0] cold_bits, warm_bits;
         int found;
-        found = unknown_bits({cold_code, cold_done, cold_fail})
-              + unknown_bits({warm_code, warm_done, warm_fail});
+        cold_bits = {cold_code, cold_done, cold_fail, cold_tc, cold_tc_done, cold_tc_fail};
+        warm_bits = {warm_code, warm_done, warm_fail, warm_tc, warm_tc_done, warm_tc_fail};
+        found     = unknown_bits(cold_bits) + unknown_bits(warm_bits);
         unknowns += found;
         if (found != 0)
-            $display("FAIL %s: %0d unknown bits, cold %b %b %b, warm %b %b %b", name, found,
-                     cold_code, cold_done, cold_fail, warm_code, warm_done, warm_fail);
+            $display("FAIL %s: %0d unknown bits, cold %b, warm %b", name, found, cold_bits, warm_bits);
         failures += found != 0;
         if (expect_reset) begin
-            check(cold_code === 6'd32 && cold_done === 1'b0 && cold_fail === 1'b0,
-                  $sformatf("%s: cold part code %0d, done %b, fail %b", name, cold_code,
-                            cold_done, cold_fail));
-            check(warm_code === 6'd32 && warm_done === 1'b0 && warm_fail === 1'b0,
-                  $sformatf("%s: warm part code %0d, done %b, fail %b", name, warm_code,
-                            warm_done, warm_fail));
+            check(cold_bits === {6'd32, 2'b00, tc_in, 2'b00},
+                  $sformatf("%s: cold part code %0d, done %b, fail %b, tc %0d, tc_done %b, tc_fail %b",
+                            name, cold_code, cold_done, cold_fail, cold_tc, cold_tc_done, cold_tc_fail));
+            check(warm_bits === {6'd32, 2'b00, tc_in, 2'b00},
+                  $sformatf("%s: warm part code %0d, done %b, fail %b, tc %0d, tc_done %b, tc_fail %b",
+                            name, warm_code, warm_done, warm_fail, warm_tc, warm_tc_done, warm_tc_fail));
         end
     endtask
 
@@ -118,8 +130,11 @@ module logic_reset_tb;
         end
         check(cold_done === 1'b1 && cold_fail === 1'b0, "running: cold part calibrated");
         check(warm_done === 1'b1 && warm_fail === 1'b0, "running: warm part calibrated");
+        check(cold_tc === tc_in && warm_tc === tc_in, "running: tc kept from tc_in");
 
-        // reset asserted again with clk_ref running and the clock gate closed
+        // reset asserted again with clk_ref running and the clock gate closed,
+        // and another stored code
+        tc_in = 4'd3;
         rst_n = 1'b0;
         #(10.0);
         sample("reset_after_done_10ns", 1'b1);
@@ -130,6 +145,22 @@ module logic_reset_tb;
         sample("recalibrated", 1'b0);
         check(cold_done === 1'b1 && cold_fail === 1'b0, "recalibrated: cold part calibrated");
         check(warm_done === 1'b1 && warm_fail === 1'b0, "recalibrated: warm part calibrated");
+
+        // reset asserted during a TC count, the clock gate open again
+        tc_sample = 1'b1;
+        #(1.0e3);
+        tc_sample = 1'b0;
+        #(2.0e6);
+        sample("tc_count_running", 1'b0);
+        check(cold.tc_state == 3'd1 && warm.tc_state == 3'd1, "tc_count_running: both parts counting");
+        rst_n = 1'b0;
+        #(10.0);
+        sample("reset_in_tc_count_10ns", 1'b1);
+        rst_n = 1'b1;
+        #(2.0e6);
+        sample("recalibrated_after_tc_count", 1'b0);
+        check(cold_done === 1'b1 && cold_tc_done === 1'b0 && warm_done === 1'b1 && warm_tc_done === 1'b0,
+              "recalibrated_after_tc_count: both parts calibrated, no TC result");
 
         $display("reset_unknowns = %0d", unknowns);
         $display("failures = %0d", failures);

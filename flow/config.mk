@@ -37,8 +37,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 5 5 95 95
+export DIE_AREA      = 0 0 200 200
+export CORE_AREA     = 5 5 195 195
 export PLACE_DENSITY = 0.45
 
 export PRE_RESIZE_TCL        = $(ROOT_DIR)/flow/tie_padding.tcl
@@ -50,7 +50,7 @@ export PRE_FILLCELL_TCL      = $(ROOT_DIR)/flow/tie_padding.tcl
 # -----------------------------------------------------------------------------
 # Clock tree
 # -----------------------------------------------------------------------------
-# The tree builder picks clkbuf_16 by default. Small buffers drive 68 flops at
+# The tree builder picks clkbuf_16 by default. Small buffers drive 174 flops at
 # 4 MHz easily and leak far less.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 

@@ -1,19 +1,38 @@
 // =============================================================================
-// snarl_cal.sv  Frequency calibration of the Snarl oscillator
+// snarl_cal.sv  Frequency and TC calibration of the Snarl oscillator
 // =============================================================================
 
 module snarl_cal #(
     parameter int unsigned TARGET      = 488,   // 4 MHz * 4 / 32.768 kHz = 488.3
     parameter int unsigned FAIL_MARGIN = 7,     // 1.5 % of TARGET
-    parameter int unsigned LOW_STEP    = 11     // one step at code 1, in counts
+    parameter int unsigned LOW_STEP    = 11,    // one step at code 1, in counts
+    parameter int unsigned TC_SCALE    = 946    // 1 / (70 * 15.1e-6), period TC of one TC step at code 28
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       clk_osc,
+    input  logic [3:0] tc_in,
+    input  logic [7:0] temp,
+    input  logic       tc_sample,
     output logic [5:0] code,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic [3:0] tc,
+    output logic       tc_done,
+    output logic       tc_fail
 );
+
+    localparam int unsigned SPAN_MIN   = 30;                              // C between readings
+    localparam int signed   SUM_LOW    = 20;                              // twice the lowest midpoint
+    localparam int signed   SUM_HIGH   = 80;                              // twice the highest midpoint
+    localparam int unsigned SCALE_BITS = $clog2(105 * TC_SCALE + 1);      // (42 + 63) * TC_SCALE
+
+    localparam logic [2:0] TC_IDLE   = 3'd0;
+    localparam logic [2:0] TC_COUNT  = 3'd1;
+    localparam logic [2:0] TC_SHIFT  = 3'd2;
+    localparam logic [2:0] TC_REDUCE = 3'd3;
+    localparam logic [2:0] TC_DIVIDE = 3'd4;
+    localparam logic [2:0] TC_APPLY  = 3'd5;
 
     // -------------------------------------------------------------------------
     // Reset synchroniser, free-running clock
@@ -28,7 +47,33 @@ module snarl_cal #(
     assign rst_local_n = rst_sync[1];
 
     // -------------------------------------------------------------------------
-    // Clock gate, off once done is set
+    // tc_sample synchroniser and request, free-running clock
+    // -------------------------------------------------------------------------
+    logic [2:0] sample_sync;
+    logic       sample_edge;
+    logic       tc_request;
+    logic [2:0] tc_state;
+    logic       tc_idle;
+    logic       accept;
+
+    always_ff @(posedge clk_ref or negedge rst_local_n)
+        if (!rst_local_n) sample_sync <= 3'b000;
+        else              sample_sync <= {sample_sync[1:0], tc_sample};
+
+    assign sample_edge = sample_sync[1] & ~sample_sync[2];
+    assign tc_idle     = (tc_state == TC_IDLE);
+
+    // A sample is taken only after a frequency calibration that passed and
+    // before the TC search has ended, so samples after tc_done wait for rst_n.
+    assign accept = sample_edge & done & ~fail & ~tc_done & tc_idle & ~tc_request;
+
+    always_ff @(posedge clk_ref or negedge rst_local_n)
+        if (!rst_local_n)               tc_request <= 1'b0;
+        else if (accept)                tc_request <= 1'b1;
+        else if (!tc_idle || tc_done)   tc_request <= 1'b0;
+
+    // -------------------------------------------------------------------------
+    // Clock gate, open for the search and for TC work
     // -------------------------------------------------------------------------
     logic clk;
 
@@ -36,7 +81,7 @@ module snarl_cal #(
     // can time and every simulation runs the kit's own model of it.
     sky130_fd_sc_hd__dlclkp_1 gate (
         .CLK  (clk_ref),
-        .GATE (!done),
+        .GATE (!done || tc_request || !tc_idle),
         .GCLK (clk)
     );
 
@@ -45,22 +90,40 @@ module snarl_cal #(
     // -------------------------------------------------------------------------
     logic [2:0] osc_sync;
     logic       osc_edge;
+    logic       tc_start;
+
+    assign tc_start = tc_idle & tc_request & ~tc_done;
 
     // The synchroniser resets high, so that a clock pulse already high at
     // reset release is not taken for a rising edge. A false first edge would
     // start the first window late and shorten its count by up to the pulse.
+    // It is set high again when TC work opens the gate, because it holds
+    // whatever it saw when the gate closed.
     always_ff @(posedge clk or negedge rst_local_n)
-        if (!rst_local_n) osc_sync <= 3'b111;
-        else              osc_sync <= {osc_sync[1:0], clk_osc};
+        if (!rst_local_n)  osc_sync <= 3'b111;
+        else if (tc_start) osc_sync <= 3'b111;
+        else               osc_sync <= {osc_sync[1:0], clk_osc};
 
     assign osc_edge = osc_sync[1] & ~osc_sync[2];
+
+    // -------------------------------------------------------------------------
+    // Stall timer
+    // -------------------------------------------------------------------------
+    logic [10:0] idle;         // reference cycles since the last edge
+    logic        stalled;
+
+    assign stalled = (idle == 11'h7ff);
+
+    always_ff @(posedge clk or negedge rst_local_n)
+        if (!rst_local_n)              idle <= 11'd0;
+        else if (osc_edge || tc_start) idle <= 11'd0;
+        else if (!stalled)             idle <= idle + 11'd1;
 
     // -------------------------------------------------------------------------
     // Search state
     // -------------------------------------------------------------------------
     logic [2:0]  edges;        // edges seen in this step, 0 = settling
     logic [9:0]  count;        // reference cycles over four periods
-    logic [10:0] idle;         // reference cycles since the last edge
     logic [2:0]  bit_index;
     logic [5:0]  kept;         // bits kept so far
     logic        have_kept, have_dropped;
@@ -69,18 +132,18 @@ module snarl_cal #(
     logic [5:0]  trial;
     logic        keep;
     logic        last_bit;
-    logic        stalled;
     logic [5:0]  kept_code;
     logic [9:0]  keep_count, drop_count;
     logic        any_kept, any_dropped;
     logic [10:0] above, below;
     logic [5:0]  final_code;
     logic        final_fail;
+    logic        search_end;
+    logic        restart;
 
     assign trial    = kept | (6'd1 << bit_index);
     assign keep     = (count <= 10'(TARGET));
     assign last_bit = (bit_index == 3'd0);
-    assign stalled  = (idle == 11'h7ff);
 
     // Outcome of the trial being decided, merged with the earlier ones.
     assign kept_code   = keep ? trial : kept;
@@ -110,11 +173,12 @@ module snarl_cal #(
         end
     end
 
+    assign search_end = ~done & (stalled | (osc_edge & (edges == 3'd4) & last_bit));
+
     always_ff @(posedge clk or negedge rst_local_n)
         if (!rst_local_n) begin
             edges         <= 3'd0;
             count         <= 10'd0;
-            idle          <= 11'd0;
             bit_index     <= 3'd5;
             kept          <= 6'd0;
             have_kept     <= 1'b0;
@@ -124,12 +188,21 @@ module snarl_cal #(
             code          <= 6'd32;
             done          <= 1'b0;
             fail          <= 1'b0;
-        end else if (stalled) begin
+        end else if (restart) begin
+            edges         <= 3'd0;
+            count         <= 10'd0;
+            bit_index     <= 3'd5;
+            kept          <= 6'd0;
+            have_kept     <= 1'b0;
+            have_dropped  <= 1'b0;
+            kept_count    <= 10'd0;
+            dropped_count <= 10'd0;
+            code          <= 6'd32;
+            done          <= 1'b0;
+        end else if (stalled && !done) begin
             done <= 1'b1;
             fail <= 1'b1;
-        end else begin
-            idle <= osc_edge ? 11'd0 : idle + 11'd1;
-
+        end else if (!done) begin
             // saturating count over the window
             if (edges != 3'd0 && count != 10'h3ff)
                 count <= count + 10'd1;
@@ -164,6 +237,206 @@ module snarl_cal #(
                     end
                 end
             end
+        end
+
+    // -------------------------------------------------------------------------
+    // TC code, loaded from tc_in in reset
+    // -------------------------------------------------------------------------
+    // Until the first clock after reset release the output is tc_in itself,
+    // so that a part held in reset without clk_ref drives a known code.
+    logic [3:0] tc_code;
+    logic       tc_loaded;
+    logic [5:0] new_tc;
+
+    always_ff @(posedge clk or negedge rst_local_n)
+        if (!rst_local_n) tc_loaded <= 1'b0;
+        else              tc_loaded <= 1'b1;
+
+    always_ff @(posedge clk)
+        if (!tc_loaded)   tc_code <= tc_in;
+        else if (restart) tc_code <= new_tc[3:0];
+
+    assign tc = tc_loaded ? tc_code : tc_in;
+
+    // -------------------------------------------------------------------------
+    // TC readings and correction
+    // -------------------------------------------------------------------------
+    logic [15:0]           tc_count;      // reference cycles over 256 periods, then |N_b - N_a|
+    logic                  counting;
+    logic [7:0]            periods;
+    logic [15:0]           first_count;   // N_a
+    logic [7:0]            temp_held;     // T_a, then |T_b - T_a|
+    logic                  have_first;
+    logic                  lower;         // the code rises instead of falling
+    logic [4:0]            step;
+    logic [17:0]           remainder;
+    logic [12:0]           quotient;
+    logic                  overflow;
+    logic                  tc_applied;
+
+    logic signed [8:0]     temp_diff, temp_sum;
+    logic [8:0]            span;
+    logic [16:0]           count_diff;
+    logic [SCALE_BITS:0]   scale;
+    logic [18:0]           reduced;
+    logic [17:0]           shifted;
+    logic [9:0]            divided;
+    logic [4:0]            delta;
+    logic                  tc_in_range;
+
+    assign temp_diff = $signed({temp[7], temp}) - $signed({temp_held[7], temp_held});
+    assign temp_sum  = $signed({temp[7], temp}) + $signed({temp_held[7], temp_held});
+    assign span      = temp_diff[8] ? 9'(-temp_diff) : 9'(temp_diff);
+
+    assign count_diff = {1'b0, tc_count} - {1'b0, first_count};
+
+    // Twice the scale, because the division yields floor(2 |delta|) for the
+    // rounding. The period TC of one TC step falls as (42 + code) / 70 rises.
+    assign scale = {SCALE_BITS'((7'd42 + 7'(code)) * TC_SCALE), 1'b0};
+
+    // |delta| = |N_b - N_a| * scale / (N_a * span) takes two divisions, first
+    // by N_a as the product is formed, then by the span. The quotient of
+    // the first is floored, which leaves the second's exact.
+    assign reduced = {1'b0, remainder} - {3'b000, first_count};
+    assign shifted = {remainder[16:0], quotient[12]};
+    assign divided = {1'b0, shifted[8:0]} - {2'b00, temp_held};
+
+    assign delta       = 5'((6'(quotient[4:0]) + 6'd1) >> 1);
+    assign new_tc      = lower ? 6'(tc_code) + 6'(delta) : 6'(tc_code) - 6'(delta);
+    assign tc_in_range = (new_tc <= 6'd15);
+
+    assign restart = (tc_state == TC_APPLY) & tc_in_range & osc_edge & ~stalled;
+
+    always_ff @(posedge clk or negedge rst_local_n)
+        if (!rst_local_n) begin
+            tc_state    <= TC_IDLE;
+            tc_count    <= 16'd0;
+            counting    <= 1'b0;
+            periods     <= 8'd0;
+            first_count <= 16'd0;
+            temp_held   <= 8'd0;
+            have_first  <= 1'b0;
+            lower       <= 1'b0;
+            step        <= 5'd0;
+            remainder   <= 18'd0;
+            quotient    <= 13'd0;
+            overflow    <= 1'b0;
+            tc_applied  <= 1'b0;
+            tc_done     <= 1'b0;
+            tc_fail     <= 1'b0;
+        end else begin
+            if (tc_applied && search_end)
+                tc_done <= 1'b1;
+
+            case (tc_state)
+                TC_IDLE:
+                    if (tc_start) begin
+                        counting <= 1'b0;
+                        if (!have_first) begin
+                            temp_held <= temp;
+                            tc_state  <= TC_COUNT;
+                        end else if (span < 9'(SPAN_MIN)
+                                     || temp_sum < 9'(SUM_LOW) || temp_sum > 9'(SUM_HIGH)) begin
+                            tc_done <= 1'b1;
+                            tc_fail <= 1'b1;
+                        end else begin
+                            temp_held <= span[7:0];
+                            lower     <= temp_diff[8];
+                            tc_state  <= TC_COUNT;
+                        end
+                    end
+
+                // 256 periods from the first edge; a count that reaches the
+                // top of the counter is taken as saturated
+                TC_COUNT: begin
+                    if (counting && tc_count != 16'hffff)
+                        tc_count <= tc_count + 16'd1;
+
+                    if (stalled) begin
+                        tc_state <= TC_IDLE;
+                        tc_done  <= 1'b1;
+                        tc_fail  <= 1'b1;
+                    end else if (osc_edge) begin
+                        if (!counting) begin
+                            counting <= 1'b1;
+                            tc_count <= 16'd1;
+                            periods  <= 8'd0;
+                        end else if (periods != 8'd255) begin
+                            periods <= periods + 8'd1;
+                        end else begin
+                            counting <= 1'b0;
+                            tc_state <= TC_IDLE;
+                            if (tc_count == 16'hffff) begin
+                                tc_done <= 1'b1;
+                                tc_fail <= 1'b1;
+                            end else if (!have_first) begin
+                                first_count <= tc_count;
+                                have_first  <= 1'b1;
+                            end else begin
+                                tc_count  <= count_diff[16] ? 16'(-count_diff) : count_diff[15:0];
+                                lower     <= lower ^ count_diff[16];
+                                remainder <= 18'd0;
+                                quotient  <= 13'd0;
+                                overflow  <= 1'b0;
+                                step      <= 5'(SCALE_BITS);
+                                tc_state  <= TC_SHIFT;
+                            end
+                        end
+                    end
+                end
+
+                // next bit of the scale, most significant first
+                TC_SHIFT: begin
+                    remainder <= (remainder << 1) + (scale[step] ? 18'(tc_count) : 18'd0);
+                    quotient  <= quotient << 1;
+                    overflow  <= overflow | quotient[12];
+                    tc_state  <= TC_REDUCE;
+                end
+
+                // A quotient past 13 bits gives |delta| of 16 or more.
+                TC_REDUCE:
+                    if (overflow) begin
+                        tc_state <= TC_IDLE;
+                        tc_done  <= 1'b1;
+                        tc_fail  <= 1'b1;
+                    end else if (!reduced[18]) begin
+                        remainder <= reduced[17:0];
+                        quotient  <= quotient + 13'd1;
+                        overflow  <= (quotient == 13'h1fff);
+                    end else if (step != 5'd0) begin
+                        step     <= step - 5'd1;
+                        tc_state <= TC_SHIFT;
+                    end else begin
+                        remainder <= 18'd0;
+                        step      <= 5'd12;
+                        tc_state  <= TC_DIVIDE;
+                    end
+
+                // long division of the quotient by the span, in place
+                TC_DIVIDE: begin
+                    remainder <= divided[9] ? shifted : 18'(divided[8:0]);
+                    quotient  <= {quotient[11:0], ~divided[9]};
+                    step      <= step - 5'd1;
+                    if (step == 5'd0)
+                        tc_state <= TC_APPLY;
+                end
+
+                // The new code and code 32 take effect on an oscillator edge,
+                // so that the search's first window follows a whole settling
+                // period, as after each of its steps.
+                TC_APPLY:
+                    if (quotient[12:5] != 8'd0 || !tc_in_range || stalled) begin
+                        tc_state <= TC_IDLE;
+                        tc_done  <= 1'b1;
+                        tc_fail  <= 1'b1;
+                    end else if (osc_edge) begin
+                        tc_applied <= 1'b1;
+                        tc_state   <= TC_IDLE;
+                    end
+
+                default:
+                    tc_state <= TC_IDLE;
+            endcase
         end
 
 endmodule

@@ -20,6 +20,9 @@ FAIL sweep_0.7500: code 63 (best 62), error 1.612 %, done 1 after 31.20 periods,
 cases = 217
 worst_error_pct = 1.612
 worst_done_periods = 32.15
+tc_cases = 26
+tc_worst_code_error = 2
+tc_worst_rerun_periods = 30.95
 failures = 1
 benches/logic_tb.sv:279: $finish called at 244182106291 (1ps)
 """
@@ -28,6 +31,7 @@ benches/logic_tb.sv:279: $finish called at 244182106291 (1ps)
 def test_known_answer():
     values = logic.figures(OUTPUT, NAMES, "logic_tb")
     assert values == {"cases": 217, "worst_error_pct": 1.612, "worst_done_periods": 32.15,
+                      "tc_cases": 26, "tc_worst_code_error": 2, "tc_worst_rerun_periods": 30.95,
                       "failures": 1}
     assert logic.fail_lines(OUTPUT) == [OUTPUT.splitlines()[0]]
     assert logic.finished(OUTPUT)
@@ -38,6 +42,8 @@ def test_known_answer():
     OUTPUT.replace("worst_error_pct = 1.612", "worst_error_pct = nan"),
     OUTPUT.replace("worst_error_pct = 1.612", "worst_error_pct = 1.6.12"),
     OUTPUT.replace("failures = 1", "failures = "),
+    OUTPUT.replace("tc_worst_code_error = 2\n", ""),
+    OUTPUT.replace("tc_cases = 26", "tc_cases = two"),
     OUTPUT + "failures = 0\n",
 ])
 def test_bad_output_fails(output):

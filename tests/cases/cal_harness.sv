@@ -31,7 +31,8 @@ module cal_harness;
     real high_ns  = 2500.0;        // clock pulse
     real release_time, done_time;
 
-    snarl_cal dut (.clk_ref, .rst_n, .clk_osc, .code, .done, .fail);
+    snarl_cal dut (.clk_ref, .rst_n, .clk_osc, .tc_in(4'd5), .temp(8'd27), .tc_sample(1'b0),
+                   .code, .done, .fail, .tc(), .tc_done(), .tc_fail());
 
     always #(REF_NS / 2.0) clk_ref = ~clk_ref;
 
