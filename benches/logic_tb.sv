@@ -201,7 +201,8 @@ module logic_tb;
             span_c       = dut.temp_held;
             scale_value  = (42 + longint'(code)) * longint'(dut.TC_SCALE);
         end
-        if (dut.tc_state == 3'd5) begin
+        // a quotient past 13 bits skips the division
+        if (dut.tc_state == 3'd5 && !dut.overflow) begin
             #(1.0);
             twice    = 2 * slope_counts * scale_value / (first_counts * span_c);
             expected = (twice + 1) / 2;
@@ -267,8 +268,9 @@ module logic_tb;
     endtask
 
     // Second reading taken: the search reruns and tc_done rises with done.
+    // A correction beyond the span ends on the span's end with tc_fail.
     task automatic check_tc_search(input string name, input real first_c, input real second_c,
-                                   input int best);
+                                   input int best, input bit beyond);
         real   from, periods;
         int    miss;
         string what;
@@ -286,7 +288,8 @@ module logic_tb;
         what    = $sformatf("readings %0.0f and %0.0f C, tc %0d (flattest %0d), rerun done after %0.2f periods",
                             first_c, second_c, tc, best, periods);
         $display("tc search %s: %s, code %0d", name, what, code);
-        check(tc_done === 1'b1 && tc_fail === 1'b0, name, {what, ", tc_done without tc_fail"});
+        check(tc_done === 1'b1 && tc_fail === beyond, name,
+              {what, beyond ? ", tc_done and tc_fail" : ", tc_done without tc_fail"});
         check(tc_done_time == done_time, name, {what, ", tc_done rises with done"});
         check(miss <= 1, name, {what, ", within one step of the flattest code"});
         if (miss > worst_tc_miss) worst_tc_miss = miss;
@@ -314,20 +317,19 @@ module logic_tb;
 
     // A whole search from a calibrated part, readings at first_c then second_c
     task automatic tc_pass(input string name, input real ratio, input real extra,
-                           input real first_c, input real second_c);
+                           input real first_c, input real second_c, input bit beyond);
         int best;
         start_tc(name, ratio, extra);
         flattest_tc(first_c, second_c, best);
         sample_at(first_c);
         wait_reading();
         sample_at(second_c);
-        check_tc_search(name, first_c, second_c, best);
+        check_tc_search(name, first_c, second_c, best, beyond);
     endtask
 
-    // A pair refused by its readings fails at the second sample, one refused
-    // by its result after the second count.
+    // A pair refused by its readings fails at the second sample.
     task automatic tc_refused(input string name, input real extra, input real first_c,
-                              input real second_c, input bit at_sample);
+                              input real second_c);
         int  old_tc, old_code;
         real since, second;
         start_tc(name, 1.0, extra);
@@ -339,10 +341,7 @@ module logic_tb;
         sample_at(second_c);
         second = $realtime;
         check_tc_failed(name, old_tc, old_code, since);
-        if (at_sample)
-            check(tc_done_time < second, name, "refused at the second sample");
-        else
-            check(tc_done_time - second > 250.0 * NOMINAL_NS, name, "refused after the second count");
+        check(tc_done_time < second, name, "refused at the second sample");
     endtask
 
     // -------------------------------------------------------------------------
@@ -472,27 +471,29 @@ module logic_tb;
         foreach (tc_extras[part]) begin
             real extra;
             extra = tc_extras[part];
-            tc_pass($sformatf("tc_extra_%0.0fppm_0_50C", extra * 1.0e6), 1.0, extra, 0.0, 50.0);
-            tc_pass($sformatf("tc_extra_%0.0fppm_50_0C", extra * 1.0e6), 1.0, extra, 50.0, 0.0);
+            tc_pass($sformatf("tc_extra_%0.0fppm_0_50C", extra * 1.0e6), 1.0, extra, 0.0, 50.0, 1'b0);
+            tc_pass($sformatf("tc_extra_%0.0fppm_50_0C", extra * 1.0e6), 1.0, extra, 50.0, 0.0, 1'b0);
         end
 
         // slow and fast parts, so that the step's TC differs with the code
-        tc_pass("tc_slow_part_extra_-60ppm", 1.20, -60.0e-6, 5.0, 45.0);
-        tc_pass("tc_fast_part_extra_60ppm",  0.80,  60.0e-6, 40.0, -10.0);
+        tc_pass("tc_slow_part_extra_-60ppm", 1.20, -60.0e-6, 5.0, 45.0, 1'b0);
+        tc_pass("tc_fast_part_extra_60ppm",  0.80,  60.0e-6, 40.0, -10.0, 1'b0);
 
         // readings on the limits, 30 C apart with the midpoint at 10 and 40 C
-        tc_pass("tc_limits_span30_mid10", 1.0, -30.0e-6, -5.0, 25.0);
-        tc_pass("tc_limits_span30_mid40", 1.0, -30.0e-6, 55.0, 25.0);
+        tc_pass("tc_limits_span30_mid10", 1.0, -30.0e-6, -5.0, 25.0, 1'b0);
+        tc_pass("tc_limits_span30_mid40", 1.0, -30.0e-6, 55.0, 25.0, 1'b0);
+
+        // corrections beyond the span, held at its ends
+        tc_pass("tc_code_below_0",        1.0,  200.0e-6,  0.0, 50.0, 1'b1);
+        tc_pass("tc_code_above_15",       1.0, -160.0e-6,  0.0, 50.0, 1'b1);
+        tc_pass("tc_correction_past_16",  1.0, -300.0e-6, 50.0,  0.0, 1'b1);
 
         // readings refused
-        tc_refused("tc_too_close_29C",        0.0,       0.0,  29.0, 1'b1);
-        tc_refused("tc_too_close_-25C",       0.0,      35.0,  10.0, 1'b1);
-        tc_refused("tc_midpoint_50C",         0.0,      30.0,  70.0, 1'b1);
-        tc_refused("tc_midpoint_5C",          0.0,     -20.0,  30.0, 1'b1);
-        tc_refused("tc_midpoint_40.5C",       0.0,      25.0,  56.0, 1'b1);
-        tc_refused("tc_code_below_0",         200.0e-6,  0.0,  50.0, 1'b0);
-        tc_refused("tc_code_above_15",       -160.0e-6,  0.0,  50.0, 1'b0);
-        tc_refused("tc_correction_past_16",  -300.0e-6,  50.0,  0.0, 1'b0);
+        tc_refused("tc_too_close_29C",        0.0,       0.0,  29.0);
+        tc_refused("tc_too_close_-25C",       0.0,      35.0,  10.0);
+        tc_refused("tc_midpoint_50C",         0.0,      30.0,  70.0);
+        tc_refused("tc_midpoint_5C",          0.0,     -20.0,  30.0);
+        tc_refused("tc_midpoint_40.5C",       0.0,      25.0,  56.0);
 
         // a count that saturates its 16 bits, the part made 2.3 times slower
         begin
@@ -557,7 +558,7 @@ module logic_tb;
             tc_sample = 1'b1;
             #(4.0 * REF_NS);
             tc_sample = 1'b0;
-            check_tc_search(name, 0.0, 50.0, best);
+            check_tc_search(name, 0.0, 50.0, best, 1'b0);
 
             // after tc_done, samples wait for rst_n
             sample_at(0.0);
@@ -569,7 +570,7 @@ module logic_tb;
         // rst_n loads tc_in again, even when a search has changed the code
         begin
             name = "tc_reset_loads_tc_in";
-            tc_pass(name, 1.0, 60.0e-6, 0.0, 50.0);
+            tc_pass(name, 1.0, 60.0e-6, 0.0, 50.0, 1'b0);
             check(tc !== 4'(TC_PINS), name, $sformatf("search left tc %0d", tc));
             rst_n = 1'b0;
             tc_in = 4'd9;

@@ -247,6 +247,7 @@ module snarl_cal #(
     logic [3:0] tc_code;
     logic       tc_loaded;
     logic [5:0] new_tc;
+    logic [3:0] applied_tc;
 
     always_ff @(posedge clk or negedge rst_local_n)
         if (!rst_local_n) tc_loaded <= 1'b0;
@@ -254,7 +255,7 @@ module snarl_cal #(
 
     always_ff @(posedge clk)
         if (!tc_loaded)   tc_code <= tc_in;
-        else if (restart) tc_code <= new_tc[3:0];
+        else if (restart) tc_code <= applied_tc;
 
     assign tc = tc_loaded ? tc_code : tc_in;
 
@@ -272,6 +273,7 @@ module snarl_cal #(
     logic [17:0]           remainder;
     logic [12:0]           quotient;
     logic                  overflow;
+    logic                  saturated;
     logic                  tc_applied;
 
     logic signed [8:0]     temp_diff, temp_sum;
@@ -283,6 +285,7 @@ module snarl_cal #(
     logic [9:0]            divided;
     logic [4:0]            delta;
     logic                  tc_in_range;
+    logic                  beyond_span;
 
     assign temp_diff = $signed({temp[7], temp}) - $signed({temp_held[7], temp_held});
     assign temp_sum  = $signed({temp[7], temp}) + $signed({temp_held[7], temp_held});
@@ -305,7 +308,12 @@ module snarl_cal #(
     assign new_tc      = lower ? 6'(tc_code) + 6'(delta) : 6'(tc_code) - 6'(delta);
     assign tc_in_range = (new_tc <= 6'd15);
 
-    assign restart = (tc_state == TC_APPLY) & tc_in_range & osc_edge & ~stalled;
+    // A correction beyond the span is held at its end and flagged, because
+    // the end code leaves the part nearer zero TC than the code it had.
+    assign beyond_span = saturated | (quotient[12:5] != 8'd0) | ~tc_in_range;
+    assign applied_tc  = beyond_span ? (lower ? 4'd15 : 4'd0) : new_tc[3:0];
+
+    assign restart = (tc_state == TC_APPLY) & osc_edge & ~stalled;
 
     always_ff @(posedge clk or negedge rst_local_n)
         if (!rst_local_n) begin
@@ -321,6 +329,7 @@ module snarl_cal #(
             remainder   <= 18'd0;
             quotient    <= 13'd0;
             overflow    <= 1'b0;
+            saturated   <= 1'b0;
             tc_applied  <= 1'b0;
             tc_done     <= 1'b0;
             tc_fail     <= 1'b0;
@@ -378,6 +387,7 @@ module snarl_cal #(
                                 remainder <= 18'd0;
                                 quotient  <= 13'd0;
                                 overflow  <= 1'b0;
+                                saturated <= 1'b0;
                                 step      <= 5'(SCALE_BITS);
                                 tc_state  <= TC_SHIFT;
                             end
@@ -396,9 +406,8 @@ module snarl_cal #(
                 // A quotient past 13 bits gives |delta| of 16 or more.
                 TC_REDUCE:
                     if (overflow) begin
-                        tc_state <= TC_IDLE;
-                        tc_done  <= 1'b1;
-                        tc_fail  <= 1'b1;
+                        saturated <= 1'b1;
+                        tc_state  <= TC_APPLY;
                     end else if (!reduced[18]) begin
                         remainder <= reduced[17:0];
                         quotient  <= quotient + 13'd1;
@@ -425,12 +434,13 @@ module snarl_cal #(
                 // so that the search's first window follows a whole settling
                 // period, as after each of its steps.
                 TC_APPLY:
-                    if (quotient[12:5] != 8'd0 || !tc_in_range || stalled) begin
+                    if (stalled) begin
                         tc_state <= TC_IDLE;
                         tc_done  <= 1'b1;
                         tc_fail  <= 1'b1;
                     end else if (osc_edge) begin
                         tc_applied <= 1'b1;
+                        tc_fail    <= beyond_span;
                         tc_state   <= TC_IDLE;
                     end
 

@@ -41,7 +41,7 @@ def test_bench_parameters():
     settings = bench_parameters(NOMINAL, 25, ((0.0, NOMINAL), (50.0, 1.01 * NOMINAL)), 5)
     assert "-Ptrim_tb.CODE_CAL=25" in settings
     assert "-Ptrim_tb.TEMP_B=50" in settings
-    assert "-Ptrim_tb.P_B_NS=30825.195312" in settings
+    assert "-Ptrim_tb.P_B_NS=30822.753906" in settings
 
 
 @pytest.mark.parametrize("readings, code, tc", [(((0.5, NOMINAL), (50.0, NOMINAL)), 25, 5),
@@ -87,8 +87,10 @@ def test_logic_refuses_close_readings(tmp_path):
     assert result["tc_code"] == 7
 
 
-def test_logic_leaves_a_saturating_code(tmp_path):
-    readings = readings_for(-12 * step_tc(28))
+@pytest.mark.parametrize("steps, end", [(-12, 15), (12, 0)])
+def test_logic_holds_a_correction_beyond_the_span_at_its_end(tmp_path, steps, end):
+    readings = readings_for(steps * step_tc(28))
     result = run_logic(tmp_path, bench_parameters(NOMINAL, 28, readings, 7))
     assert result["tc_fail"] == 1
-    assert result["tc_code"] == 7
+    assert result["tc_code"] == end
+    assert result["done"] == 1 and result["fail"] == 0
