@@ -7,7 +7,7 @@ Snarl bias start-up on a 1 ms supply ramp
 Vdd    vdd    0 pwl(0 0 1m {vdd})
 Vlogic vlogic 0 pwl(0 0 1m {vdd})
 
-* code 32 and TC bits 6 from kit buffers
+* code 32 and TC bits 5 from kit buffers
 .include pins_code32.spice
 
 * timer, clock loaded by a kit buffer

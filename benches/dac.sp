@@ -13,9 +13,9 @@ Vcode3 code3 0 {vdd}
 Vcode4 code4 0 {vdd}
 Vcode5 code5 0 0
 
-* TC bits at the design value 6
-Vtc0 tc0 0 0
-Vtc1 tc1 0 {vdd}
+* TC bits at the design value 5
+Vtc0 tc0 0 {vdd}
+Vtc1 tc1 0 0
 Vtc2 tc2 0 {vdd}
 Vtc3 tc3 0 0
 
@@ -43,7 +43,12 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=31.64
   let temps[3] = 70
   let rall = vector(256)
   let rlone = vector(8)
-  let rtrim = vector(8)
+  let rtrim = vector(32)
+  let tc_codes = vector(4)
+  let tc_codes[0] = 28
+  let tc_codes[1] = 11
+  let tc_codes[2] = 25
+  let tc_codes[3] = 44
 
   * pass 0 keeps the deck temperature, passes 1 to 3 set it
   let pass = 0
@@ -90,7 +95,7 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=31.64
         let ron_carry = ron_carry + 1 / @m.xdac.xswc4.msky130_fd_pr__nfet_01v8[gds]
       end
 
-      * open code switches and the four open trim switches of TC code 6
+      * open code switches and the four open trim switches of TC code 5
       if pass eq 0 and code eq 63
         let leak = abs(@m.xdac.xswc0.msky130_fd_pr__nfet_01v8[id])
         let leak = leak + abs(@m.xdac.xswc1.msky130_fd_pr__nfet_01v8[id])
@@ -98,39 +103,56 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=31.64
         let leak = leak + abs(@m.xdac.xswc3.msky130_fd_pr__nfet_01v8[id])
         let leak = leak + abs(@m.xdac.xswc4.msky130_fd_pr__nfet_01v8[id])
         let leak = leak + abs(@m.xdac.xswc5.msky130_fd_pr__nfet_01v8[id])
-        let leak = leak + abs(@m.xdac.xswh0.msky130_fd_pr__nfet_01v8[id])
-        let leak = leak + abs(@m.xdac.xswg1.msky130_fd_pr__nfet_01v8[id])
+        let leak = leak + abs(@m.xdac.xswg0.msky130_fd_pr__nfet_01v8[id])
+        let leak = leak + abs(@m.xdac.xswh1.msky130_fd_pr__nfet_01v8[id])
         let leak = leak + abs(@m.xdac.xswg2.msky130_fd_pr__nfet_01v8[id])
         let leak = leak + abs(@m.xdac.xswh3.msky130_fd_pr__nfet_01v8[id])
       end
       let code = code + 1
     end
 
-    * TC bits at both ends, code 28
+    * TC codes 0 and 15 at codes 28, 11, 25 and 44
     if pass gt 0
-      alter vcode0 dc = 0
-      alter vcode1 dc = 0
-      alter vcode2 dc = high_level
-      alter vcode3 dc = high_level
-      alter vcode4 dc = high_level
-      alter vcode5 dc = 0
+      let index = 0
+      while index lt 4
+        let rest = tc_codes[index]
+        let bit0 = rest - 2 * floor(rest / 2)
+        let rest = floor(rest / 2)
+        let bit1 = rest - 2 * floor(rest / 2)
+        let rest = floor(rest / 2)
+        let bit2 = rest - 2 * floor(rest / 2)
+        let rest = floor(rest / 2)
+        let bit3 = rest - 2 * floor(rest / 2)
+        let rest = floor(rest / 2)
+        let bit4 = rest - 2 * floor(rest / 2)
+        let bit5 = floor(rest / 2)
+        alter vcode0 dc = bit0 * high_level
+        alter vcode1 dc = bit1 * high_level
+        alter vcode2 dc = bit2 * high_level
+        alter vcode3 dc = bit3 * high_level
+        alter vcode4 dc = bit4 * high_level
+        alter vcode5 dc = bit5 * high_level
+        alter vtc0 dc = 0
+        alter vtc1 dc = 0
+        alter vtc2 dc = 0
+        alter vtc3 dc = 0
+        op
+        set last = $curplot
+        setplot $keep
+        let rtrim[8 * index + 2 * pass] = {$last}.top / 10n
+        destroy $last
+        alter vtc0 dc = high_level
+        alter vtc1 dc = high_level
+        alter vtc2 dc = high_level
+        alter vtc3 dc = high_level
+        op
+        set last = $curplot
+        setplot $keep
+        let rtrim[8 * index + 2 * pass + 1] = {$last}.top / 10n
+        destroy $last
+        let index = index + 1
+      end
       alter vtc1 dc = 0
-      alter vtc2 dc = 0
-      op
-      set last = $curplot
-      setplot $keep
-      let rtrim[2 * pass] = {$last}.top / 10n
-      destroy $last
-      alter vtc0 dc = high_level
-      alter vtc1 dc = high_level
-      alter vtc2 dc = high_level
-      alter vtc3 dc = high_level
-      op
-      set last = $curplot
-      setplot $keep
-      let rtrim[2 * pass + 1] = {$last}.top / 10n
-      destroy $last
-      alter vtc0 dc = 0
       alter vtc3 dc = 0
     end
     let pass = pass + 1
@@ -178,6 +200,17 @@ Xhigh high 0 0 sky130_fd_pr__res_high_po_0p69 l=31.64
   echo r_code28_room_ohm = $&r_code28_room_ohm
   echo r_code28_hot_ohm = $&r_code28_hot_ohm
   echo dnl_all_lsb = $&dnl_all_lsb
+
+  * TC change of one TC step, -20 to 70 C, from TC codes 0 and 15
+  * Every part of the period scales with R, so the period TC of one step is this figure to first order.
+  let tc_step_ppm = (tc_trim_high_ppm - tc_trim_low_ppm) / 15
+  let tc_step_ppm_c11 = ((rtrim[15] - rtrim[11]) / rtrim[13] - (rtrim[14] - rtrim[10]) / rtrim[12]) / (90 * 15) * 1e6
+  let tc_step_ppm_c25 = ((rtrim[23] - rtrim[19]) / rtrim[21] - (rtrim[22] - rtrim[18]) / rtrim[20]) / (90 * 15) * 1e6
+  let tc_step_ppm_c44 = ((rtrim[31] - rtrim[27]) / rtrim[29] - (rtrim[30] - rtrim[26]) / rtrim[28]) / (90 * 15) * 1e6
+  echo tc_step_ppm = $&tc_step_ppm
+  echo tc_step_ppm_c11 = $&tc_step_ppm_c11
+  echo tc_step_ppm_c25 = $&tc_step_ppm_c25
+  echo tc_step_ppm_c44 = $&tc_step_ppm_c44
 
   * TC bits moved from the design value after calibration, 27 C
   let r_tc15_shift_pct = 100 * (rtrim[5] - rall[128 + 28]) / rall[128 + 28]

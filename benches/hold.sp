@@ -13,7 +13,7 @@ Vdone done_src 0 pwl(0 0 0.8m 0 {0.8m+20n} {vdd})
 Rdone done_src done 1k
 Xhold done 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
 
-* code 28 and TC bits 6
+* code 28 and TC bits 5
 Rlow  low 0 1k
 Xb0 low    0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 Xb1 low    0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
@@ -21,8 +21,8 @@ Xb2 vlogic 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 Xb3 vlogic 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 Xb4 vlogic 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 Xb5 low    0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
-Xt0 low    0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
-Xt1 vlogic 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
+Xt0 vlogic 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
+Xt1 low    0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
 Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
 Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
 

@@ -11,7 +11,7 @@ Snarl period jitter, an estimate from .noise at the comparator trip point
 * supply
 Vdd vdd 0 {vdd}
 
-* code 28 and TC bits 6 from the supply through 1 kohm
+* code 28 and TC bits 5 from the supply through 1 kohm
 Vlow low 0 0
 Rc0 low code0 1k
 Rc1 low code1 1k
@@ -19,8 +19,8 @@ Rc2 vdd code2 1k
 Rc3 vdd code3 1k
 Rc4 vdd code4 1k
 Rc5 low code5 1k
-Rt0 low tc0 1k
-Rt1 vdd tc1 1k
+Rt0 vdd tc0 1k
+Rt1 low tc1 1k
 Rt2 vdd tc2 1k
 Rt3 low tc3 1k
 

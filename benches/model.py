@@ -11,7 +11,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from snarl.model import (buffer_gain, c0_from_load, check_defaults, comparator_gain,  # noqa: E402
-                         dac_resistance, error_pct, fit_dac, fit_line, parse_defaults, tc_of)
+                         dac_resistance, error_pct, fit_dac, fit_line, parse_defaults, tc_of,
+                         tc_step)
 from snarl.period import MeasurementError  # noqa: E402
 from snarl.sim import (BLOCKS, ROOT, TARGET_PERIOD, TC_DESIGN, bits, osc_netlist,  # noqa: E402
                        period, printed_figures as figures, run_deck)
@@ -22,6 +23,7 @@ from snarl.sim import (BLOCKS, ROOT, TARGET_PERIOD, TC_DESIGN, bits, osc_netlist
 FIT_CODES = (0, 21, 42, 63)
 COMPARED_CODES = (12, 40, 56)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63) + COMPARED_CODES
+TC_ENDS = (0, 15)
 PARTS = ("tau_rc", "kappa_tau1", "tau_buf", "tau_rst")
 EXTRA_LOAD = 30e-15
 TEMP_STEP = 20.0
@@ -69,14 +71,44 @@ def passives_deck(deck_temp):
     return "\n".join(lines) + "\n"
 
 
-def passives(deck_temp, name):
-    output = run_deck(passives_deck(deck_temp), name)
+def base_deck(deck_temp):
+    """The DAC at code 0 and both ends of the TC code, operating point only."""
+    lines = [f"Snarl DAC base at TC codes {TC_ENDS[0]} and {TC_ENDS[1]}, {deck_temp} C",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {BLOCKS / 'snarl_rdac.spice'}",
+             f".temp {deck_temp}",
+             f"Vdd vdd 0 {vdd}"]
+    code_bits = " ".join("0" for _ in range(6))
+    for tc in TC_ENDS:
+        tc_bits = " ".join("vdd" if b else "0" for b in bits(tc, 4))
+        lines.append(f"I{tc} 0 top{tc} 10n")
+        lines.append(f"Xt{tc} vdd 0 top{tc} {code_bits} {tc_bits} snarl_rdac")
+    lines += [".control", "op"]
+    for tc in TC_ENDS:
+        switches = " + ".join(f"1 / @m.xt{tc}.xswc{k}.msky130_fd_pr__nfet_01v8[gds]"
+                              for k in range(6))
+        lines += [f"let base{tc} = v(top{tc}) / 10n - ({switches})",
+                  f"echo r_base_tc{tc}_ohm = $&base{tc}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def run_passives(text, name, names):
+    output = run_deck(text, name)
     trouble = re.search(r"^.*(?:singular matrix|stepping failed|[Ee]rror).*$", output, re.MULTILINE)
     if trouble:
         raise MeasurementError(f"{name}: {trouble.group(0).strip()}")
+    return figures(output, names, name)
+
+
+def passives(deck_temp, name):
     names = ([f"r_code{c}_ohm" for c in DAC_CODES] + [f"r_sw{k}_ohm" for k in range(6)]
              + ["c_int_f"])
-    return figures(output, names, name)
+    return run_passives(passives_deck(deck_temp), name, names)
+
+
+def bases(deck_temp, name):
+    found = run_passives(base_deck(deck_temp), name, [f"r_base_tc{tc}_ohm" for tc in TC_ENDS])
+    return [found[f"r_base_tc{tc}_ohm"] for tc in TC_ENDS]
 
 
 # -----------------------------------------------------------------------------
@@ -210,8 +242,13 @@ def fit():
                                        switches_warm)
     c_int = here["c_int_f"]
 
+    # base TC at both ends of the TC code
+    ends = zip(bases(temp, "bases"), bases(temp + TEMP_STEP, "bases_warm"))
+    ends_tc = [tc_of(cold, warm, temp, temp + TEMP_STEP, temp) for cold, warm in ends]
+
     params = {"T_FIT_C": temp, "R_BASE": base,
-              "TC_BASE": tc_of(base, base_warm, temp, temp + TEMP_STEP, temp)}
+              "TC_BASE": tc_of(base, base_warm, temp, temp + TEMP_STEP, temp),
+              "TC_BASE_STEP": tc_step(ends_tc[0], ends_tc[1], TC_ENDS[0], TC_ENDS[1])}
     for k in range(6):
         params[f"R_SEG{k}"] = segments[k]
     params["TC_SEG"] = tc_of(sum(segments), sum(segments_warm), temp, temp + TEMP_STEP, temp)
@@ -271,7 +308,12 @@ def main():
 
     # The logic bench runs the module's defaults, so they must stay the tt fit.
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-        worst = check_defaults(parse_defaults(MODEL_SOURCE.read_text()), params, DEFAULTS_LIMIT)
+        source = MODEL_SOURCE.read_text()
+        fit_code = re.findall(r"\bparameter\s+int\s+TC_FIT\s*=\s*(\d+)", source)
+        if fit_code != [str(TC_DESIGN)]:
+            raise MeasurementError(f"TC_FIT of the model is {fit_code}, not the fit's TC code "
+                                   f"{TC_DESIGN}")
+        worst = check_defaults(parse_defaults(source), params, DEFAULTS_LIMIT)
         print(f"defaults_off_pct = {worst * 100:.5f}")
 
 

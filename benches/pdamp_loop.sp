@@ -23,10 +23,10 @@ Rc3 code3_src code3 1k
 Rc4 code4_src code4 1k
 Rc5 code5_src code5 1k
 
-* TC bits 6
-Vt0 tc0_src 0 0
-Rt0 tc0_src tc0 1k
-Rt1 vdd tc1 1k
+* TC bits 5
+Rt0 vdd tc0 1k
+Vt1 tc1_src 0 0
+Rt1 tc1_src tc1 1k
 Rt2 vdd tc2 1k
 Vt3 tc3_src 0 0
 Rt3 tc3_src tc3 1k

@@ -15,7 +15,7 @@ Vdac  vdd_dac  0 pwl(0 0 10u {vdd})
 Vpins vdd_pins 0 pwl(0 0 10u {vdd})
 
 * -----------------------------------------------------------------------------
-* Code 28 and TC bits 6 through 1 kohm
+* Code 28 and TC bits 5 through 1 kohm
 * -----------------------------------------------------------------------------
 Vlow low 0 0
 Rc0 low      code0 1k
@@ -24,8 +24,8 @@ Rc2 vdd_pins code2 1k
 Rc3 vdd_pins code3 1k
 Rc4 vdd_pins code4 1k
 Rc5 low      code5 1k
-Rt0 low      tc0   1k
-Rt1 vdd_pins tc1   1k
+Rt0 vdd_pins tc0   1k
+Rt1 low      tc1   1k
 Rt2 vdd_pins tc2   1k
 Rt3 low      tc3   1k
 

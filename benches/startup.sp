@@ -7,7 +7,7 @@ Snarl start-up after a 10 us supply ramp, code at mid-scale
 Vdd    vdd    0 pwl(0 0 10u {vdd})
 Vlogic vlogic 0 pwl(0 0 10u {vdd})
 
-* code 32 and TC bits 6 from kit buffers
+* code 32 and TC bits 5 from kit buffers
 .include pins_code32.spice
 
 * timer, clock loaded by a kit buffer

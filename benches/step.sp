@@ -24,7 +24,7 @@ adac  [d_step] [step] dac
 Vdown down 0 {vdd}
 Bstep5 step5 0 v = v(step) * v(down) / {vdd}
 
-* code 32 before the step, 16 or 48 after; TC bits 6
+* code 32 before the step, 16 or 48 after; TC bits 5
 Rlow  low 0 1k
 Xb0 low    0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 Xb1 low    0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
@@ -32,8 +32,8 @@ Xb2 low    0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 Xb3 low    0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 Xb4 step   0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 Xb5 step5  0 0 vlogic vlogic code5 sky130_fd_sc_hd__inv_2
-Xt0 low    0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
-Xt1 vlogic 0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
+Xt0 vlogic 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1
+Xt1 low    0 0 vlogic vlogic tc1 sky130_fd_sc_hd__buf_1
 Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
 Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
 

@@ -10,8 +10,8 @@ from pathlib import Path
 # -----------------------------------------------------------------------------
 X0        = 0.10      # generic share of every unit at 27 C
 R0        = 1.96e6    # resistance at code 28, tt, 27 C
-BASE_FIX  = 7         # fixed units outside the trim section (0.1 of R0)
-TRIM_PART = 0.5       # trim section share of R0
+BASE_FIX  = 0         # fixed units above the trim section, none since the whole base trims
+TRIM_PART = 0.6       # trim section share of R0, the whole base
 
 GENERIC_W = 0.5       # res_generic_po width (um); a third of the W=1 substrate capacitance, and a width
                       # tolerance that keeps the code range at the resistor corners
@@ -145,13 +145,15 @@ class Netlist:
         total_line = len(self.lines)
         self.add()
 
-        self.add(sub)
-        self.add("* Fixed base")
-        self.add(sub)
-        self.units("B", BASE_FIX, "top", "seg5")
-        node = "seg5"
+        node = "top"
+        if BASE_FIX:
+            self.add(sub)
+            self.add("* Fixed base")
+            self.add(sub)
+            self.units("B", BASE_FIX, "top", "seg5")
+            node = "seg5"
+            self.add()
 
-        self.add()
         self.add(sub)
         self.add("* Binary segments")
         self.add(sub)

@@ -58,6 +58,14 @@ def tc_of(value_low, value_high, temp_low, temp_high, temp_fit):
     return slope / at_fit
 
 
+def tc_step(tc_low, tc_high, code_low, code_high):
+    """Change of a TC per TC code step, from the TC at two TC codes."""
+    if code_high == code_low:
+        raise MeasurementError("a TC step needs two different TC codes")
+    return (_finite("TC at the high code", tc_high) - _finite("TC at the low code", tc_low)) \
+        / (code_high - code_low)
+
+
 # -----------------------------------------------------------------------------
 # Period parts against R
 # -----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from snarl.period import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "blocks"
 TARGET_PERIOD = 1 / 32768.0
-TC_DESIGN = 6
+TC_DESIGN = 5
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -9,7 +9,7 @@ import pytest
 
 from snarl.model import (K_OVER_Q, KELVIN, buffer_gain, c0_from_load, check_defaults,
                          comparator_gain, dac_resistance, error_pct, fit_dac, fit_line,
-                         parse_defaults, tc_of)
+                         parse_defaults, tc_of, tc_step)
 from snarl.period import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,6 +59,21 @@ def test_dac_resistance_bits():
 def test_tc_sign_and_size():
     assert tc_of(0.97, 1.03, -23.0, 77.0, 27.0) == pytest.approx(600e-6, rel=1e-6)
     assert tc_of(1.03, 0.97, -23.0, 77.0, 27.0) == pytest.approx(-600e-6, rel=1e-6)
+
+
+def test_tc_step_known_answer_in_both_orders():
+    assert tc_step(516e-6, 749e-6, 0, 15) == pytest.approx(15.5333e-6, rel=1e-4)
+    assert tc_step(749e-6, 516e-6, 15, 0) == pytest.approx(15.5333e-6, rel=1e-4)
+    assert tc_step(749e-6, 516e-6, 0, 15) == pytest.approx(-15.5333e-6, rel=1e-4)
+
+
+def test_tc_step_bad_input():
+    with pytest.raises(MeasurementError):
+        tc_step(516e-6, 749e-6, 5, 5)
+    with pytest.raises(MeasurementError):
+        tc_step(516e-6, float("nan"), 0, 15)
+    with pytest.raises(MeasurementError):
+        tc_step(None, 749e-6, 0, 15)
 
 
 # -----------------------------------------------------------------------------
