@@ -12,7 +12,7 @@ module snarl_period #(
 
     // resistor DAC at the fit temperature
     parameter real T_FIT_C       = 27,
-    parameter real R_BASE        = 1177750,       // ohm, fixed base
+    parameter real R_BASE        = 1177750,       // ohm, base, the TC trim section
     parameter real TC_BASE       = 0.0006585535,  // 1/C, at TC code TC_FIT
     parameter int  TC_FIT        = 5,             // TC code of the fit
     parameter real TC_BASE_STEP  = 2.527551e-05,  // 1/C, base TC change per TC code step
