@@ -276,12 +276,10 @@ the drawn timer) was reviewed by reading it against the netlists and the
 kit's model files, and one of its findings (3.5) was run on a copy of the
 design. The landed design was then reviewed with one full sign-off run and
 runs at further corners. The findings repaired so far are listed in the
-following table, numbered as in the review. The other findings of the
-plan's review (3.3, 3.4, 3.6 and 3.8) belong to the TC-code search, which
-is not built yet. The figures in the fix column come from the signoff run
-of signoff/snarl.toml at tt, ss_cold and ff_hot, from make crossings and,
-where a row says so, from runs on copies of the design, on the extracted
-core.
+following table, numbered as in the review. The figures in the fix column
+come from the signoff run of signoff/snarl.toml at tt, ss_cold and ff_hot,
+from make crossings and, where a row says so, from signoff sim runs or runs
+on copies of the design, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +359,54 @@ core.
        bits' resistance shift at ss_cold grew from 1.6 to 2.4 %.
      - rows step_settling and pdamp_loop, dac bench (tc_bits_shift),
        make crossings, design notes Section 4
+   * - 3.3
+     - The TC code would be corrected the wrong way and lost again. A
+       higher TC code selects more generic poly and raises the period TC,
+       so adding TC/step doubles a +54 ppm/C part to +108, and a TC code
+       that returns to the design value at reset, or a recalibration by
+       rst_n, undoes the trim.
+     - high
+     - New code = present code minus round(TC/step); tc_in[3:0] is the
+       code loaded at reset; after the TC search the logic reruns the
+       frequency search itself with done low and the amplifier out of
+       hold; the clock gate opens for the TC counts. On transistors the
+       search brings the box TC from 39.9, 47.6 and 77.0 ppm/C to 32.2,
+       30.8 and 28.4 ppm/C at tt, ss_cold and ff_hot, and the six samples
+       at tt from 48.1 to 136.2 ppm/C to 31.3 to 42.3 ppm/C. The planted
+       fault cal_tc_sign_reversed (correction added) fails 19 checks of the
+       logic bench.
+     - logic bench TC cases (row logic_bench), trim bench (rows
+       trim_box_tc and trim_box_tc_samples), fault cal_tc_sign_reversed
+   * - 3.4
+     - A span of +-200 ppm/C cannot be built from generic and high poly,
+       and a logic constant of 27 ppm/C a step against a real 15 would
+       correct only 55 %.
+     - high
+     - The whole base, 0.6 R0, is the trim section, for 15.52 ppm/C a
+       step at code 28 (dac bench, tc_step_ppm), 20.49 at code 11 and
+       12.63 at code 44, which the logic's TC_SCALE follows as
+       70/(42 + code). The design TC code is 5, so the span reaches 5 steps
+       below the design point and 10 above; a correction beyond it is held
+       at code 0 or 15 with tc_fail (two samples at tt, design notes
+       Section 10).
+     - dac bench (tc_step_ppm), trim bench, logic bench
+   * - 3.6
+     - Two readings near one end of the temperature range tilt the
+       measured slope by the arch of the curve (about 140 ppm/C left with
+       readings at 50 and 70 C).
+     - medium
+     - tc_fail, with the codes kept, when the readings lie less than 30 C
+       apart or their midpoint lies outside 10 to 40 C; the trim bench
+       reads at 0 and 50 C.
+     - logic bench cases tc_too_close, tc_midpoint and tc_limits
+   * - 3.8
+     - The trim bench at three corners and six samples, with a six-sample
+       tc row, adds about 9 minutes of CI on 8 cores.
+     - low
+     - The trim bench runs two transistor runs at a time and reuses the
+       runs at 0 and 50 C in its box TC, about 14 runs a corner. The CI
+       time is recorded in the datasheet.
+     - CI time, datasheet
    * - 4.1
      - The model row compared the model with the transistors at its own
        fit code 28, so it tested two codes rather than three.

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from snarl.model import parse_defaults  # noqa: E402
 from snarl.period import rising_edges  # noqa: E402
-from snarl.sim import NUMBER  # noqa: E402
+from snarl.sim import NUMBER, TC_DESIGN  # noqa: E402
 from snarl.waveform import read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "snarl" / "spec"
@@ -108,7 +108,8 @@ def model_curve(params, temp):
     bench = f"""`timescale 1ns/1ps
 module curve;
     logic clk;
-    snarl_period #({overrides}) dut (.code(6'd0), .temp_c({temp}), .r_scale(1.0), .run(1'b0), .clk(clk));
+    snarl_period #({overrides}) dut (.code(6'd0), .tc(4'd{TC_DESIGN}), .temp_c({temp}), .tc_extra(0.0),
+                                     .r_scale(1.0), .run(1'b0), .clk(clk));
     initial for (int c = 0; c < 64; c++) $display("%0d %.6f", c, 1e6 * dut.period_s(c[5:0], {temp}, 1.0));
 endmodule
 """
@@ -150,7 +151,31 @@ def period_against_code(target):
     fig.savefig(target)
 
 
+def tc_trim_worst_sample(target):
+    samples = sorted((SPEC / "trim").glob("tt_vdd_1.8_sample_*"))
+    if not samples:
+        raise ValueError("the sign-off run holds no trim sample at tt")
+    runs = [(folder.name.rsplit("_", 1)[1], figures(folder / "command.log")) for folder in samples]
+    sample, values = max(runs, key=lambda run: run[1]["box_after_ppm"])
+    temps = [-20.0, 0.0, 27.0, 50.0, 70.0]
+
+    fig, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for tag, style in (("before", "--"), ("after", "-")):
+        freqs = [values[f"freq_{f'{temp:g}'.replace('-', 'm')}c_{tag}_hz"] / 1e3 for temp in temps]
+        axes.plot(temps, freqs, marker="o", linestyle=style,
+                  label=f"{tag}, TC code {int(values[f'tc_code_{tag}'])}, "
+                        f"{values[f'box_{tag}_ppm']:.0f} ppm/C")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Frequency (kHz)")
+    axes.set_title(f"TC search, mismatch sample {sample} at tt, 1.8 V (extracted core)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
 if __name__ == "__main__":
     frequency_against_temperature(ROOT / "doc" / "freq_vs_temp.png")
     calibration_trace(ROOT / "doc" / "calibration_tt.png")
     period_against_code(ROOT / "doc" / "period_vs_code.png")
+    tc_trim_worst_sample(ROOT / "doc" / "tc_trim.png")

@@ -175,3 +175,12 @@ The supply current after done at tt fell from 75.7 to 57.30 nA in the core and f
 
 What remains is the bias itself: the mirror branches M1, M2 and M5 carry about 3 I, the amplifier about 2 I/3, the vbp2 copy and the CS stage the rest (at tt on the schematic core, M1, M2 and M5 carry 11.52, 11.52 and 11.53 nA, the amplifier 7.65 nA in both branches, the vbp2 copy 3.24 nA and the CS stage 6.53 nA, make power). Reaching 100 nW would need a lower I, which the code range, the comparator's delay and the phase margin are all sized around.
 
+
+## 10. TC search
+
+The whole base of the DAC, 0.6 R0, is now the TC trim section at the ground end of the string, so a TC step swaps 0.04 R0 between the two films and moves the string's TC by 15.52 ppm/C at code 28, 20.49 at code 11 and 12.63 at code 44 (dac bench at tt, `signoff sim signoff/snarl.toml dac --corner tt`). The step's TC follows 70/(42 + code) of its value at code 28 within 0.1 %, which the logic's constant TC_SCALE assumes. The design TC code is 5, which puts 0.2 R0 of generic poly in the base against 0.21 R0 at the former design code 6, and the generic estimate grows from 1.78 to 2.04 pF. With it the count window after a code step is 0.084, 0.074 and 0.098 % off, the loop keeps 57.9 and 57.7, 59.8 and 53.7, and 54.9 and 59.5 degrees in calibration and hold, and range_low and range_high keep 36.5 and 55.5, 19.94 and 95.3, and 50.6 and 20.8 % at tt, ss_cold and ff_hot (`signoff sim` of step, pdamp_loop and range at each corner). The failures met on the way are listed in the following table.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Two of the six mismatch samples at tt need more than the five TC steps below the design code: their period TC between 0 and 50 C is +102.6 and +108.3 ppm/C, about 6.4 and 6.9 steps at their codes. A correction beyond the span that left the code as it was would keep them at their box TC before the search, 96.5 and 105.8 ppm/C, against the 100 ppm/C of trim_box_tc_samples (trim bench at tt with six samples). | The balance at the design point needs only a third of the base in generic poly, so code 5 leaves 5 steps below it and 10 above. The samples' period TCs spread from -132 to +108 ppm/C about a design point of -20 ppm/C. | A correction beyond the span is held at code 0 or 15 and flagged by tc_fail, and the frequency search runs again. The two samples end at code 0 with 34.7 and 42.3 ppm/C, and all six lie within 31.3 to 42.3 ppm/C (`signoff sim signoff/snarl.toml trim --corner tt`). At ss_cold and ff_hot, each with its own six samples, two and one samples end at the span's end, at 66.0 to 73.2 ppm/C (same bench at each corner). A centred span would need more generic poly at the design point and so a CTAT share near 0.39 for a design code of 7.5, which C0 of the drawn core sets. |
+| The TC mode grew the routed logic from 541 to 1842 cells and its leakage at tt from 2.2 to 7.48 nW, and the flow's die had to grow from 100 to 200 um square (flow bench, `signoff sim signoff/snarl.toml flow`). | The first cut held the TC datapath in registers of its own beside the idle search registers, with 16 to 18-bit paths for a correction that never exceeds 15 steps. | See the table's next row. |
