@@ -195,8 +195,8 @@ module logic_tb;
 
     always @(dut.tc_state) begin
         longint twice, expected;
-        if (dut.tc_state == 3'd2 && dut.step == 5'(dut.SCALE_BITS)) begin
-            slope_counts = dut.tc_count;
+        if (dut.tc_state == 3'd2 && dut.periods == 8'd0) begin
+            slope_counts = dut.count;
             first_counts = dut.first_count;
             span_c       = dut.temp_held;
             scale_value  = (42 + longint'(code)) * longint'(dut.TC_SCALE);
@@ -401,7 +401,7 @@ module logic_tb;
 
         // clk_osc stops within a count window of the third step
         start(scale_for(32, NOMINAL_NS));
-        wait (dut.bit_index == 3'd3 && dut.edges == 3'd2);
+        wait (dut.bit_index == 3'd3 && dut.counting && dut.periods == 8'd1);
         run       = 1'b0;
         stop_time = $realtime;
         check_failed("osc_stops_in_window", 2.0e6);
@@ -424,7 +424,7 @@ module logic_tb;
             bit_at = reset_bits[step];
             name   = $sformatf("reset_mid_search_bit%0d", bit_at);
             start(scale_for(32, 1.10 * NOMINAL_NS));
-            wait (dut.bit_index == 3'(bit_at) && dut.edges == 3'd3);
+            wait (dut.bit_index == 3'(bit_at) && dut.counting && dut.periods == 8'd2);
             rst_n = 1'b0;
             #(5000.0);
             check(code === 6'd32 && done === 1'b0, name,
@@ -532,7 +532,7 @@ module logic_tb;
             start(scale_for(32, 1.1 * NOMINAL_NS));
             tc_extra = -40.0e-6;
             tc_cases++;
-            wait (dut.bit_index == 3'd3 && dut.edges == 3'd2);
+            wait (dut.bit_index == 3'd3 && dut.counting && dut.periods == 8'd1);
             tc_sample = 1'b1;
             #(4.0 * REF_NS);
             tc_sample = 1'b0;

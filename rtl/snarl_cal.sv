@@ -120,43 +120,66 @@ module snarl_cal #(
         else if (!stalled)             idle <= idle + 11'd1;
 
     // -------------------------------------------------------------------------
+    // Count window, shared by the search and the TC readings
+    // -------------------------------------------------------------------------
+    // The search counts over four periods and a TC reading over 256. The two
+    // never run at once, since TC work waits for done and ends in a restart.
+    // The search's count saturates at 10 bits, as it always has.
+    logic        counting;     // window open since its first edge
+    logic [7:0]  periods;      // edges since the first, then the division's step
+    logic [15:0] count;        // reference cycles in the window, then |N_b - N_a|
+    logic        count_full;
+    logic        window_run;
+    logic        window_end;
+
+    assign count_full = (count[9:0] == 10'h3ff) & (~done | (count[15:10] == 6'h3f));
+    assign window_run = ~stalled & (~done | (tc_state == TC_COUNT));
+    assign window_end = window_run & osc_edge & counting & (periods == (done ? 8'd255 : 8'd3));
+
+    // -------------------------------------------------------------------------
     // Search state
     // -------------------------------------------------------------------------
-    logic [2:0]  edges;        // edges seen in this step, 0 = settling
-    logic [9:0]  count;        // reference cycles over four periods
-    logic [2:0]  bit_index;
-    logic [5:0]  kept;         // bits kept so far
-    logic        have_kept, have_dropped;
-    logic [9:0]  kept_count, dropped_count;
+    // The code holds the bits kept so far and the trial bit, so the kept bits
+    // and whether any trial was kept or dropped follow from it.
+    localparam int unsigned KEPT_BITS = $clog2(TARGET + 1);
 
-    logic [5:0]  trial;
-    logic        keep;
-    logic        last_bit;
-    logic [5:0]  kept_code;
-    logic [9:0]  keep_count, drop_count;
-    logic        any_kept, any_dropped;
-    logic [10:0] above, below;
-    logic [5:0]  final_code;
-    logic        final_fail;
-    logic        search_end;
-    logic        restart;
+    logic [2:0]           bit_index;
+    logic [KEPT_BITS-1:0] kept_count;     // last kept count, T_a and then |T_b - T_a| in TC work
+    logic [15:0]          first_count;    // last dropped count, N_a in TC work
+    logic [9:0]           dropped_count;
 
-    assign trial    = kept | (6'd1 << bit_index);
-    assign keep     = (count <= 10'(TARGET));
+    logic [5:0]           decided;        // bits above the trial bit
+    logic                 have_kept, have_dropped;
+    logic                 keep;
+    logic                 last_bit;
+    logic [5:0]           kept_code;
+    logic [9:0]           keep_count, drop_count;
+    logic                 any_kept, any_dropped;
+    logic [5:0]           final_code;
+    logic                 final_fail;
+    logic                 search_end;
+    logic                 restart;
+
+    assign dropped_count = first_count[9:0];
+
+    assign decided      = 6'h3e << bit_index;
+    assign have_kept    = |(code & decided);
+    assign have_dropped = |(~code & decided);
+
+    assign keep     = (count[9:0] <= 10'(TARGET));
     assign last_bit = (bit_index == 3'd0);
 
     // Outcome of the trial being decided, merged with the earlier ones.
-    assign kept_code   = keep ? trial : kept;
+    assign kept_code   = keep ? code : code & ~(6'd1 << bit_index);
     assign any_kept    = have_kept | keep;
     assign any_dropped = have_dropped | ~keep;
-    assign keep_count  = keep ? count : kept_count;
-    assign drop_count  = keep ? dropped_count : count;
+    assign keep_count  = keep ? count[9:0] : 10'(kept_count);
+    assign drop_count  = keep ? dropped_count : count[9:0];
 
     // The last kept trial is kept_code and the last dropped one is kept_code + 1,
-    // so the nearer of the two needs no further measurement.
-    assign below = 11'(TARGET) - 11'(keep_count);
-    assign above = 11'(drop_count) - 11'(TARGET);
-
+    // so the nearer of the two needs no further measurement. Each comparison
+    // is taken on the counts, with TARGET moved to the other side.
+    //
     // When every trial is dropped, code 0 is never measured. Its count is taken
     // as one step below that of code 1, because a window at code 0 would push
     // done past 40 periods of a part this slow.
@@ -164,80 +187,16 @@ module snarl_cal #(
         final_code = kept_code;
         final_fail = 1'b0;
         if (any_kept && any_dropped) begin
-            if (above < below) final_code = kept_code + 6'd1;
+            if (11'(drop_count) + 11'(keep_count) < 11'(2 * TARGET)) final_code = kept_code + 6'd1;
         end else if (!any_dropped) begin
-            final_fail = (below > 11'(FAIL_MARGIN));
+            final_fail = (keep_count < 10'(TARGET - FAIL_MARGIN));
         end else begin
-            if (2 * above < 11'(LOW_STEP)) final_code = 6'd1;
-            final_fail = (above > 11'(FAIL_MARGIN + LOW_STEP));
+            if (2 * drop_count < 11'(2 * TARGET + LOW_STEP)) final_code = 6'd1;
+            final_fail = (drop_count > 10'(TARGET + FAIL_MARGIN + LOW_STEP));
         end
     end
 
-    assign search_end = ~done & (stalled | (osc_edge & (edges == 3'd4) & last_bit));
-
-    always_ff @(posedge clk or negedge rst_local_n)
-        if (!rst_local_n) begin
-            edges         <= 3'd0;
-            count         <= 10'd0;
-            bit_index     <= 3'd5;
-            kept          <= 6'd0;
-            have_kept     <= 1'b0;
-            have_dropped  <= 1'b0;
-            kept_count    <= 10'd0;
-            dropped_count <= 10'd0;
-            code          <= 6'd32;
-            done          <= 1'b0;
-            fail          <= 1'b0;
-        end else if (restart) begin
-            edges         <= 3'd0;
-            count         <= 10'd0;
-            bit_index     <= 3'd5;
-            kept          <= 6'd0;
-            have_kept     <= 1'b0;
-            have_dropped  <= 1'b0;
-            kept_count    <= 10'd0;
-            dropped_count <= 10'd0;
-            code          <= 6'd32;
-            done          <= 1'b0;
-        end else if (stalled && !done) begin
-            done <= 1'b1;
-            fail <= 1'b1;
-        end else if (!done) begin
-            // saturating count over the window
-            if (edges != 3'd0 && count != 10'h3ff)
-                count <= count + 10'd1;
-
-            if (osc_edge) begin
-                if (edges == 3'd0) begin
-                    // The detecting cycle is the window's first, so the
-                    // count at the closing edge is the cycles between them.
-                    edges <= 3'd1;
-                    count <= 10'd1;
-                end else if (edges != 3'd4) begin
-                    edges <= edges + 3'd1;
-                end else begin
-                    // fourth edge of the window: decide and apply at once
-                    edges <= 3'd0;
-                    kept  <= kept_code;
-                    if (keep) begin
-                        have_kept  <= 1'b1;
-                        kept_count <= count;
-                    end else begin
-                        have_dropped  <= 1'b1;
-                        dropped_count <= count;
-                    end
-
-                    if (last_bit) begin
-                        code <= final_code;
-                        fail <= final_fail;
-                        done <= 1'b1;
-                    end else begin
-                        bit_index <= bit_index - 3'd1;
-                        code      <= kept_code | (6'd1 << (bit_index - 3'd1));
-                    end
-                end
-            end
-        end
+    assign search_end = ~done & (stalled | (window_end & last_bit));
 
     // -------------------------------------------------------------------------
     // TC code, loaded from tc_in in reset
@@ -262,20 +221,15 @@ module snarl_cal #(
     // -------------------------------------------------------------------------
     // TC readings and correction
     // -------------------------------------------------------------------------
-    logic [15:0]           tc_count;      // reference cycles over 256 periods, then |N_b - N_a|
-    logic                  counting;
-    logic [7:0]            periods;
-    logic [15:0]           first_count;   // N_a
-    logic [7:0]            temp_held;     // T_a, then |T_b - T_a|
     logic                  have_first;
     logic                  lower;         // the code rises instead of falling
-    logic [4:0]            step;
     logic [17:0]           remainder;
     logic [12:0]           quotient;
     logic                  overflow;
-    logic                  saturated;
     logic                  tc_applied;
 
+    logic [7:0]            temp_held;     // T_a, then |T_b - T_a|
+    logic [4:0]            step;          // bit of the scale, most significant first
     logic signed [8:0]     temp_diff, temp_sum;
     logic [8:0]            span;
     logic [16:0]           count_diff;
@@ -287,11 +241,14 @@ module snarl_cal #(
     logic                  tc_in_range;
     logic                  beyond_span;
 
+    assign temp_held = 8'(kept_count);
+    assign step      = 5'(SCALE_BITS) - periods[4:0];
+
     assign temp_diff = $signed({temp[7], temp}) - $signed({temp_held[7], temp_held});
     assign temp_sum  = $signed({temp[7], temp}) + $signed({temp_held[7], temp_held});
     assign span      = temp_diff[8] ? 9'(-temp_diff) : 9'(temp_diff);
 
-    assign count_diff = {1'b0, tc_count} - {1'b0, first_count};
+    assign count_diff = {1'b0, count} - {1'b0, first_count};
 
     // Twice the scale, because the division yields floor(2 |delta|) for the
     // rounding. The period TC of one TC step falls as (42 + code) / 70 rises.
@@ -309,31 +266,79 @@ module snarl_cal #(
     assign tc_in_range = (new_tc <= 6'd15);
 
     // A correction beyond the span is held at its end and flagged, because
-    // the end code leaves the part nearer zero TC than the code it had.
-    assign beyond_span = saturated | (quotient[12:5] != 8'd0) | ~tc_in_range;
+    // the end code leaves the part nearer zero TC than the code it had. A
+    // quotient past 13 bits is beyond the span too.
+    assign beyond_span = overflow | (quotient[12:5] != 8'd0) | ~tc_in_range;
     assign applied_tc  = beyond_span ? (lower ? 4'd15 : 4'd0) : new_tc[3:0];
 
     assign restart = (tc_state == TC_APPLY) & osc_edge & ~stalled;
 
+    // -------------------------------------------------------------------------
+    // Search and TC work
+    // -------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_local_n)
         if (!rst_local_n) begin
-            tc_state    <= TC_IDLE;
-            tc_count    <= 16'd0;
             counting    <= 1'b0;
             periods     <= 8'd0;
+            count       <= 16'd0;
+            bit_index   <= 3'd5;
+            kept_count  <= '0;
             first_count <= 16'd0;
-            temp_held   <= 8'd0;
+            code        <= 6'd32;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+            tc_state    <= TC_IDLE;
             have_first  <= 1'b0;
             lower       <= 1'b0;
-            step        <= 5'd0;
             remainder   <= 18'd0;
             quotient    <= 13'd0;
             overflow    <= 1'b0;
-            saturated   <= 1'b0;
             tc_applied  <= 1'b0;
             tc_done     <= 1'b0;
             tc_fail     <= 1'b0;
         end else begin
+            // window count
+            if (window_run) begin
+                if (counting && !count_full)
+                    count <= count + 16'd1;
+
+                // The detecting cycle is the window's first, so the count
+                // at the closing edge is the cycles between them.
+                if (osc_edge) begin
+                    if (!counting) begin
+                        counting <= 1'b1;
+                        count    <= 16'd1;
+                        periods  <= 8'd0;
+                    end else if (window_end) begin
+                        counting <= 1'b0;
+                    end else begin
+                        periods <= periods + 8'd1;
+                    end
+                end
+            end
+
+            // search step, decided and applied at the window's last edge
+            if (restart) begin
+                bit_index <= 3'd5;
+                code      <= 6'd32;
+                done      <= 1'b0;
+            end else if (stalled && !done) begin
+                done <= 1'b1;
+                fail <= 1'b1;
+            end else if (window_end && !done) begin
+                if (keep) kept_count  <= KEPT_BITS'(count);
+                else      first_count <= count;
+
+                if (last_bit) begin
+                    code <= final_code;
+                    fail <= final_fail;
+                    done <= 1'b1;
+                end else begin
+                    bit_index <= bit_index - 3'd1;
+                    code      <= kept_code | (6'd1 << (bit_index - 3'd1));
+                end
+            end
+
             if (tc_applied && search_end)
                 tc_done <= 1'b1;
 
@@ -342,62 +347,48 @@ module snarl_cal #(
                     if (tc_start) begin
                         counting <= 1'b0;
                         if (!have_first) begin
-                            temp_held <= temp;
-                            tc_state  <= TC_COUNT;
+                            kept_count <= KEPT_BITS'(temp);
+                            tc_state   <= TC_COUNT;
                         end else if (span < 9'(SPAN_MIN)
                                      || temp_sum < 9'(SUM_LOW) || temp_sum > 9'(SUM_HIGH)) begin
                             tc_done <= 1'b1;
                             tc_fail <= 1'b1;
                         end else begin
-                            temp_held <= span[7:0];
-                            lower     <= temp_diff[8];
-                            tc_state  <= TC_COUNT;
+                            kept_count <= KEPT_BITS'(span[7:0]);
+                            lower      <= temp_diff[8];
+                            tc_state   <= TC_COUNT;
                         end
                     end
 
                 // 256 periods from the first edge; a count that reaches the
                 // top of the counter is taken as saturated
-                TC_COUNT: begin
-                    if (counting && tc_count != 16'hffff)
-                        tc_count <= tc_count + 16'd1;
-
+                TC_COUNT:
                     if (stalled) begin
                         tc_state <= TC_IDLE;
                         tc_done  <= 1'b1;
                         tc_fail  <= 1'b1;
-                    end else if (osc_edge) begin
-                        if (!counting) begin
-                            counting <= 1'b1;
-                            tc_count <= 16'd1;
-                            periods  <= 8'd0;
-                        end else if (periods != 8'd255) begin
-                            periods <= periods + 8'd1;
+                    end else if (window_end) begin
+                        tc_state <= TC_IDLE;
+                        if (count_full) begin
+                            tc_done <= 1'b1;
+                            tc_fail <= 1'b1;
+                        end else if (!have_first) begin
+                            first_count <= count;
+                            have_first  <= 1'b1;
                         end else begin
-                            counting <= 1'b0;
-                            tc_state <= TC_IDLE;
-                            if (tc_count == 16'hffff) begin
-                                tc_done <= 1'b1;
-                                tc_fail <= 1'b1;
-                            end else if (!have_first) begin
-                                first_count <= tc_count;
-                                have_first  <= 1'b1;
-                            end else begin
-                                tc_count  <= count_diff[16] ? 16'(-count_diff) : count_diff[15:0];
-                                lower     <= lower ^ count_diff[16];
-                                remainder <= 18'd0;
-                                quotient  <= 13'd0;
-                                overflow  <= 1'b0;
-                                saturated <= 1'b0;
-                                step      <= 5'(SCALE_BITS);
-                                tc_state  <= TC_SHIFT;
-                            end
+                            count     <= count_diff[16] ? 16'(-count_diff) : count_diff[15:0];
+                            lower     <= lower ^ count_diff[16];
+                            periods   <= 8'd0;
+                            remainder <= 18'd0;
+                            quotient  <= 13'd0;
+                            overflow  <= 1'b0;
+                            tc_state  <= TC_SHIFT;
                         end
                     end
-                end
 
                 // next bit of the scale, most significant first
                 TC_SHIFT: begin
-                    remainder <= (remainder << 1) + (scale[step] ? 18'(tc_count) : 18'd0);
+                    remainder <= (remainder << 1) + (scale[step] ? 18'(count) : 18'd0);
                     quotient  <= quotient << 1;
                     overflow  <= overflow | quotient[12];
                     tc_state  <= TC_REDUCE;
@@ -406,27 +397,28 @@ module snarl_cal #(
                 // A quotient past 13 bits gives |delta| of 16 or more.
                 TC_REDUCE:
                     if (overflow) begin
-                        saturated <= 1'b1;
-                        tc_state  <= TC_APPLY;
+                        tc_state <= TC_APPLY;
                     end else if (!reduced[18]) begin
                         remainder <= reduced[17:0];
                         quotient  <= quotient + 13'd1;
                         overflow  <= (quotient == 13'h1fff);
-                    end else if (step != 5'd0) begin
-                        step     <= step - 5'd1;
-                        tc_state <= TC_SHIFT;
                     end else begin
-                        remainder <= 18'd0;
-                        step      <= 5'd12;
-                        tc_state  <= TC_DIVIDE;
+                        periods <= periods + 8'd1;
+                        if (step != 5'd0) begin
+                            tc_state <= TC_SHIFT;
+                        end else begin
+                            remainder <= 18'd0;
+                            tc_state  <= TC_DIVIDE;
+                        end
                     end
 
-                // long division of the quotient by the span, in place
+                // long division of the quotient by the span, in place,
+                // while the step runs on over thirteen more bits
                 TC_DIVIDE: begin
                     remainder <= divided[9] ? shifted : 18'(divided[8:0]);
                     quotient  <= {quotient[11:0], ~divided[9]};
-                    step      <= step - 5'd1;
-                    if (step == 5'd0)
+                    periods   <= periods + 8'd1;
+                    if (periods == 8'(SCALE_BITS + 13))
                         tc_state <= TC_APPLY;
                 end
 
