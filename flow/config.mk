@@ -25,6 +25,12 @@ export ABC_CLOCK_PERIOD_IN_PS = 250000
 export ABC_AREA               = 1
 export SYNTH_HIERARCHICAL     = 0
 
+# The kit's inv_1 and inv_2 leak three times as much as clkinv_1 of the
+# same area, and its ha_1 more than the gates that ABC builds an adder
+# from, so inverters map to clkinv cells and adders stay with ABC.
+export DONT_USE_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+export ADDER_MAP_FILE =
+
 # -----------------------------------------------------------------------------
 # Corners
 # -----------------------------------------------------------------------------
@@ -37,8 +43,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-export DIE_AREA      = 0 0 200 200
-export CORE_AREA     = 5 5 195 195
+export DIE_AREA      = 0 0 170 170
+export CORE_AREA     = 5 5 165 165
 export PLACE_DENSITY = 0.45
 
 export PRE_RESIZE_TCL        = $(ROOT_DIR)/flow/tie_padding.tcl
@@ -50,7 +56,7 @@ export PRE_FILLCELL_TCL      = $(ROOT_DIR)/flow/tie_padding.tcl
 # -----------------------------------------------------------------------------
 # Clock tree
 # -----------------------------------------------------------------------------
-# The tree builder picks clkbuf_16 by default. Small buffers drive 174 flops at
+# The tree builder picks clkbuf_16 by default. Small buffers drive 128 flops at
 # 4 MHz easily and leak far less.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 

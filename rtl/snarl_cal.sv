@@ -124,7 +124,7 @@ module snarl_cal #(
     // -------------------------------------------------------------------------
     // The search counts over four periods and a TC reading over 256. The two
     // never run at once, since TC work waits for done and ends in a restart.
-    // The search's count saturates at 10 bits, as it always has.
+    // The search's count saturates at 10 bits, the width of its stored counts.
     logic        counting;     // window open since its first edge
     logic [7:0]  periods;      // edges since the first, then the division's step
     logic [15:0] count;        // reference cycles in the window, then |N_b - N_a|
@@ -238,6 +238,7 @@ module snarl_cal #(
     logic [17:0]           shifted;
     logic [9:0]            divided;
     logic [4:0]            delta;
+    logic                  refused;
     logic                  tc_in_range;
     logic                  beyond_span;
 
@@ -247,6 +248,7 @@ module snarl_cal #(
     assign temp_diff = $signed({temp[7], temp}) - $signed({temp_held[7], temp_held});
     assign temp_sum  = $signed({temp[7], temp}) + $signed({temp_held[7], temp_held});
     assign span      = temp_diff[8] ? 9'(-temp_diff) : 9'(temp_diff);
+    assign refused   = (span < 9'(SPAN_MIN)) | (temp_sum < 9'(SUM_LOW)) | (temp_sum > 9'(SUM_HIGH));
 
     assign count_diff = {1'b0, count} - {1'b0, first_count};
 
@@ -274,48 +276,24 @@ module snarl_cal #(
     assign restart = (tc_state == TC_APPLY) & osc_edge & ~stalled;
 
     // -------------------------------------------------------------------------
-    // Search and TC work
+    // Search and TC control
     // -------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_local_n)
         if (!rst_local_n) begin
-            counting    <= 1'b0;
-            periods     <= 8'd0;
-            count       <= 16'd0;
-            bit_index   <= 3'd5;
-            kept_count  <= '0;
-            first_count <= 16'd0;
-            code        <= 6'd32;
-            done        <= 1'b0;
-            fail        <= 1'b0;
-            tc_state    <= TC_IDLE;
-            have_first  <= 1'b0;
-            lower       <= 1'b0;
-            remainder   <= 18'd0;
-            quotient    <= 13'd0;
-            overflow    <= 1'b0;
-            tc_applied  <= 1'b0;
-            tc_done     <= 1'b0;
-            tc_fail     <= 1'b0;
+            counting   <= 1'b0;
+            bit_index  <= 3'd5;
+            code       <= 6'd32;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            tc_state   <= TC_IDLE;
+            have_first <= 1'b0;
+            tc_applied <= 1'b0;
+            tc_done    <= 1'b0;
+            tc_fail    <= 1'b0;
         end else begin
-            // window count
-            if (window_run) begin
-                if (counting && !count_full)
-                    count <= count + 16'd1;
-
-                // The detecting cycle is the window's first, so the count
-                // at the closing edge is the cycles between them.
-                if (osc_edge) begin
-                    if (!counting) begin
-                        counting <= 1'b1;
-                        count    <= 16'd1;
-                        periods  <= 8'd0;
-                    end else if (window_end) begin
-                        counting <= 1'b0;
-                    end else begin
-                        periods <= periods + 8'd1;
-                    end
-                end
-            end
+            // window open from its first edge to its last
+            if (window_run && osc_edge)
+                counting <= ~counting | ~window_end;
 
             // search step, decided and applied at the window's last edge
             if (restart) begin
@@ -326,9 +304,6 @@ module snarl_cal #(
                 done <= 1'b1;
                 fail <= 1'b1;
             end else if (window_end && !done) begin
-                if (keep) kept_count  <= KEPT_BITS'(count);
-                else      first_count <= count;
-
                 if (last_bit) begin
                     code <= final_code;
                     fail <= final_fail;
@@ -346,17 +321,11 @@ module snarl_cal #(
                 TC_IDLE:
                     if (tc_start) begin
                         counting <= 1'b0;
-                        if (!have_first) begin
-                            kept_count <= KEPT_BITS'(temp);
-                            tc_state   <= TC_COUNT;
-                        end else if (span < 9'(SPAN_MIN)
-                                     || temp_sum < 9'(SUM_LOW) || temp_sum > 9'(SUM_HIGH)) begin
+                        if (have_first && refused) begin
                             tc_done <= 1'b1;
                             tc_fail <= 1'b1;
                         end else begin
-                            kept_count <= KEPT_BITS'(span[7:0]);
-                            lower      <= temp_diff[8];
-                            tc_state   <= TC_COUNT;
+                            tc_state <= TC_COUNT;
                         end
                     end
 
@@ -368,59 +337,32 @@ module snarl_cal #(
                         tc_done  <= 1'b1;
                         tc_fail  <= 1'b1;
                     end else if (window_end) begin
-                        tc_state <= TC_IDLE;
                         if (count_full) begin
-                            tc_done <= 1'b1;
-                            tc_fail <= 1'b1;
+                            tc_state <= TC_IDLE;
+                            tc_done  <= 1'b1;
+                            tc_fail  <= 1'b1;
                         end else if (!have_first) begin
-                            first_count <= count;
-                            have_first  <= 1'b1;
+                            tc_state   <= TC_IDLE;
+                            have_first <= 1'b1;
                         end else begin
-                            count     <= count_diff[16] ? 16'(-count_diff) : count_diff[15:0];
-                            lower     <= lower ^ count_diff[16];
-                            periods   <= 8'd0;
-                            remainder <= 18'd0;
-                            quotient  <= 13'd0;
-                            overflow  <= 1'b0;
-                            tc_state  <= TC_SHIFT;
-                        end
-                    end
-
-                // next bit of the scale, most significant first
-                TC_SHIFT: begin
-                    remainder <= (remainder << 1) + (scale[step] ? 18'(count) : 18'd0);
-                    quotient  <= quotient << 1;
-                    overflow  <= overflow | quotient[12];
-                    tc_state  <= TC_REDUCE;
-                end
-
-                // A quotient past 13 bits gives |delta| of 16 or more.
-                TC_REDUCE:
-                    if (overflow) begin
-                        tc_state <= TC_APPLY;
-                    end else if (!reduced[18]) begin
-                        remainder <= reduced[17:0];
-                        quotient  <= quotient + 13'd1;
-                        overflow  <= (quotient == 13'h1fff);
-                    end else begin
-                        periods <= periods + 8'd1;
-                        if (step != 5'd0) begin
                             tc_state <= TC_SHIFT;
-                        end else begin
-                            remainder <= 18'd0;
-                            tc_state  <= TC_DIVIDE;
                         end
                     end
 
-                // long division of the quotient by the span, in place,
-                // while the step runs on over thirteen more bits
-                TC_DIVIDE: begin
-                    remainder <= divided[9] ? shifted : 18'(divided[8:0]);
-                    quotient  <= {quotient[11:0], ~divided[9]};
-                    periods   <= periods + 8'd1;
+                TC_SHIFT:
+                    tc_state <= TC_REDUCE;
+
+                TC_REDUCE:
+                    if (overflow)
+                        tc_state <= TC_APPLY;
+                    else if (reduced[18] && step == 5'd0)
+                        tc_state <= TC_DIVIDE;
+                    else if (reduced[18])
+                        tc_state <= TC_SHIFT;
+
+                TC_DIVIDE:
                     if (periods == 8'(SCALE_BITS + 13))
                         tc_state <= TC_APPLY;
-                end
 
                 // The new code and code 32 take effect on an oscillator edge,
                 // so that the search's first window follows a whole settling
@@ -431,14 +373,93 @@ module snarl_cal #(
                         tc_done  <= 1'b1;
                         tc_fail  <= 1'b1;
                     end else if (osc_edge) begin
+                        tc_state   <= TC_IDLE;
                         tc_applied <= 1'b1;
                         tc_fail    <= beyond_span;
-                        tc_state   <= TC_IDLE;
                     end
 
                 default:
                     tc_state <= TC_IDLE;
             endcase
         end
+
+    // -------------------------------------------------------------------------
+    // Counts, readings and division
+    // -------------------------------------------------------------------------
+    // These registers take no reset, because each is loaded before it is
+    // read: the counts at a window's first edge, the readings at a sample,
+    // the division's registers as it starts.
+    always_ff @(posedge clk) begin
+        // window count
+        if (window_run) begin
+            if (counting && !count_full)
+                count <= count + 16'd1;
+
+            // The detecting cycle is the window's first, so the count at
+            // the closing edge is the cycles between them.
+            if (osc_edge && !counting) begin
+                count   <= 16'd1;
+                periods <= 8'd0;
+            end else if (osc_edge && !window_end) begin
+                periods <= periods + 8'd1;
+            end
+        end
+
+        if (window_end && !done) begin
+            if (keep) kept_count  <= KEPT_BITS'(count);
+            else      first_count <= count;
+        end
+
+        case (tc_state)
+            TC_IDLE:
+                if (tc_start && !have_first) begin
+                    kept_count <= KEPT_BITS'(temp);
+                end else if (tc_start) begin
+                    kept_count <= KEPT_BITS'(span[7:0]);
+                    lower      <= temp_diff[8];
+                end
+
+            TC_COUNT:
+                if (window_end && !have_first) begin
+                    first_count <= count;
+                end else if (window_end) begin
+                    count     <= count_diff[16] ? 16'(-count_diff) : count_diff[15:0];
+                    lower     <= lower ^ count_diff[16];
+                    periods   <= 8'd0;
+                    remainder <= 18'd0;
+                    quotient  <= 13'd0;
+                    overflow  <= 1'b0;
+                end
+
+            // next bit of the scale, most significant first
+            TC_SHIFT: begin
+                remainder <= (remainder << 1) + (scale[step] ? 18'(count) : 18'd0);
+                quotient  <= quotient << 1;
+                overflow  <= overflow | quotient[12];
+            end
+
+            // A quotient past 13 bits gives |delta| of 16 or more.
+            TC_REDUCE:
+                if (!overflow && !reduced[18]) begin
+                    remainder <= reduced[17:0];
+                    quotient  <= quotient + 13'd1;
+                    overflow  <= (quotient == 13'h1fff);
+                end else if (!overflow) begin
+                    periods <= periods + 8'd1;
+                    if (step == 5'd0)
+                        remainder <= 18'd0;
+                end
+
+            // long division of the quotient by the span, in place, while
+            // the step runs on over thirteen more bits
+            TC_DIVIDE: begin
+                remainder <= divided[9] ? shifted : 18'(divided[8:0]);
+                quotient  <= {quotient[11:0], ~divided[9]};
+                periods   <= periods + 8'd1;
+            end
+
+            default: ;
+        endcase
+    end
 
 endmodule
