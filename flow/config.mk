@@ -56,7 +56,7 @@ export PRE_FILLCELL_TCL      = $(ROOT_DIR)/flow/tie_padding.tcl
 # -----------------------------------------------------------------------------
 # Clock tree
 # -----------------------------------------------------------------------------
-# The tree builder picks clkbuf_16 by default. Small buffers drive 128 flops at
+# The tree builder picks clkbuf_16 by default. Small buffers drive 129 flops at
 # 4 MHz easily and leak far less.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
