@@ -4,10 +4,10 @@ Snarl is a 32.768 kHz relaxation-oscillator sleep timer for always-on sensor chi
 
 ## 1. Block diagram
 
-A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6-bit resistor DAC. A mirrored copy of I charges the integration capacitor. A common-gate comparator that reuses the bias branches compares the capacitor voltage with Vr, and a small common-source stage that switches at the common-gate output level cancels tau_SW. A starved buffer chain turns the trip into the reset pulse and the clock. The calibration logic counts the crystal clock over four oscillator periods and binary-searches the code; its done output then puts the bias loop's amplifier into hold, where it draws about a quarter of its calibration current.
+A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6-bit resistor DAC. A mirrored copy of I charges the integration capacitor. A common-gate comparator that reuses the bias branches compares the capacitor voltage with Vr, and a small common-source stage that switches at the common-gate output level cancels tau_SW. A starved buffer chain turns the trip into the reset pulse and the clock. The calibration logic counts the crystal clock over four oscillator periods and binary-searches the code; its done output then puts the bias loop's amplifier into hold, where each of its two branches carries about I/3 (branch table of the datasheet, `make power`). On request the logic also sets the four TC bits from two readings of the chip's temperature sensor: it counts the crystal clock over 256 periods at each reading, corrects the TC code by the measured period TC and searches the frequency code again.
 
 ```
-  code[5:0], tc[3:0]
+  code[5:0], tc[3:0] (from snarl_cal)
           |
           v
      snarl_rdac                 snarl_cint      snarl_rstsw
@@ -22,7 +22,9 @@ A PTAT beta-multiplier sets the current I and the reference Vr = I·R across a 6
   snarl_core = snarl_bias + snarl_pdamp + snarl_comp + snarl_rstsw
   snarl_osc  = snarl_core + snarl_rdac + snarl_cint + snarl_buf
 
-  clk --> snarl_cal (SystemVerilog, 4 MHz clk_ref) --> code[5:0], done (= hold), fail
+  clk, tc_in[3:0], temp[7:0], tc_sample
+      --> snarl_cal (SystemVerilog, 4 MHz clk_ref)
+      --> code[5:0], tc[3:0], done (= hold), fail, tc_done, tc_fail
 ```
 
 ## 2. Results
@@ -50,7 +52,7 @@ The figures below come from `signoff run signoff/snarl.toml`, the check that con
 
 The period model row gives the extracted core only. The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 296 cases around the model has no failure, a worst calibrated error of 0.95 % (limit 1.5 %) and done within 32.1 periods, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 196.2 ns and a worst hold slack of 0.096 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, and 2.2 nW of leakage at tt.
 
-The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs at about a quarter of its current once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 120 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.83 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row and the digital reference clock of the cal bench. Four plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png) and the period against code from the model and the transistors (doc/period_vs_code.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs each branch at about I/3 once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 120 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.83 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row and the digital reference clock of the cal bench. Four plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png) and the period against code from the model and the transistors (doc/period_vs_code.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
 
 No release is signed off. The release run (`signoff run signoff/snarl.toml --release`) was not repeated on this design, and with comparator_mismatch unmet it cannot end in SIGNOFF PASS. The four planted faults pass in the signoff run.
 

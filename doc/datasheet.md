@@ -2,9 +2,9 @@
 
 ## 1. Description
 
-Snarl is a 32.768 kHz relaxation oscillator for the always-on domain of a sensor chip in SKY130, built with 1.8 V devices. A subthreshold PTAT beta-multiplier (beta = 2) sets a current of about 11.5 nA at tt (branch table of Section 4) and a reference of about 22.6 mV (final Vr of the start-up bench, Section 5) across a 6-bit resistor DAC of generic and high-resistance poly. A mirrored copy of the current charges a 10.3 pF MIM capacitor (C_INT of Section 8), and a common-gate comparator that reuses the bias branches trips when the capacitor reaches the reference. A small common-source stage that switches at the common-gate output level cancels tau_SW, so the comparator adds a CTAT delay of about 0.37 of the period at tt on the extracted core (Section 4), which offsets the PTAT RC time (Jiang et al., "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability", Sections II and III). The common-gate output has a very high impedance, so the comparator integrates the ramp and its delay grows about as the square root of R·C·C0/VT. Its TC is therefore alpha_R - 1/(2T), and the balance is alpha_R = f_c/(2 T0) rather than f_c/T0 (Section II-B of the paper assumes kappa near 1). A starved buffer chain turns the trip into a reset pulse for the capacitor and a clock pulse.
+Snarl is a 32.768 kHz relaxation oscillator for the always-on domain of a sensor chip in SKY130, built with 1.8 V devices. A subthreshold PTAT beta-multiplier (beta = 2) sets a current of about 11.5 nA at tt (branch table of Section 4) and a reference of about 22.6 mV (final Vr of the start-up bench, Section 5) across a 6-bit resistor DAC of generic and high-resistance poly. A mirrored copy of the current charges a 10.3 pF MIM capacitor (C_INT of Section 9), and a common-gate comparator that reuses the bias branches trips when the capacitor reaches the reference. A small common-source stage that switches at the common-gate output level cancels tau_SW, so the comparator adds a CTAT delay of about 0.37 of the period at tt on the extracted core (Section 4), which offsets the PTAT RC time (Jiang et al., "A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent Delay to Achieve 94-ppm/°C Stability", Sections II and III). The common-gate output has a very high impedance, so the comparator integrates the ramp and its delay grows about as the square root of R·C·C0/VT. Its TC is therefore alpha_R - 1/(2T), and the balance is alpha_R = f_c/(2 T0) rather than f_c/T0 (Section II-B of the paper assumes kappa near 1). A starved buffer chain turns the trip into a reset pulse for the capacitor and a clock pulse.
 
-After power-up, the calibration logic counts the chip's 4 MHz crystal clock over four oscillator periods and binary-searches the frequency code against a target of 488 counts. It raises done within about 32 periods and then stops its own clock. done also puts the bias loop's amplifier into hold, where it draws about a quarter of its calibration current.
+After power-up, the calibration logic counts the chip's 4 MHz crystal clock over four oscillator periods and binary-searches the frequency code against a target of 488 counts. It raises done within about 32 periods and then stops its own clock. done also puts the bias loop's amplifier into hold, where each of its two branches carries about I/3 (Section 4). On request the logic then sets the TC bits from two readings of the chip's temperature sensor and searches the frequency code again (Section 8).
 
 ## 2. Ports
 
@@ -14,7 +14,7 @@ The ports of the timer, snarl_osc, are listed in the following table.
 |---|---|---|
 | vdd, vss | supply | 1.6 to 2.0 V |
 | code0 to code5 | input | Frequency code, code5 is the MSB. A higher code gives a longer period. |
-| tc0 to tc3 | input | TC-ratio bits. The design value is 6 (tc1 and tc2 high). |
+| tc0 to tc3 | input | TC-ratio bits, driven by tc[3:0] of snarl_cal. The design value is 5 (tc0 and tc2 high). |
 | hold | input | Amplifier mode: low during calibration, high after it. Driven by done of snarl_cal through a buffer. |
 | clk | output | One high pulse of 2.4 to 2.7 us each period |
 
@@ -28,12 +28,15 @@ The ports of the calibration logic, snarl_cal, are listed in the following table
 | code[5:0] | output | To code0 to code5 of snarl_osc. Reads 32 during reset. |
 | done | output | High when calibration is finished. The logic's clock is gated off from then on. Drives hold of snarl_osc. |
 | fail | output | High with done when the target lies outside the code range or clk_osc stopped |
+| tc_in[3:0], temp[7:0], tc_sample | input | TC code loaded at reset, temperature reading and its sample pulse (Section 8) |
+| tc[3:0], tc_done, tc_fail | output | TC bits to snarl_osc, and the end and failure of the TC search (Section 8) |
 
 The following rules of use hold for every part.
 
 - rst_n must stay low until 1 ms after the supply has ramped. The oscillator is established within that time at every corner (Section 5). If rst_n is released earlier on a part whose oscillator has not started, 2048 reference cycles without a clk_osc edge end the search, done and fail rise, and the code stays at 32.
 - hold must be low while the code is searched and high after it, as done gives it. In hold the bias loop settles a code step too slowly for the search, and the benches that judge the search (cal, step) run with hold low until done. The period moves by -0.025 to +0.087 % when hold rises (Section 5); the calibrated frequency error of Section 4 is measured after done and includes it.
-- The TC bits must be set before rst_n is released. Any later change needs a new calibration. A TC bit moves current between generic and high poly of equal resistance, so the resistance stays put only at nominal sheet resistances and 27 C. The two films have separate tolerances. At the ss_cold corner, setting the bits from 6 to 15 after calibration moves the DAC resistance by 2.4 % (Section 6) while done stays high.
+- tc_in must be set before rst_n is released. Any later change of the TC bits needs a new calibration, which the TC search makes by itself. A TC bit moves current between generic and high poly of equal resistance, so the resistance stays put only at nominal sheet resistances and 27 C. The two films have separate tolerances. At the ss_cold corner, setting the bits from 5 to 15 after calibration moves the DAC resistance by RSHIFT_SS % (Section 6) while done stays high.
+- The supply must stay within 1.6 to 2.0 V and the reference clock must run until done is high, and from the first tc_sample until tc_done. A search that was interrupted is restarted with rst_n.
 
 ## 3. Operation
 
@@ -94,7 +97,7 @@ The core's current is split by branch in the following table (`make power`, sche
 | Start-up branch | under 0.001 | under 0.001 | under 0.01 |
 | Sum against the core supply (%) | -0.013 | -0.007 | -0.011 |
 
-The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 8). All three are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
+The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 9). All three are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
 
 ## 5. Start-up and stability
 
@@ -133,9 +136,9 @@ The code range is checked against the period spread at each corner in the follow
 
 ## 6. Resistor DAC
 
-The DAC is a series string between the source of M4 and vss. A fixed base of 0.1 R0 (R0 = 1.96 Mohm) sits at the top. Binary segments of 1 to 32 units of 0.9/63 R0 (28.0 kohm) follow, each bypassed by an NMOS switch when its bit is low, and the TC-trim section of half R0 sits at the ground end. So R = R0 (0.60 + 0.90 code/63) and the string is monotonic by construction. Every unit has a generic-poly share of 0.1 of its resistance. The TC bits move 1, 2, 4 and 8 fifteenths of the trim section between the two films, so the section's generic share is 0.4 at the design value 6. The netlist is generated by blocks/gen_rdac.py.
+The DAC is a series string between the source of M4 and vss. Binary segments of 1 to 32 units of 0.9/63 R0 (28.0 kohm, R0 = 1.96 Mohm) sit at the top, each bypassed by an NMOS switch when its bit is low, and the base of 0.6 R0 sits at the ground end. So R = R0 (0.60 + 0.90 code/63) and the string is monotonic by construction. Every unit has a generic-poly share of 0.1 of its resistance. The whole base is the TC-trim section: the TC bits move 1, 2, 4 and 8 fifteenths of it (78.4 kohm each) between the two films, so its generic share is a third at the design value 5. The netlist is generated by blocks/gen_rdac.py.
 
-The kit's model of res_generic_po has no capacitance to the substrate, while res_high_po carries its own. Each generic piece therefore carries an estimate of 0.106 fF/um2 of area and 0.055 fF/um of edge (the kit's Magic extraction rules for poly over field), split over its two ends. The generic pieces are drawn at W = 0.5 um and carry 1.78 pF in all. At W = 1 um they carried 5.0 pF, which left the count window after a code step 0.35 % off at tt. At W = 0.35 um the width tolerance of the film moved R at the resistor corners far enough to cut the code-range margin at ss_cold to 19.3 % (Snarl design notes, Section 4). The trim section holds most of the generic poly, and at the ground end its capacitance sees only a small share of Vr, so it loads the bias loop least.
+The kit's model of res_generic_po has no capacitance to the substrate, while res_high_po carries its own. Each generic piece therefore carries an estimate of 0.106 fF/um2 of area and 0.055 fF/um of edge (the kit's Magic extraction rules for poly over field), split over its two ends. The generic pieces are drawn at W = 0.5 um and carry 2.04 pF in all, 1.78 pF before the whole base became the trim section. At W = 1 um they carried 5.0 pF, which left the count window after a code step 0.35 % off at tt. At W = 0.35 um the width tolerance of the film moved R at the resistor corners far enough to cut the code-range margin at ss_cold to 19.3 % (Snarl design notes, Section 4). The trim section holds most of the generic poly, and at the ground end its capacitance sees only a small share of Vr, so it loads the bias loop least.
 
 The DAC figures are listed in the following table (dac bench of the signoff run of signoff/snarl.toml; the DAC is a schematic).
 
@@ -154,9 +157,9 @@ The last row is why the TC bits must be set before calibration. The kit's resist
 
 ## 7. Calibration logic
 
-snarl_cal is synthesisable SystemVerilog (rtl/snarl_cal.sv). All 68 flip-flops run on clk_ref. The search registers are clocked through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), which closes when done rises, so after calibration only the leakage of the logic remains. Every simulation of the logic, in ngspice through d_cosim and in Icarus, runs the kit's functional model of that cell, which rtl/kit_cells.py extracts from the kit at build time.
+snarl_cal is synthesisable SystemVerilog (rtl/snarl_cal.sv). All 129 flip-flops run on clk_ref. The search registers are clocked through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), which closes when done rises and opens again only for the counts of the TC search, so after calibration only the leakage of the logic remains. The frequency search and the TC search never run at once, so they share one count window, and the registers of the search that are idle during the TC search hold its readings. Every simulation of the logic, in ngspice through d_cosim and in Icarus, runs the kit's functional model of that cell, which rtl/kit_cells.py extracts from the kit at build time.
 
-The logic is checked by a self-checking Icarus testbench around the period model of Section 8 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 296 cases with the present model, because the number of codes within the swept range follows the model's period against code. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. A separate reset test (benches/logic_reset_tb.sv) samples code, done and fail at 110 points during and after reset, clocked and unclocked, and counts unknown bits. The results are listed in the following table (logic bench of the signoff run of signoff/snarl.toml).
+The logic is checked by a self-checking Icarus testbench around the period model of Section 9 (`signoff sim signoff/snarl.toml logic`, benches/logic_tb.sv). It has 321 cases with the present model, because the number of codes within the swept range follows the model's period against code. Starting periods from 0.75 to 1.25 times nominal are swept in 41 steps, and for every code within that range a part is placed just above and just below its keep threshold. The failure cases are a target below code 0 and above code 63, a clk_osc that never starts or stops within a count window, a missing clk_ref, rst_n asserted mid-search and released again, an oscillator that starts 100 us to 1 ms after reset release, and rst_n released at 41 phases around the clock pulse. The 26 cases of the TC search drive the model's temperature and a part's own period TC of -80 to +80 ppm/C with the readings in both orders, and check that the TC code lands within one step of the code that flattens the model between the readings and that the rerun calibrates within 1.5 % and 40 periods. They also cover a slow and a fast part, readings on the 30 C and midpoint limits and beyond them, corrections beyond the span at both ends and past 16 steps, a count that saturates, clk_osc stopping during a count, samples during the search, a count and the rerun, and rst_n reloading tc_in. A monitor checks every division against the formula in integers. A separate reset test (benches/logic_reset_tb.sv) samples code, tc, done, fail, tc_done and tc_fail at points during and after reset, clocked and unclocked and during a TC count, and counts unknown bits. The results are listed in the following table (logic bench of the signoff run of signoff/snarl.toml).
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -179,21 +182,56 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh 
 
 The leakage is OpenSTA's report_power on the routed design with the typical view. It adds to the simulated power of the timer after done (Section 4), because d_cosim adds no power to the benches.
 
-## 8. Period model
+## 8. TC search
+
+Mismatch leaves each part with its own TC, mostly from the threshold offset of the matched NMOS units, which is a CTAT time against the PTAT ramp. Calibration at one temperature cannot remove it, so the logic can also set the four TC bits from two readings of the chip's temperature sensor. The whole base of the DAC, 0.6 R0, is the trim section (Section 6). A TC step swaps 0.04 R0 between generic and high poly of equal resistance at 27 C, which moves the period TC and not the frequency at nominal sheet resistance. Every part of the period scales with R, so the period TC of one step equals the string's TC step to first order, and that step falls as 70/(42 + code) because the trim section is a fixed share of a longer string. The ports of the TC search are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| tc_in[3:0] | input | TC code loaded at reset: the design value 5, or a code that the chip has stored. Must be static. |
+| temp[7:0] | input | Reading of the chip's temperature sensor, signed, in degrees C. Must hold still from tc_sample rising for three clk_ref cycles. |
+| tc_sample | input | Pulse of more than one clk_ref cycle that starts a measurement at the present temperature |
+| tc[3:0] | output | TC bits to tc0 to tc3 of snarl_osc. tc_in until the first clk_ref edge after reset release. |
+| tc_done | output | The TC search has ended |
+| tc_fail | output | The readings were refused, a count saturated or clk_osc stopped (codes kept), or the correction lay beyond the span (code held at 0 or 15) |
+
+After a frequency calibration that passed, the first tc_sample opens the clock gate and counts clk_ref cycles over 256 oscillator periods (about 31 250 counts in 16 bits), with the amplifier in hold as the timer runs. The count N_a is stored with the reading T_a, and the gate closes again. The second tc_sample, at another temperature, gives N_b and T_b. The logic then computes the correction delta = round((N_b − N_a)·(42 + code)·TC_SCALE/(N_a·(T_b − T_a))) by serial division, where TC_SCALE = 920 is 1/(70·K0) and K0 = 15.52 ppm/C is the period TC of one step at code 28 (tc_step_ppm of the dac bench at tt). The new TC code is the present one less delta. The logic then lowers done, which takes the amplifier out of hold, and runs the frequency search again from code 32 with the new TC bits, because a TC step moves R at the resistor corners. tc_done rises with done at its end. A correction beyond the span is held at code 0 or 15 and flagged by tc_fail, because the end code leaves the part nearer zero TC than the code it had (Snarl design notes, Section 10). The reference clock must run from the first tc_sample until tc_done.
+
+A pair of readings less than 30 C apart, or with its midpoint outside 10 to 40 C, is refused at the second tc_sample, because the arch of the curve tilts a slope that is measured near one end of the range. A count that saturates, or 2048 clk_ref cycles without a clk_osc edge during a count, also ends the search. In each of these cases tc_done and tc_fail rise and the codes are kept. A tc_sample is ignored before the frequency calibration is done, while fail is high, during a count, during the rerun and after tc_done until the next rst_n. If the rerun itself fails, fail rises with done and tc_done, and tc_fail stays low.
+
+The span from the design code reaches 5 steps below it and 10 above, because the TC balance at the design point needs only a third of the base in generic poly. The span at the codes where each corner calibrates is listed in the following table (dac bench of the signoff run of signoff/snarl.toml, as the period TC of one step times the steps).
+
+| Corner | Calibrated code | One step (ppm/C) | Span from the design code (ppm/C) |
+|---|---|---|---|
+SPAN_ROWS
+
+The trim bench (`signoff sim signoff/snarl.toml trim`, a command bench on the extracted core) calibrates the transistor timer at 27 C and 1.8 V, simulates it at the calibrated code at 0 and 50 C, and feeds those periods as clk_osc to the TC search of rtl/snarl_cal.sv in Icarus (benches/trim_tb.sv) with the readings 0 and 50. The codes that the frequency search visits there follow the DAC's nominal ratio from the period at the calibrated code. The bench applies the TC code that the logic returns, calibrates the transistor timer again at 27 C and measures the box TC at -20, 0, 27, 50 and 70 C. The box TC before the search is taken at the same five temperatures, so it differs a little from the tc bench's figure of Section 4, which is taken at -20, 2.5, 27, 47.5 and 70 C. The results at the three corners are listed in the following table (trim bench of the signoff run of signoff/snarl.toml; the rows trim_box_tc and trim_box_tc_samples hold the box TC after the search within 100 ppm/C).
+
+| Corner | Period TC, 0 to 50 C (ppm/C) | TC code after | Box TC before (ppm/C) | Box TC after (ppm/C) |
+|---|---|---|---|---|
+CORNER_ROWS
+
+The six fixed-seed mismatch samples at tt, the parts of box_tc_samples, are listed in the following table (row trim_box_tc_samples of the same run). Two of them need more than the five steps below the design code and end at code 0 with tc_fail.
+
+SAMPLE_TABLE
+
+The same bench with six samples at ss_cold and at ff_hot gives 30.9 to 73.1 and 25.2 to 73.2 ppm/C after the search, with two and one samples held at the span's end (`signoff sim signoff/snarl.toml trim --corner ss_cold` and `--corner ff_hot`; the signoff run takes samples at tt only). The frequency against temperature before and after the search for the sample whose box TC after it is the worst is plotted in doc/tc_trim.png, made by doc/plots.py from the signoff run. The logic bench covers the TC search around the period model (Section 7).
+
+## 9. Period model
 
 model/snarl_period.sv is a real-number SystemVerilog model of the timer. It is used where a transistor run would be too long, and it is the oscillator of the logic bench (Section 7). The period is the sum of the ramp time, the comparator delay, the buffer delay and the reset pulse, each a line in the DAC resistance R with a fixed part.
 
-    period(code, T) = A_RC·R·C + TAU_RC_FIXED
-                    + K_CMP·R·sqrt(C0·C/VT) + TAU_CMP_FIXED
-                    + K_BUF·R/T + TAU_BUF_FIXED
-                    + K_RST·R/T + TAU_RST_FIXED
+    period(code, tc, T) = (A_RC·R·C + TAU_RC_FIXED
+                         + K_CMP·R·sqrt(C0·C/VT) + TAU_CMP_FIXED
+                         + K_BUF·R/T + TAU_BUF_FIXED
+                         + K_RST·R/T + TAU_RST_FIXED)·(1 + tc_extra·dT)
 
-    R(code, T) = R_BASE·(1 + TC_BASE·dT) + sum over bits k of
-                 R_SEGk·(1 + TC_SEG·dT) when bit k is high, R_SWk·(1 + TC_SW·dT) when it is low
+    R(code, tc, T) = R_BASE·(1 + (TC_BASE + (tc − TC_FIT)·TC_BASE_STEP)·dT) + sum over bits k of
+                     R_SEGk·(1 + TC_SEG·dT) when bit k is high, R_SWk·(1 + TC_SW·dT) when it is low
 
-Here dT is the temperature less the fit temperature, VT = kT/q, and T is in kelvin in the buffer and reset terms. The ramp and the reference both scale with the bias current, so the ramp time is R·C. The comparator delay is the time that the integrating common-gate stage takes to slew its output node C0 on a ramp of slope I/C, and I = Vr/R with Vr proportional to VT, which gives the R·sqrt(C0·C/VT) dependence. The buffer and the reset pulse run on mirrored PTAT currents. None of the four parts is exactly proportional to R. The reset pulse runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, and a model that held it constant and scaled the rest from one code was 0.76 to 0.90 % off at codes 8 and 56 (Snarl design notes, Section 8). Each period takes the code present at the end of the reset pulse, and the clock pulse lasts the reset time at that code.
+Here dT is the temperature less the fit temperature, tc is the TC code (TC_FIT = 5, the design value), tc_extra is a part's own period TC, zero for the design and set by the logic bench's TC cases, VT = kT/q, and T is in kelvin in the buffer and reset terms. The ramp and the reference both scale with the bias current, so the ramp time is R·C. The comparator delay is the time that the integrating common-gate stage takes to slew its output node C0 on a ramp of slope I/C, and I = Vr/R with Vr proportional to VT, which gives the R·sqrt(C0·C/VT) dependence. The buffer and the reset pulse run on mirrored PTAT currents. None of the four parts is exactly proportional to R. The reset pulse runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, and a model that held it constant and scaled the rest from one code was 0.76 to 0.90 % off at codes 8 and 56 (Snarl design notes, Section 8). Each period takes the code present at the end of the reset pulse, and the clock pulse lasts the reset time at that code.
 
-The parameters come from block benches run by the model bench at the same corner, on the extracted core (`signoff sim signoff/snarl.toml model`, a command bench, which continuous integration runs as part of the signoff run). The DAC is simulated alone at codes 0, 1, 2, 4, 8, 16, 32 and 63 at the corner temperature and 20 C above it, which gives the base, each segment, the closed-switch resistance and the TC of each. The capacitor array is charged by a 10 nA ramp. The comparator deck is run in the timer at codes 0, 21, 42 and 63, each part averaged over four periods, and the four parts are fitted as lines in R over those codes. A second run at code 0 with 30 fF more on the common-gate output gives C0 from the square-root law. The model is then run in Icarus at codes 12, 40 and 56, none of which is a fit code, and compared with the transistor timer at the same codes. At tt the bench also fails when a default of the module differs from its fit by more than 0.1 %, because the logic bench runs the defaults.
+The parameters come from block benches run by the model bench at the same corner, on the extracted core (`signoff sim signoff/snarl.toml model`, a command bench, which continuous integration runs as part of the signoff run). The DAC is simulated alone at codes 0, 1, 2, 4, 8, 16, 32 and 63 at the corner temperature and 20 C above it, which gives the base, each segment, the closed-switch resistance and the TC of each. The base alone at TC codes 0 and 15 at both temperatures gives TC_BASE_STEP. The capacitor array is charged by a 10 nA ramp. The comparator deck is run in the timer at codes 0, 21, 42 and 63, each part averaged over four periods, and the four parts are fitted as lines in R over those codes. A second run at code 0 with 30 fF more on the common-gate output gives C0 from the square-root law. The model is then run in Icarus at codes 12, 40 and 56, none of which is a fit code, and compared with the transistor timer at the same codes. At tt the bench also fails when a default of the module differs from its fit by more than 0.1 %, because the logic bench runs the defaults.
 
 The fitted parameters are listed in the following table (model bench of the signoff run of signoff/snarl.toml). The segment of bit k is 2^k times that of bit 0 within 0.1 %.
 
@@ -220,7 +258,7 @@ The model and the transistors are compared in the following table. The limit of 
 
 The transistor periods are measured from 0.6 ms, 0.4 ms after the amplifier enters hold; from 0.35 ms the bias at code 56 at ss_cold was still settling and the row read 1.16 % (Snarl design notes, Section 8). The buffer delay at ff_hot is nearly flat in R, so its fitted slope is small there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
 
-## 9. Layout
+## 10. Layout
 
 snarl_core (bias generator, amplifier, comparator and reset switch) is drawn in Magic by layout/snarl_core.tcl, which places the kit's device generators from one table of sizes, one of devices with their nets and one of bands, and wires them by coordinates. `make layout` builds the GDS from the script. The cell measures about 148 x 149 um (bounding box of 22 092 um2, the core_area figure of the signoff run of signoff/snarl.toml), and is shown in doc/snarl_core_layout.png (made by doc/layout_plot.py). The DAC, the capacitor array and the buffer are not drawn.
 
@@ -247,7 +285,7 @@ The sign-off of the drawn core is listed in the following table (signoff run of 
 | Bias loop phase margin on the extracted core | at least 45 degrees at tt, ss_cold and ff_hot |
 | Planted layout fault (M4b wired as a third unit of M6) | caught by LVS |
 
-## 10. Corner crossings and mismatch
+## 11. Corner crossings and mismatch
 
 The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml). ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. `make crossings` ends with a failure, because the period spread misses comparator_mismatch there as it does at tt; every other row is met at both crossings. `make spread` ends with a failure for the same reason. The results are listed in the following table.
 
@@ -277,7 +315,7 @@ The period spread over fixed-seed mismatch samples is 2.83 % at tt, down from 6.
 
 Every sample lies within the 300 ppm/C of the specification before the TC trim, which the row box_tc_samples checks. The TC bits span about ±95 ppm/C.
 
-## 11. Open items
+## 12. Open items
 
 Every row of the specification is built. The items that are not met stand in the sign-off's pending list (signoff/pending), each with its reason, and are listed in the following table.
 
