@@ -298,9 +298,9 @@ on copies of the design, on the extracted core.
        TC trim.
      - high
      - vbn freed and the NMOS unit doubled (finding 3.2): the spread is
-       2.83 % at tt on the extracted core. The six samples
-       of the new row box_tc_samples lie at 48.7 to 131.0 ppm/C, all
-       within 300. The PMOS mirror in stronger inversion (W = 0.5,
+       2.87 % at tt on the extracted core. The six samples
+       of the new row box_tc_samples lie at 48.1 to 136.2 ppm/C, all
+       within 300, and at 31.3 to 42.3 ppm/C after the TC search. The PMOS mirror in stronger inversion (W = 0.5,
        L = 120) gave 1.9 % on the schematic but left the code-step window
        0.70 % off and 47 degrees, and a faster amplifier with it 0.29 % and
        43.6 degrees (attempts 8 and 9). comparator_mismatch stays pending
@@ -320,8 +320,8 @@ on copies of the design, on the extracted core.
        point on a copy, n = 1.3 taken), the CTAT share
        0.37 at tt after C0 was re-trimmed to
        1.6 um, the phase margin at code 0 at ff_hot
-       49.7 degrees and the step window
-       0.078 to 0.096 %. The reset time is
+       54.9 degrees and the step window
+       0.074 to 0.098 %. The reset time is
        1.01 us at tt against 0.97 us before, which
        misses the review's bound of an unchanged reset time; no row gates
        it.
@@ -336,7 +336,7 @@ on copies of the design, on the extracted core.
        more compensation segments for the margin in hold) and a buffer
        whose clock stretch is a ramp into a detector, with 26 um2 less
        starving gate on vbn. The power after done at tt is
-       120.3 nW on the extracted core, against 160.2 nW
+       119.2 nW on the extracted core, against 160.2 nW
        before; power_stretch stays missed and listed.
      - rows power and power_stretch, rows pdamp_loop_hold and hold_shift
        (met after five recorded attempts), power bench,
@@ -351,12 +351,13 @@ on copies of the design, on the extracted core.
      - gen_rdac.py puts an estimate from the kit's Magic rules for poly
        over field beside every generic piece. The trim section moved to the
        ground end, and the generic pieces are drawn at W = 0.5 (1.78 pF in
-       all). W = 0.35 met the window but cut range_low at ss_cold to
-       19.3 % through the film's width tolerance. On the present design the
-       window is 0.078 to 0.096 % off with at least
-       47.6 degrees at the three corners and both crossings, and
-       range_low and range_high keep 19.8 and 20.9 % at their worst. The TC
-       bits' resistance shift at ss_cold grew from 1.6 to 2.4 %.
+       all, 2.04 pF since the whole base became the trim section). W = 0.35
+       met the window but cut range_low at ss_cold to 19.3 % through the
+       film's width tolerance. On the present design the window is 0.062
+       to 0.136 % off with at least 47.3 degrees at the three corners and
+       both crossings, and range_low and range_high keep 19.9 and 20.8 %
+       at their worst. The TC bits' resistance shift at ss_cold grew from
+       1.6 to 3.25 % (TC code 5 to 15).
      - rows step_settling and pdamp_loop, dac bench (tc_bits_shift),
        make crossings, design notes Section 4
    * - 3.3
@@ -373,8 +374,8 @@ on copies of the design, on the extracted core.
        search brings the box TC from 39.9, 47.6 and 77.0 ppm/C to 32.2,
        30.8 and 28.4 ppm/C at tt, ss_cold and ff_hot, and the six samples
        at tt from 48.1 to 136.2 ppm/C to 31.3 to 42.3 ppm/C. The planted
-       fault cal_tc_sign_reversed (correction added) fails 19 checks of the
-       logic bench.
+       fault cal_tc_sign_reversed (correction added) fails 17 checks of the
+       logic bench (benches/logic.py on a patched copy).
      - logic bench TC cases (row logic_bench), trim bench (rows
        trim_box_tc and trim_box_tc_samples), fault cal_tc_sign_reversed
    * - 3.4
@@ -404,8 +405,9 @@ on copies of the design, on the extracted core.
        tc row, adds about 9 minutes of CI on 8 cores.
      - low
      - The trim bench runs two transistor runs at a time and reuses the
-       runs at 0 and 50 C in its box TC, about 14 runs a corner. The CI
-       time is recorded in the datasheet.
+       runs at 0 and 50 C in its box TC, about 14 runs a corner, 2.7 to
+       4.1 minutes for each of its nine runs. A clean clone took 12 min
+       28 s on 8 cores, each stage timed in the datasheet, Section 13.
      - CI time, datasheet
    * - 4.1
      - The model row compared the model with the transistors at its own

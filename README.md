@@ -33,28 +33,30 @@ The figures below come from `signoff run signoff/snarl.toml`, the check that con
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.42 / 0.20 | 0.04 / 0.23 | 0.44 / 0.26 |
+| Calibrated frequency error (%) | 1.5 | 0.47 / 0.19 | 0.11 / 0.14 | 0.43 / 0.28 |
 | Calibrated code | | 32 / 25 | 17 / 11 | 53 / 44 |
-| Worst error over three mismatch samples (%) | 1.5 | 0.75, extracted | not run | not run |
+| Worst error over three mismatch samples (%) | 1.5 | 1.01, extracted | not run | not run |
 | Periods from reset release to done | 40 | 31.5 / 29.1 | 32.1 / 32.1 | 28.1 / 28.9 |
-| Power after done (nW) | 200 at tt (100 stretch) | 98.2 / 120.3 | 76.9 / 95.7 | 123.9 / 146.6 |
-| Start-up after a 10 us ramp (us) | 1000 | 125.2 / 149.0 | 153.0 / 181.9 | 95.2 / 137.7 |
-| Bias loop phase margin in calibration, worst of codes 0, 31, 63 (deg) | 45 | 43.3 / 52.7 | 47.5 / 56.8 | 40.4 / 49.7 |
-| Bias loop phase margin in hold, worst of codes 0, 31, 63 (deg) | 45 (own row) | 66.1 / 58.0 | 63.0 / 54.0 | 60.4 / 59.9 |
-| Count-window error after a code step (%) | 0.2 (own row) | 0.064 / 0.085 | 0.061 / 0.078 | 0.072 / 0.096 |
-| Period change when the amplifier enters hold (%) | ±0.1 (own row) | -0.026 / -0.025 | -0.014 / -0.014 | +0.110 / +0.087 |
-| Box TC, -20 to 70 C (ppm/C) | 300 (120 stretch) | 170.0 / 37.5 | 202.0 / 57.5 | 115.0 / 76.2 |
-| Box TC of six mismatch samples at tt (ppm/C) | 300 (own row) | 48.7 to 131.0, extracted | not run | not run |
-| Frequency change across 1.6 to 2.0 V, (max - min)/f(1.8 V) (%) | 3 | 1.95 / 1.40 | 1.72 / 1.50 | 1.95 / 1.37 |
-| Period spread over 12 mismatch samples (sigma/mean) | 0.015 (own row) | 0.0283, extracted | 0.0306, extracted | 0.0201, extracted |
+| Power after done (nW) | 200 at tt (100 stretch) | 99.3 / 119.2 | 77.6 / 95.8 | 124.8 / 148.5 |
+| Start-up after a 10 us ramp (us) | 1000 | 125.9 / 150.1 | 153.7 / 224.3 | 96.0 / 137.8 |
+| Bias loop phase margin in calibration, worst of codes 0, 31, 63 (deg) | 45 | 48.3 / 57.8 | 52.6 / 59.8 | 45.5 / 54.9 |
+| Bias loop phase margin in hold, worst of codes 0, 31, 63 (deg) | 45 (own row) | 65.8 / 57.7 | 62.6 / 53.7 | 64.9 / 59.5 |
+| Count-window error after a code step (%) | 0.2 (own row) | 0.060 / 0.084 | 0.054 / 0.074 | 0.071 / 0.098 |
+| Period change when the amplifier enters hold (%) | ±0.1 (own row) | -0.014 / -0.014 | -0.025 / -0.007 | +0.093 / +0.081 |
+| Box TC, -20 to 70 C, TC bits at the design value 5 (ppm/C) | 300 (120 stretch) | 165.5 / 39.9 | 197.6 / 51.0 | 113.4 / 77.1 |
+| Box TC of six mismatch samples at tt, TC bits 5 (ppm/C) | 300 (own row) | 48.1 to 136.2, extracted | not run | not run |
+| Box TC after the TC search from readings at 0 and 50 C (ppm/C) | 100 (own row) | 32.2, extracted | 30.8, extracted | 28.4, extracted |
+| Box TC after the TC search, six mismatch samples (ppm/C) | 100 (own row, tt) | 31.3 to 42.3, extracted | 30.9 to 73.1, extracted, signoff sim | 25.2 to 73.2, extracted, signoff sim |
+| Frequency change across 1.6 to 2.0 V, (max - min)/f(1.8 V) (%) | 3 | 1.94 / 1.40 | 1.71 / 1.50 | 1.95 / 1.32 |
+| Period spread over 12 mismatch samples (sigma/mean) | 0.015 (own row) | 0.0287, extracted | 0.0310, extracted, make spread | 0.0222, extracted, make spread |
 | Period jitter, .noise estimate (ns rms) | reported | 21.9 / 19.2 | 26.9 / 24.1 | 17.8 / 15.1 |
-| Period model against transistors, worst of codes 12, 40, 56 (%) | 1 | 0.07 | 0.54 | 0.13 |
+| Period model against transistors, worst of codes 12, 40, 56 (%) | 1 | 0.06 | 0.41 | 0.11 |
 
-The period model row gives the extracted core only. The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 296 cases around the model has no failure, a worst calibrated error of 0.95 % (limit 1.5 %) and done within 32.1 periods, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 196.2 ns and a worst hold slack of 0.096 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, and 2.2 nW of leakage at tt.
+The period model row gives the extracted core only. The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 321 cases around the model, 26 of them of the TC search, has no failure, a worst calibrated error of 0.90 % (limit 1.5 %), done within 32.1 periods and every TC code within one step of the code that flattens the model, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 195.0 ns and a worst hold slack of 0.111 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, 1866 cells and 5.4 nW of leakage at tt. The samples of the TC search at ss_cold and ff_hot come from `signoff sim signoff/snarl.toml trim` at those corners, which takes six samples there; the signoff run takes them at tt only.
 
-The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs each branch at about I/3 once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 120 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.83 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row and the digital reference clock of the cal bench. Four plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png) and the period against code from the model and the transistors (doc/period_vs_code.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs each branch at about I/3 once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 119 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.87 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row, the digital reference clock of the cal bench and the 1.2 V retention mode, which is not built yet. The whole base of the DAC is the TC trim section, and the logic's TC search from two temperature readings brings the box TC to 28.4 to 32.2 ppm/C at the three corners and the six mismatch samples at tt from 48.1 to 136.2 ppm/C to 31.3 to 42.3 ppm/C (trim bench; datasheet, Section 8). Five plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png), the period against code from the model and the transistors (doc/period_vs_code.png) and the TC search on the worst mismatch sample (doc/tc_trim.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
 
-No release is signed off. The release run (`signoff run signoff/snarl.toml --release`) was not repeated on this design, and with comparator_mismatch unmet it cannot end in SIGNOFF PASS. The four planted faults pass in the signoff run.
+No release is signed off. The release run (`signoff run signoff/snarl.toml --release`) was not repeated on this design, and with comparator_mismatch unmet it cannot end in SIGNOFF PASS. The five planted faults of the timer pass in its signoff run, and the layout fault in that of the core.
 
 ## 3. Use
 

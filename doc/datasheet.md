@@ -34,8 +34,8 @@ The ports of the calibration logic, snarl_cal, are listed in the following table
 The following rules of use hold for every part.
 
 - rst_n must stay low until 1 ms after the supply has ramped. The oscillator is established within that time at every corner (Section 5). If rst_n is released earlier on a part whose oscillator has not started, 2048 reference cycles without a clk_osc edge end the search, done and fail rise, and the code stays at 32.
-- hold must be low while the code is searched and high after it, as done gives it. In hold the bias loop settles a code step too slowly for the search, and the benches that judge the search (cal, step) run with hold low until done. The period moves by -0.025 to +0.087 % when hold rises (Section 5); the calibrated frequency error of Section 4 is measured after done and includes it.
-- tc_in must be set before rst_n is released. Any later change of the TC bits needs a new calibration, which the TC search makes by itself. A TC bit moves current between generic and high poly of equal resistance, so the resistance stays put only at nominal sheet resistances and 27 C. The two films have separate tolerances. At the ss_cold corner, setting the bits from 5 to 15 after calibration moves the DAC resistance by RSHIFT_SS % (Section 6) while done stays high.
+- hold must be low while the code is searched and high after it, as done gives it. In hold the bias loop settles a code step too slowly for the search, and the benches that judge the search (cal, step) run with hold low until done. The period moves by -0.014 to +0.081 % when hold rises (Section 5); the calibrated frequency error of Section 4 is measured after done and includes it.
+- tc_in must be set before rst_n is released. Any later change of the TC bits needs a new calibration, which the TC search makes by itself. A TC bit moves current between generic and high poly of equal resistance, so the resistance stays put only at nominal sheet resistances and 27 C. The two films have separate tolerances. At the ss_cold corner, setting the bits from 5 to 15 after calibration moves the DAC resistance by 3.25 % (Section 6) while done stays high.
 - The supply must stay within 1.6 to 2.0 V and the reference clock must run until done is high, and from the first tc_sample until tc_done. A search that was interrupted is restarted with rst_n.
 
 ## 3. Operation
@@ -48,40 +48,40 @@ In hold each amplifier input keeps only its always-on part (W = 0.5 of W = 4.5),
 
 ## 4. Characteristics
 
-The figures below are simulated with the kit's device models. The extracted column simulates the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml, which continuous integration runs). The schematic column simulates the same netlists with the schematic of snarl_core (`make schematic`, which runs `signoff sim --schematic`). C0 is trimmed for the extracted core, which carries about 30 fF more on the CG output, and the loop is compensated for the extracted core, which carries more capacitance on the compensation node and on vbp (Snarl design notes, Section 6). The schematic is therefore shown for comparison only: it misses the CTAT share at tt and ff_hot, the phase margin in calibration at tt and ff_hot, hold_shift at ff_hot and range_high at ff_hot, which the drawn core meets. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The supply, TC, jitter, comparator and model benches run with the amplifier in hold, as the timer runs after calibration; the step bench runs in calibration mode.
+The figures below are simulated with the kit's device models. The extracted column simulates the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml, which continuous integration runs). The schematic column simulates the same netlists with the schematic of snarl_core (`make schematic`, which runs `signoff sim --schematic`). C0 is trimmed for the extracted core, which carries about 30 fF more on the CG output, and the loop is compensated for the extracted core, which carries more capacitance on the compensation node and on vbp (Snarl design notes, Section 6). The schematic is therefore shown for comparison only: it misses the CTAT share at tt and ff_hot and range_high at ff_hot, which the drawn core meets. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The supply, TC, jitter, comparator and model benches run with the amplifier in hold, as the timer runs after calibration; the step bench runs in calibration mode.
 
 The characteristics are listed in the following table, as schematic / extracted.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.42 / 0.20 | 0.04 / 0.23 | 0.44 / 0.26 |
+| Calibrated frequency error (%) | 1.5 | 0.47 / 0.19 | 0.11 / 0.14 | 0.43 / 0.28 |
 | Calibrated code | | 32 / 25 | 17 / 11 | 53 / 44 |
-| Worst error over three mismatch samples (%) | 1.5 | not run / 0.75 | not run | not run |
+| Worst error over three mismatch samples (%) | 1.5 | not run / 1.01 | not run | not run |
 | Periods from reset release to done | 40 | 31.5 / 29.1 | 32.1 / 32.1 | 28.1 / 28.9 |
-| Power after done, reference clock stopped (nW) | 200 at tt (100 stretch) | 98.2 / 120.3 | 76.9 / 95.7 | 123.9 / 146.6 |
-| Leakage of the routed logic after done, OpenROAD flow (nW) | | 2.2 | not run | not run |
-| Clock pulse width (us) | 1.0 | 2.41 / 2.72 | 2.22 / 2.37 | 2.40 / 2.59 |
-| Box TC over -20 to 70 C after trim at 27 C (ppm/C) | 300 (120 stretch at tt) | 170.0 / 37.5 | 202.0 / 57.5 | 115.0 / 76.2 |
-| Frequency change across 1.6 to 2.0 V at 27 C, (max - min)/f(1.8 V) (%) | 3 | 1.95 / 1.40 | 1.72 / 1.50 | 1.95 / 1.37 |
-| Period at code 28 (us) | | 28.78 / 31.91 | 36.02 / 40.12 | 22.54 / 24.88 |
-| Comparator delay kappa·tau1 at code 28 (us) | | 7.04 / 10.56 | 9.50 / 14.17 | 5.28 / 7.90 |
-| Reset time at code 28 (us) | | 0.67 / 1.01 | 0.71 / 1.11 | 0.61 / 0.89 |
+| Power after done, reference clock stopped (nW) | 200 at tt (100 stretch) | 99.3 / 119.2 | 77.6 / 95.8 | 124.8 / 148.5 |
+| Leakage of the routed logic after done, OpenROAD flow (nW) | | 5.4 | not run | not run |
+| Clock pulse width (us) | 1.0 | 2.44 / 2.77 | 2.22 / 2.32 | 2.34 / 2.47 |
+| Box TC over -20 to 70 C after trim at 27 C, TC bits 5 (ppm/C) | 300 (120 stretch at tt) | 165.5 / 39.9 | 197.6 / 51.0 | 113.4 / 77.1 |
+| Frequency change across 1.6 to 2.0 V at 27 C, (max - min)/f(1.8 V) (%) | 3 | 1.94 / 1.40 | 1.71 / 1.50 | 1.95 / 1.32 |
+| Period at code 28 (us) | | 28.78 / 31.92 | 36.00 / 40.10 | 22.54 / 24.88 |
+| Comparator delay kappa·tau1 at code 28 (us) | | 7.05 / 10.57 | 9.50 / 14.17 | 5.28 / 7.91 |
+| Reset time at code 28 (us) | | 0.67 / 1.01 | 0.71 / 1.11 | 0.61 / 0.88 |
 | Rise of kappa·tau1 per fF more on the CG output (us/fF) | | 0.141 / 0.124 | 0.195 / 0.170 | 0.101 / 0.090 |
 | CTAT share of the period | 0.29 to 0.53 | 0.28 / 0.37 | 0.29 / 0.39 | 0.27 / 0.36 |
-| Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | not run / 0.0283 | not run | not run |
+| Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | not run / 0.0287 | not run | not run |
 | Period jitter, .noise estimate (ns rms) | reported | 21.9 / 19.2 | 26.9 / 24.1 | 17.8 / 15.1 |
 
-The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done is within the 200 nW of the specification at tt and misses the 100 nW stretch (Snarl design notes, Section 9). The calibration logic adds its leakage, 2.2 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
+The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done is within the 200 nW of the specification at tt and misses the 100 nW stretch (Snarl design notes, Section 9). The calibration logic adds its leakage, 5.4 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
 
-The supply current is split by block in the following table, at code 28 and TC bits 6 with the amplifier in hold, averaged over ten whole periods after start-up, as schematic / extracted. The schematic figures come from `make power` (signoff sim of benches/power.toml with --schematic) and the extracted ones from `signoff sim signoff/snarl.toml power` at each corner. The deck gives the core, the buffer and the DAC's switch drivers each their own supply. The cal bench measures at the calibrated code, so its power differs from the power here.
+The supply current is split by block in the following table, at code 28 and TC bits 5 with the amplifier in hold, averaged over ten whole periods after start-up, as schematic / extracted. The schematic figures come from `make power` (signoff sim of benches/power.toml with --schematic) and the extracted ones from `signoff sim signoff/snarl.toml power` at each corner. The deck gives the core, the buffer and the DAC's switch drivers each their own supply. The cal bench measures at the calibrated code, so its power differs from the power here.
 
 | Current (nA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Core | 51.99 / 57.30 | 37.53 / 41.77 | 70.92 / 77.44 |
-| Buffer chain | 5.83 / 5.94 | 3.01 / 3.02 | 12.52 / 12.04 |
+| Core | 51.98 / 57.30 | 37.55 / 41.80 | 70.90 / 77.45 |
+| Buffer chain | 5.81 / 5.83 | 3.03 / 3.04 | 12.53 / 12.40 |
 | DAC switch drivers | 0.03 / 0.03 | 0.02 / 0.02 | 0.05 / 0.05 |
-| Total | 57.85 / 63.26 | 40.56 / 44.82 | 83.49 / 89.54 |
-| Power (nW) | 104.1 / 113.9 | 64.9 / 71.7 | 167.0 / 179.1 |
+| Total | 57.82 / 63.16 | 40.61 / 44.86 | 83.48 / 89.89 |
+| Power (nW) | 104.1 / 113.7 | 65.0 / 71.8 | 167.0 / 179.8 |
 
 The core's current is split by branch in the following table (`make power`, schematic core, device currents averaged over the same ten periods, amplifier in hold).
 
@@ -97,7 +97,7 @@ The core's current is split by branch in the following table (`make power`, sche
 | Start-up branch | under 0.001 | under 0.001 | under 0.01 |
 | Sum against the core supply (%) | -0.013 | -0.007 | -0.011 |
 
-The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 9). All three are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
+The frequency after the trim is plotted against temperature in doc/freq_vs_temp.png, and the calibration search at tt in doc/calibration_tt.png. The period against code from the model and the transistors is in doc/period_vs_code.png (Section 9), and the TC search on the worst mismatch sample in doc/tc_trim.png (Section 8). All four are made by doc/plots.py from the signoff run of signoff/snarl.toml, on the extracted core.
 
 ## 5. Start-up and stability
 
@@ -105,34 +105,34 @@ The start-up and loop figures are listed in the following table, as schematic / 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bias and clock established after a 10 us ramp (us) | 1000 | 125.2 / 149.0 | 153.0 / 181.9 | 95.2 / 137.7 |
+| Bias and clock established after a 10 us ramp (us) | 1000 | 125.9 / 150.1 | 153.7 / 224.3 | 96.0 / 137.8 |
 | Bias settled after a 1 ms ramp ends (us) | 1000 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Final Vr after the 10 us ramp, and n·VT·ln 2 for n = 1.26 (mV), extracted | 17.9 to 26.9 at tt | 22.59, 22.59 | 19.29, 19.05 | 25.73, 25.83 |
-| Final period over R·C of replicas at code 32, extracted | 1.34 to 2.23 | 1.583 | 1.590 | 1.583 |
-| Bias loop phase margin in calibration, worst of codes 0, 31 and 63 (deg) | 45 | 43.3 / 52.7 | 47.5 / 56.8 | 40.4 / 49.7 |
-| Bias loop phase margin in hold, worst of codes 0, 31 and 63 (deg) | 45 (own row) | 66.1 / 58.0 | 63.0 / 54.0 | 60.4 / 59.9 |
-| Phase margin at codes 0, 31 and 63 in calibration, extracted (deg) | | 52.7, 60.9, 58.5 | 56.8, 63.4, 59.7 | 49.7, 58.1, 56.5 |
-| Phase margin at codes 0, 31 and 63 in hold, extracted (deg) | | 69.2, 65.5, 58.0 | 69.9, 62.0, 54.0 | 66.5, 66.3, 59.9 |
-| Crossover at codes 0, 31 and 63 in calibration, extracted (kHz) | 30 at code 31 | 110, 52, 31 | 89, 41, 25 | 131, 64, 40 |
-| Crossover at codes 0, 31 and 63 in hold, extracted (kHz) | | 39, 19, 12 | 25, 13, 8 | 55, 26, 17 |
-| Count-window error after a code step, worse of 32 to 16 and 32 to 48 (%) | 0.2 (own row) | 0.064 / 0.085 | 0.061 / 0.078 | 0.072 / 0.096 |
-| Period change when the amplifier enters hold, code 28 (%) | ±0.1 (own row) | -0.026 / -0.025 | -0.014 / -0.014 | +0.110 / +0.087 |
-| Period margin at code 0 below the target (%) | 19.5 (own row) | 42.9 / 36.5 | 28.0 / 19.8 | 55.3 / 50.5 |
-| Period margin at code 63 above the target (%) | 19.5 (own row) | 40.5 / 55.5 | 75.5 / 95.4 | 9.7 / 20.9 |
+| Final period over R·C of replicas at code 32, extracted | 1.34 to 2.23 | 1.582 | 1.590 | 1.583 |
+| Bias loop phase margin in calibration, worst of codes 0, 31 and 63 (deg) | 45 | 48.3 / 57.8 | 52.6 / 59.8 | 45.5 / 54.9 |
+| Bias loop phase margin in hold, worst of codes 0, 31 and 63 (deg) | 45 (own row) | 65.8 / 57.7 | 62.6 / 53.7 | 64.9 / 59.5 |
+| Phase margin at codes 0, 31 and 63 in calibration, extracted (deg) | | 57.8, 61.9, 58.7 | 61.7, 64.1, 59.8 | 54.9, 59.2, 56.7 |
+| Phase margin at codes 0, 31 and 63 in hold, extracted (deg) | | 67.9, 64.5, 57.7 | 67.5, 61.0, 53.7 | 66.6, 65.5, 59.5 |
+| Crossover at codes 0, 31 and 63 in calibration, extracted (kHz) | 30 at code 31 | 103, 50, 31 | 83, 40, 25 | 124, 62, 39 |
+| Crossover at codes 0, 31 and 63 in hold, extracted (kHz) | | 36, 18, 12 | 24, 12, 8 | 49, 26, 17 |
+| Count-window error after a code step, worse of 32 to 16 and 32 to 48 (%) | 0.2 (own row) | 0.060 / 0.084 | 0.054 / 0.074 | 0.071 / 0.098 |
+| Period change when the amplifier enters hold, code 28 (%) | ±0.1 (own row) | -0.014 / -0.014 | -0.025 / -0.007 | +0.093 / +0.081 |
+| Period margin at code 0 below the target (%) | 19.5 (own row) | 42.9 / 36.5 | 28.1 / 19.9 | 55.3 / 50.6 |
+| Period margin at code 63 above the target (%) | 19.5 (own row) | 40.5 / 55.5 | 75.4 / 95.3 | 9.8 / 20.8 |
 
 The start-up branch holds the compensation node low until vbn has risen, and each amplifier branch is limited by an NMOS on vbn so that the amplifier cannot override it. On a 1 ms ramp the bias has settled before the ramp ends. Both start-up benches also judge the final state against the design, so that a bias resting in a wrong state for the whole record fails. The final Vr, averaged over the last three periods, must lie within n·VT·ln 2 for n of 1.0 to 1.5 at the corner's temperature, and the final period within 1.34 to 2.23 times R·C, from A_RC of 0.95 to 1.05 and the CTAT share of 0.29 to 0.53. R at code 32 and C are measured in the same run from a second DAC and a second capacitor array fed by 10 nA. The Vr window's lower end at tt is 17.9 mV, while the state near 1 nA once seen in the design (Snarl design notes, Section 1) leaves Vr near 2 mV. The loop is compensated by 0.69 Mohm and 9.7 pF from vbp to vdd during calibration and by 1.21 Mohm and 9.7 pF in hold. The DAC's generic poly carries its estimated capacitance to the substrate in every run (Section 6).
 
-The period moves by at most 0.087 % when the amplifier enters hold, within the project's 0.1 %. The move is steady, not the tail of the switch. It comes from the kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode, so it follows the compensation: with the earlier compensation of 0.52 and 0.87 Mohm it was up to +0.31 % on the extracted core (Snarl design notes, Section 9). The buffer's starving NMOS take vbn through a filter for the same reason.
+The period moves by at most 0.081 % when the amplifier enters hold, within the project's 0.1 %. The move is steady, not the tail of the switch. It comes from the kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode, so it follows the compensation: with the earlier compensation of 0.52 and 0.87 Mohm it was up to +0.31 % on the extracted core (Snarl design notes, Section 9). The buffer's starving NMOS take vbn through a filter for the same reason.
 
 The code range is checked against the period spread at each corner in the following table: both margins must hold at least three times the period's sigma over the mean. The spread at ss_cold and ff_hot comes from `make spread` (signoff sim of the comparator bench with 12 samples and seed 1 at ss_cold and ff_hot); at tt it is the comparator_mismatch row of the signoff run.
 
 | Corner | Period sigma/mean | Three sigma (%) | Margin at code 0 (%) | Margin at code 63 (%) | Both margins at least three sigma |
 |---|---|---|---|---|---|
-| tt | 0.0283 | 8.5 | 36.5 | 55.5 | yes |
-| ss_cold | 0.0306 | 9.2 | 19.8 | 95.4 | yes |
-| ff_hot | 0.0201 | 6.0 | 50.5 | 20.9 | yes |
-| ss_cold_rclow (make crossings) | 0.0326 | 9.8 | 50.2 | 21.0 | yes |
-| ff_hot_lowv (make crossings) | 0.0263 | 7.9 | 21.4 | 92.7 | yes |
+| tt | 0.0287 | 8.6 | 36.5 | 55.5 | yes |
+| ss_cold | 0.0310 | 9.3 | 19.9 | 95.3 | yes |
+| ff_hot | 0.0222 | 6.7 | 50.6 | 20.8 | yes |
+| ss_cold_rclow (make crossings) | 0.0331 | 9.9 | 50.3 | 20.9 | yes |
+| ff_hot_lowv (make crossings) | 0.0263 | 7.9 | 21.4 | 92.8 | yes |
 
 ## 6. Resistor DAC
 
@@ -144,14 +144,14 @@ The DAC figures are listed in the following table (dac bench of the signoff run 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| R at code 28 (Mohm) | | 1.963 | 2.186 | 1.731 |
+| R at code 28 (Mohm) | | 1.963 | 2.185 | 1.731 |
 | Worst DNL (LSB) | 0.1 | 0.059 | 0.052 | 0.070 |
 | Monotonic | yes | yes | yes | yes |
-| TC of the string at code 28, TC bits 6 (ppm/C) | | 597 | 604 | 594 |
-| TC range of the TC bits, code 0 to 15 (ppm/C) | | 520 to 714 | 522 to 722 | 519 to 710 |
-| Carry on-resistance, code 31 to 32 (units) | 0.1 | 0.068 | 0.059 | 0.080 |
-| Off leakage of the open switches (pA) | 10 | 0.20 | 0.002 | 3.8 |
-| R shift when the TC bits go from 6 to 15 at 27 C (%) | | 0.00 | 2.44 | -1.19 |
+| TC of the string at code 28, TC bits 5 (ppm/C) | | 594 | 599 | 591 |
+| TC range of the TC bits, code 0 to 15, at code 28 (ppm/C) | | 516 to 749 | 518 to 756 | 515 to 745 |
+| Carry on-resistance, code 31 to 32 (units) | 0.1 | 0.068 | 0.060 | 0.080 |
+| Off leakage of the open switches (pA) | 10 | 0.21 | 0.003 | 4.0 |
+| R shift when the TC bits go from 5 to 15 at 27 C (%) | | 0.00 | 3.25 | -1.58 |
 
 The last row is why the TC bits must be set before calibration. The kit's resistor corners move the two films by different amounts, and the generic pieces add the film's width tolerance, so a TC bit keeps the resistance only at nominal sheet resistance. At W = 1 um the shift was 1.6 % at ss_cold.
 
@@ -164,7 +164,7 @@ The logic is checked by a self-checking Icarus testbench around the period model
 | Figure | Limit | Result |
 |---|---|---|
 | Failed checks | 0 | 0 |
-| Worst calibrated error on the model (%) | 1.5 | 0.95 |
+| Worst calibrated error on the model (%) | 1.5 | 0.90 |
 | Worst periods from reset release to done, in nominal periods | 40 | 32.1 |
 | Unknown output bits after reset | 0 | 0 |
 
@@ -173,12 +173,12 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh 
 | Figure | Limit | Result |
 |---|---|---|
 | Routing violations | 0 | 0 |
-| Worst setup slack, slow and fast views, 5 % derate (ns) | 0 | 196.19 (ss_n40C_1v60) |
-| Worst hold slack, slow and fast views, 5 % derate (ns) | 0 | 0.096 (ff_n40C_1v95) |
+| Worst setup slack, slow and fast views, 5 % derate (ns) | 0 | 195.02 (ss_n40C_1v60) |
+| Worst hold slack, slow and fast views, 5 % derate (ns) | 0 | 0.111 (ff_n40C_1v95) |
 | Clock-gating cells in the netlist, latch cells | 1, 0 | 1, 0 |
-| Standard cells (fill, tap and decap excluded) | | 541 |
-| Cell area (um2) | | 4353 |
-| Leakage at tt, 25 C, 1.8 V (nW) | | 2.2 |
+| Standard cells (fill, tap and decap excluded) | | 1866 |
+| Cell area (um2) | | 12359 |
+| Leakage at tt, 25 C, 1.8 V (nW) | | 5.4 |
 
 The leakage is OpenSTA's report_power on the routed design with the typical view. It adds to the simulated power of the timer after done (Section 4), because d_cosim adds no power to the benches.
 
@@ -199,21 +199,31 @@ After a frequency calibration that passed, the first tc_sample opens the clock g
 
 A pair of readings less than 30 C apart, or with its midpoint outside 10 to 40 C, is refused at the second tc_sample, because the arch of the curve tilts a slope that is measured near one end of the range. A count that saturates, or 2048 clk_ref cycles without a clk_osc edge during a count, also ends the search. In each of these cases tc_done and tc_fail rise and the codes are kept. A tc_sample is ignored before the frequency calibration is done, while fail is high, during a count, during the rerun and after tc_done until the next rst_n. If the rerun itself fails, fail rises with done and tc_done, and tc_fail stays low.
 
-The span from the design code reaches 5 steps below it and 10 above, because the TC balance at the design point needs only a third of the base in generic poly. The span at the codes where each corner calibrates is listed in the following table (dac bench of the signoff run of signoff/snarl.toml, as the period TC of one step times the steps).
+The span from the design code reaches 5 steps below it and 10 above, because the TC balance at the design point needs only a third of the base in generic poly. The span at the codes where the cal bench calibrates at each corner is listed in the following table (dac bench of the signoff run of signoff/snarl.toml, tc_step_ppm at that code and corner, times the steps).
 
 | Corner | Calibrated code | One step (ppm/C) | Span from the design code (ppm/C) |
 |---|---|---|---|
-SPAN_ROWS
+| tt | 25 | 16.2 | −81 to +162 |
+| ss_cold | 11 | 20.7 | −104 to +207 |
+| ff_hot | 44 | 12.4 | −62 to +124 |
 
 The trim bench (`signoff sim signoff/snarl.toml trim`, a command bench on the extracted core) calibrates the transistor timer at 27 C and 1.8 V, simulates it at the calibrated code at 0 and 50 C, and feeds those periods as clk_osc to the TC search of rtl/snarl_cal.sv in Icarus (benches/trim_tb.sv) with the readings 0 and 50. The codes that the frequency search visits there follow the DAC's nominal ratio from the period at the calibrated code. The bench applies the TC code that the logic returns, calibrates the transistor timer again at 27 C and measures the box TC at -20, 0, 27, 50 and 70 C. The box TC before the search is taken at the same five temperatures, so it differs a little from the tc bench's figure of Section 4, which is taken at -20, 2.5, 27, 47.5 and 70 C. The results at the three corners are listed in the following table (trim bench of the signoff run of signoff/snarl.toml; the rows trim_box_tc and trim_box_tc_samples hold the box TC after the search within 100 ppm/C).
 
 | Corner | Period TC, 0 to 50 C (ppm/C) | TC code after | Box TC before (ppm/C) | Box TC after (ppm/C) |
 |---|---|---|---|---|
-CORNER_ROWS
+| tt | −19.6 | 6 | 39.9 | 32.2 |
+| ss_cold | +41.5 | 3 | 47.6 | 30.8 |
+| ff_hot | −70.9 | 11 | 77.0 | 28.4 |
 
 The six fixed-seed mismatch samples at tt, the parts of box_tc_samples, are listed in the following table (row trim_box_tc_samples of the same run). Two of them need more than the five steps below the design code and end at code 0 with tc_fail.
 
-SAMPLE_TABLE
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| Calibrated code | 24 | 26 | 23 | 23 | 27 | 25 |
+| Period TC, 0 to 50 C (ppm/C) | −38.9 | +102.6 | −132.3 | −83.3 | +108.3 | −28.3 |
+| TC code after | 7 | 0, tc_fail | 13 | 10 | 0, tc_fail | 7 |
+| Box TC before (ppm/C) | 55.9 | 96.5 | 136.2 | 89.4 | 105.8 | 48.1 |
+| Box TC after (ppm/C) | 36.4 | 34.7 | 34.3 | 31.6 | 42.3 | 31.3 |
 
 The same bench with six samples at ss_cold and at ff_hot gives 30.9 to 73.1 and 25.2 to 73.2 ppm/C after the search, with two and one samples held at the span's end (`signoff sim signoff/snarl.toml trim --corner ss_cold` and `--corner ff_hot`; the signoff run takes samples at tt only). The frequency against temperature before and after the search for the sample whose box TC after it is the worst is plotted in doc/tc_trim.png, made by doc/plots.py from the signoff run. The logic bench covers the TC search around the period model (Section 7).
 
@@ -237,24 +247,25 @@ The fitted parameters are listed in the following table (model bench of the sign
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R_BASE (Mohm) | 1.178 | 1.320 | 1.036 |
-| R_SEG0 (kohm) | 27.98 | 30.89 | 24.74 |
-| R_SW, each closed switch (ohm) | 381 | 367 | 394 |
-| TC_BASE, TC_SEG, TC_SW (ppm/C) | 665, 560, 4535 | 588, 466, 5292 | 692, 621, 3965 |
+| R_BASE (Mohm) | 1.178 | 1.318 | 1.036 |
+| R_SEG0 (kohm) | 27.97 | 30.89 | 24.74 |
+| R_SW, each closed switch (ohm) | 382 | 368 | 395 |
+| TC_BASE, TC_SEG, TC_SW (ppm/C) | 659, 562, 4536 | 581, 466, 5292 | 671, 619, 3966 |
+| TC_BASE_STEP, base TC per TC step (ppm/C) | 25.3 | 29.3 | 22.1 |
 | C_INT (pF) | 10.26 | 11.54 | 9.06 |
-| A_RC, TAU_RC_FIXED (us) | 0.998, 0.032 | 0.964, 0.190 | 1.020, 0.022 |
-| C0 (fF) | 33.8 | 32.5 | 34.3 |
-| K_CMP, TAU_CMP_FIXED (us) | 1.414, 0.370 | 1.495, 0.544 | 1.336, 0.380 |
-| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.43e-11, 0.032 | 3.45e-11, 0.014 | -1.77e-12, 0.068 |
-| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.42e-10, 0.078 | 1.15e-10, 0.107 | 1.55e-10, 0.092 |
+| A_RC, TAU_RC_FIXED (us) | 1.000, -0.012 | 0.962, 0.199 | 1.022, -0.026 |
+| C0 (fF) | 33.7 | 33.1 | 34.2 |
+| K_CMP, TAU_CMP_FIXED (us) | 1.413, 0.402 | 1.499, 0.436 | 1.334, 0.410 |
+| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.41e-11, 0.034 | 3.46e-11, 0.013 | -1.28e-12, 0.067 |
+| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.43e-10, 0.073 | 1.16e-10, 0.101 | 1.56e-10, 0.089 |
 
 The model and the transistors are compared in the following table. The limit of the specification is 1 % at three codes at each corner.
 
 | Corner | Model at codes 12, 40, 56 (us) | Transistors at codes 12, 40, 56 (us) | Worst error (%) |
 |---|---|---|---|
-| tt | 24.733, 37.265, 44.419 | 24.750, 37.277, 44.392 | 0.069 |
-| ss_cold | 31.155, 46.652, 55.501 | 31.148, 46.850, 55.804 | 0.542 |
-| ff_hot | 19.279, 29.006, 34.559 | 19.296, 29.044, 34.555 | 0.130 |
+| tt | 24.727, 37.263, 44.420 | 24.742, 37.286, 44.393 | 0.063 |
+| ss_cold | 31.124, 46.672, 55.550 | 31.120, 46.829, 55.778 | 0.408 |
+| ff_hot | 19.280, 29.016, 34.573 | 19.295, 29.047, 34.562 | 0.109 |
 
 The transistor periods are measured from 0.6 ms, 0.4 ms after the amplifier enters hold; from 0.35 ms the bias at code 56 at ss_cold was still settling and the row read 1.16 % (Snarl design notes, Section 8). The buffer delay at ff_hot is nearly flat in R, so its fitted slope is small there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
 
@@ -291,29 +302,29 @@ The short benches were also run outside continuous integration at two corners wh
 
 | Figure | Limit | ss_cold_rclow | ff_hot_lowv |
 |---|---|---|---|
-| Calibrated frequency error (%) | 1.5 | 0.10 | 0.28 |
-| Worst error over three mismatch samples (%) | 1.5 | 0.64 | 0.80 |
-| Periods from reset release to done | 40 | 28.8 | 31.6 |
-| Power after done (nW) | 200 | 82.9 | 123.4 |
-| Clock pulse width (us) | 1.0 | 2.31 | 2.30 |
-| Start-up after a 10 us ramp (us) | 1000 | 158.0 | 108.7 |
+| Calibrated frequency error (%) | 1.5 | 0.31 | 0.30 |
+| Worst error over three mismatch samples (%) | 1.5 | 0.58 | 0.93 |
+| Periods from reset release to done | 40 | 28.7 | 31.6 |
+| Power after done (nW) | 200 | 82.4 | 123.1 |
+| Clock pulse width (us) | 1.0 | 2.37 | 2.14 |
+| Start-up after a 10 us ramp (us) | 1000 | 158.5 | 109.3 |
 | Bias settled after a 1 ms ramp ends (us) | 1000 | 0 | 0 |
-| Bias loop phase margin, worst code, calibration and hold (deg) | 45 | 52.6, 47.6 | 48.7, 66.1 |
-| Count-window error after a code step (%) | 0.2 | 0.134 | 0.066 |
-| Period margin at code 0 and code 63 (%) | 19.5 | 50.2, 21.0 | 21.4, 92.7 |
+| Bias loop phase margin, worst code, calibration and hold (deg) | 45 | 52.6, 47.3 | 53.6, 65.8 |
+| Count-window error after a code step (%) | 0.2 | 0.136 | 0.062 |
+| Period margin at code 0 and code 63 (%) | 19.5 | 50.3, 20.9 | 21.4, 92.8 |
 | CTAT share of the period | 0.29 to 0.53 | 0.43 | 0.32 |
-| Period spread over 12 mismatch samples | 0.015 | 0.0326 | 0.0263 |
-| Worst DNL (LSB) | 0.1 | 0.069 | 0.065 |
+| Period spread over 12 mismatch samples | 0.015 | 0.0331 | 0.0263 |
+| Worst DNL (LSB) | 0.1 | 0.069 | 0.066 |
 | Period jitter, .noise estimate (ns rms) | reported | 16.0 | 22.6 |
 
-The period spread over fixed-seed mismatch samples is 2.83 % at tt, down from 6.5 % before vbn was freed and the NMOS unit doubled, against the 1.5 % that the plan's 0.5 mV offset budget allows. Calibration absorbs its effect on the frequency, but not its effect on the TC, because an offset against the PTAT ramp is a CTAT time. The box TC and trim code of six fixed-seed samples at tt are listed in the following table (row box_tc_samples of the signoff run of signoff/snarl.toml, the tc bench with six samples at 1.8 V; `make mismatch` runs the same).
+The period spread over fixed-seed mismatch samples is 2.87 % at tt, down from 6.5 % before vbn was freed and the NMOS unit doubled, against the 1.5 % that the plan's 0.5 mV offset budget allows. Calibration absorbs its effect on the frequency, but not its effect on the TC, because an offset against the PTAT ramp is a CTAT time. The box TC and trim code of six fixed-seed samples at tt are listed in the following table (row box_tc_samples of the signoff run of signoff/snarl.toml, the tc bench with six samples at 1.8 V; `make mismatch` runs the same).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Trim code | 24 | 27 | 23 | 23 | 27 | 25 |
-| Box TC (ppm/C) | 56.4 | 55.5 | 131.0 | 83.0 | 117.2 | 48.7 |
+| Trim code | 24 | 26 | 23 | 23 | 27 | 25 |
+| Box TC (ppm/C) | 56.6 | 96.5 | 136.2 | 87.1 | 105.8 | 48.1 |
 
-Every sample lies within the 300 ppm/C of the specification before the TC trim, which the row box_tc_samples checks. The TC bits span about ±95 ppm/C.
+Every sample lies within the 300 ppm/C of the specification before the TC trim, which the row box_tc_samples checks. The TC search brings all six within 31.3 to 42.3 ppm/C (Section 8).
 
 ## 12. Open items
 
@@ -321,8 +332,24 @@ Every row of the specification is built. The items that are not met stand in the
 
 | Item | Figure | Status |
 |---|---|---|
-| Period spread over 12 mismatch samples (comparator_mismatch) | 0.0283 sigma/mean against 0.015, signoff run | Out of reach in this topology after the ten attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
-| Power stretch row | 120.3 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing; four recorded steps (Snarl design notes, Section 9) |
+| Period spread over 12 mismatch samples (comparator_mismatch) | 0.0287 sigma/mean against 0.015, signoff run | Out of reach in this topology after the ten attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
+| Power stretch row | 119.2 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing; four recorded steps (Snarl design notes, Section 9) |
 | 4 MHz reference in the cal bench | a digital table that reaches only the logic | An analog clock through a bridge made each run about six times longer |
+| 1.2 V retention mode | not built | Later work of the specification |
 
-`signoff run signoff/snarl.toml` ends in SIGNOFF OPEN in continuous integration. Every other row and the four planted faults pass, and comparator_mismatch stands as unmet and out of reach with its attempt records, so the timer is not signed off. The release run (`--release`) was not repeated on this design.
+`signoff run signoff/snarl.toml` ends in SIGNOFF OPEN in continuous integration. Every other row and the five planted faults pass, and comparator_mismatch stands as unmet and out of reach with its attempt records, so the timer is not signed off. The release run (`--release`) was not repeated on this design.
+
+## 13. Continuous integration
+
+Continuous integration runs `bash .ci/run` in a fresh clone: the Python packages, pytest, the build of the logic's simulation image and the core's GDS, then `signoff run` on signoff/core.toml and on signoff/snarl.toml, and the pending list. The planted faults are six [[fault]] entries. In the circuits, the start-up branch's gate is grounded (judged once on each start-up row) and a DAC segment is built of 15 units. In the logic, the nearer-code choice is reversed and the TC correction's sign is reversed (all five in signoff/snarl.toml). In the layout, M4b is wired as a third unit of M6 (signoff/core.toml). The time of each stage on a clean clone with 8 cores is listed in the following table (one run of .ci/run with an empty HOME and the shared folder beside the clone, times read from a timestamp on each line of its output).
+
+| Stage | Time |
+|---|---|
+| Python packages and pytest (154 tests) | 18 s |
+| Logic image, reference table and core GDS | 1 s |
+| signoff run of signoff/core.toml | 6 s |
+| signoff run of signoff/snarl.toml, rows | 11 min 37 s |
+| signoff run of signoff/snarl.toml, planted faults | 26 s |
+| Whole run | 12 min 28 s |
+
+The trim bench is the longest command bench, 2.7 to 4.1 minutes for each of its nine runs (three corners and six samples at tt), and the flow bench takes about 3.7 minutes.
