@@ -10,7 +10,6 @@ from pathlib import Path
 # -----------------------------------------------------------------------------
 X0        = 0.10      # generic share of every unit at 27 C
 R0        = 1.96e6    # resistance at code 28, tt, 27 C
-BASE_FIX  = 0         # fixed units above the trim section, none since the whole base trims
 TRIM_PART = 0.6       # trim section share of R0, the whole base
 
 GENERIC_W = 0.5       # res_generic_po width (um); a third of the W=1 substrate capacitance, and a width
@@ -146,14 +145,6 @@ class Netlist:
         self.add()
 
         node = "top"
-        if BASE_FIX:
-            self.add(sub)
-            self.add("* Fixed base")
-            self.add(sub)
-            self.units("B", BASE_FIX, "top", "seg5")
-            node = "seg5"
-            self.add()
-
         self.add(sub)
         self.add("* Binary segments")
         self.add(sub)
