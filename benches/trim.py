@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,19 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from snarl.period import MeasurementError  # noqa: E402
 from snarl.sim import TARGET_PERIOD, TC_DESIGN, period  # noqa: E402
 from snarl.tc import box_tc_ppm  # noqa: E402
-from snarl.tc_search import bench_parameters, period_tc, run_logic  # noqa: E402
+from snarl.tc_search import (TEMPERATURES, bench_parameters, frequency_name,  # noqa: E402
+                              period_tc, run_logic)
 from snarl.trim import trim_search  # noqa: E402
 
-TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
 READINGS = (0.0, 50.0)
 JOBS = 2
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def label(temp):
-    return f"{temp:g}".replace("-", "m")
 
 
 # Two runs at once, one ngspice thread each, in their own folders.
@@ -46,7 +43,7 @@ def report(tag, code, tc, values):
     print(f"trim_code_{tag} = {code}")
     print(f"tc_code_{tag} = {tc}")
     for temp in TEMPERATURES:
-        print(f"freq_{label(temp)}c_{tag}_hz = {1 / values[temp]:.2f}")
+        print(f"{frequency_name(temp, tag)} = {1 / values[temp]:.2f}")
     box = box_tc_ppm(TEMPERATURES, [1 / values[temp] for temp in TEMPERATURES])
     print(f"box_{tag}_ppm = {box:.1f}")
 
@@ -71,6 +68,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, OSError) as error:
+    except (MeasurementError, subprocess.SubprocessError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

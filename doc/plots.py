@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from snarl.model import parse_defaults  # noqa: E402
 from snarl.period import rising_edges  # noqa: E402
 from snarl.sim import NUMBER, TC_DESIGN  # noqa: E402
+from snarl.tc_search import TEMPERATURES as TRIM_TEMPERATURES, frequency_name  # noqa: E402
 from snarl.waveform import read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "snarl" / "spec"
@@ -157,12 +158,11 @@ def tc_trim_worst_sample(target):
         raise ValueError("the sign-off run holds no trim sample at tt")
     runs = [(folder.name.rsplit("_", 1)[1], figures(folder / "command.log")) for folder in samples]
     sample, values = max(runs, key=lambda run: run[1]["box_after_ppm"])
-    temps = [-20.0, 0.0, 27.0, 50.0, 70.0]
 
     fig, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
     for tag, style in (("before", "--"), ("after", "-")):
-        freqs = [values[f"freq_{f'{temp:g}'.replace('-', 'm')}c_{tag}_hz"] / 1e3 for temp in temps]
-        axes.plot(temps, freqs, marker="o", linestyle=style,
+        freqs = [values[frequency_name(temp, tag)] / 1e3 for temp in TRIM_TEMPERATURES]
+        axes.plot(TRIM_TEMPERATURES, freqs, marker="o", linestyle=style,
                   label=f"{tag}, TC code {int(values[f'tc_code_{tag}'])}, "
                         f"{values[f'box_{tag}_ppm']:.0f} ppm/C")
     axes.set_xlabel("Temperature (C)")

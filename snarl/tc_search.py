@@ -12,6 +12,14 @@ from snarl.sim import ROOT, printed_figures
 BENCH = ROOT / "benches" / "trim_tb.sv"
 RESULTS = ("tc_done", "tc_fail", "tc_code", "code", "done", "fail")
 
+# box TC temperatures of the trim bench, the readings among them
+TEMPERATURES = (-20.0, 0.0, 27.0, 50.0, 70.0)
+
+
+def frequency_name(temp, tag):
+    """Name under which the trim bench prints the frequency at temp."""
+    return f"freq_{f'{temp:g}'.replace('-', 'm')}c_{tag}_hz"
+
 
 def period_tc(period_a, period_b, temp_a, temp_b):
     """Period TC in 1/C between two readings, as the logic measures it."""

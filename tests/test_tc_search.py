@@ -8,7 +8,7 @@ import pytest
 
 from snarl.period import MeasurementError
 from snarl.sim import ROOT
-from snarl.tc_search import bench_parameters, period_tc, run_logic
+from snarl.tc_search import bench_parameters, frequency_name, period_tc, run_logic
 
 NOMINAL = 1 / 32768.0
 
@@ -94,3 +94,9 @@ def test_logic_holds_a_correction_beyond_the_span_at_its_end(tmp_path, steps, en
     assert result["tc_fail"] == 1
     assert result["tc_code"] == end
     assert result["done"] == 1 and result["fail"] == 0
+
+
+def test_frequency_names_of_the_trim_bench():
+    assert frequency_name(-20.0, "before") == "freq_m20c_before_hz"
+    assert frequency_name(0.0, "after") == "freq_0c_after_hz"
+    assert frequency_name(27.0, "after") == "freq_27c_after_hz"
