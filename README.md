@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/snarl.toml`, the check that con
 
 The period model row gives the extracted core only. The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 321 cases around the model, 26 of them of the TC search, has no failure, a worst calibrated error of 0.90 % (limit 1.5 %), done within 32.1 periods and every TC code within one step of the code that flattens the model, and the reset test finds no unknown output bit. The routed logic has no routing violation, a worst setup slack of 195.0 ns and a worst hold slack of 0.111 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, 1866 cells and 5.4 nW of leakage at tt. The samples of the TC search at ss_cold and ff_hot come from `signoff sim signoff/snarl.toml trim` at those corners, which takes six samples there; the signoff run takes them at tt only.
 
-The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs each branch at about I/3 once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 119 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.87 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row, the digital reference clock of the cal bench and the 1.2 V retention mode, which is not built yet. The whole base of the DAC is the TC trim section, and the logic's TC search from two temperature readings brings the box TC to 28.4 to 32.2 ppm/C at the three corners and the six mismatch samples at tt from 48.1 to 136.2 ppm/C to 31.3 to 42.3 ppm/C (trim bench; datasheet, Section 8). Five plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png), the period against code from the model and the transistors (doc/period_vs_code.png) and the TC search on the worst mismatch sample (doc/tc_trim.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`: DRC with the kit's KLayout deck and Magic's rules, LVS, extraction and the bias loop on the extracted core) with SIGNOFF PASS, and measures about 148 x 149 um, 22 092 um2 (core_area of the signoff run). The timer's sign-off ends in SIGNOFF OPEN. Every row of the specification is built, and all but comparator_mismatch are met, as are the project's own rows. The amplifier of the bias loop runs each branch at about I/3 once calibration is done, and the buffer's clock stretch no longer loads vbn, which brought the power after done at tt from 160 to 119 nW. vbn was freed of most of its other loads, so the matched NMOS unit could double its area, and the period spread under mismatch fell from 6.5 % to 2.87 %, against the 1.5 % of the offset budget; the sizings recorded in signoff/attempts could not close it. It stands in signoff/pending as out of reach, with the missed power stretch row, the digital reference clock of the cal bench, the 1.2 V retention mode, which is not built yet, and the period change on entering hold at the crossings of `make crossings`, +0.63 and -0.21 % against the ±0.1 % that the three corners meet (`signoff sim benches/crossings.toml hold`). The whole base of the DAC is the TC trim section, and the logic's TC search from two temperature readings brings the box TC to 28.4 to 32.2 ppm/C at the three corners and the six mismatch samples at tt from 48.1 to 136.2 ppm/C to 31.3 to 42.3 ppm/C (trim bench; datasheet, Section 8). Five plots come from the same runs: frequency against temperature after the trim (doc/freq_vs_temp.png), the calibration search at tt (doc/calibration_tt.png), the period against code from the model and the transistors (doc/period_vs_code.png) and the TC search on the worst mismatch sample (doc/tc_trim.png), all by doc/plots.py, and the drawn core (doc/snarl_core_layout.png, by doc/layout_plot.py).
 
 No release is signed off. The release run (`signoff run signoff/snarl.toml --release`) was not repeated on this design, and with comparator_mismatch unmet it cannot end in SIGNOFF PASS. The five planted faults of the timer pass in its signoff run, and the layout fault in that of the core.
 

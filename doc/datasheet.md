@@ -298,7 +298,7 @@ The sign-off of the drawn core is listed in the following table (signoff run of 
 
 ## 11. Corner crossings and mismatch
 
-The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml). ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. `make crossings` ends with a failure, because the period spread misses comparator_mismatch there as it does at tt; every other row is met at both crossings. `make spread` ends with a failure for the same reason. The results are listed in the following table.
+The short benches were also run outside continuous integration at two corners where the specification's ranges cross, on the extracted core, by `make crossings` (signoff sim of benches/crossings.toml). ss_cold_rclow has slow transistors at 1.6 V and -20 C with low resistors and capacitors. ff_hot_lowv has fast transistors at 1.6 V and 70 C with high resistors and capacitors. `make crossings` ends with a failure, because the period spread misses comparator_mismatch there as it does at tt; every other row of those benches is met at both crossings. The hold bench, which `make crossings` does not run, was run at both crossings by `signoff sim benches/crossings.toml hold` and misses hold_shift there: the period moves by +0.63 and -0.21 % when the amplifier enters hold, against +0.56 and -0.19 % before the whole base of the DAC became the trim section (the same bench on that design). The code is found in calibration mode and kept in hold, so the shift is part of the calibrated error at those crossings, 0.31 and 0.30 %. It stands in signoff/pending. `make spread` ends with a failure for the same reason. The results are listed in the following table.
 
 | Figure | Limit | ss_cold_rclow | ff_hot_lowv |
 |---|---|---|---|
@@ -311,6 +311,7 @@ The short benches were also run outside continuous integration at two corners wh
 | Bias settled after a 1 ms ramp ends (us) | 1000 | 0 | 0 |
 | Bias loop phase margin, worst code, calibration and hold (deg) | 45 | 52.6, 47.3 | 53.6, 65.8 |
 | Count-window error after a code step (%) | 0.2 | 0.136 | 0.062 |
+| Period change when the amplifier enters hold, code 28 (%) | ±0.1 (own row) | +0.63 | -0.21 |
 | Period margin at code 0 and code 63 (%) | 19.5 | 50.3, 20.9 | 21.4, 92.8 |
 | CTAT share of the period | 0.29 to 0.53 | 0.43 | 0.32 |
 | Period spread over 12 mismatch samples | 0.015 | 0.0331 | 0.0263 |
@@ -335,6 +336,7 @@ Every row of the specification is built. The items that are not met stand in the
 | Period spread over 12 mismatch samples (comparator_mismatch) | 0.0287 sigma/mean against 0.015, signoff run | Out of reach in this topology after the ten attempts recorded in signoff/attempts and the Snarl design notes, Section 7 |
 | Power stretch row | 119.2 nW at tt against 100 nW, signoff run | A stretch row, which gates nothing; four recorded steps (Snarl design notes, Section 9) |
 | 4 MHz reference in the cal bench | a digital table that reaches only the logic | An analog clock through a bridge made each run about six times longer |
+| Period change when the amplifier enters hold at the crossings (hold_shift) | +0.63 and -0.21 % against ±0.1 %, signoff sim of benches/crossings.toml hold | Met at the three corners of the signoff run; counting in the mode the timer runs in is not built yet |
 | 1.2 V retention mode | not built | Later work of the specification |
 
 `signoff run signoff/snarl.toml` ends in SIGNOFF OPEN in continuous integration. Every other row and the five planted faults pass, and comparator_mismatch stands as unmet and out of reach with its attempt records, so the timer is not signed off. The release run (`--release`) was not repeated on this design.

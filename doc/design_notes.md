@@ -183,4 +183,5 @@ The whole base of the DAC, 0.6 R0, is now the TC trim section at the ground end 
 | Failure | Cause | Fix |
 |---|---|---|
 | Two of the six mismatch samples at tt need more than the five TC steps below the design code: their period TC between 0 and 50 C is +102.6 and +108.3 ppm/C, about 6.4 and 6.9 steps at their codes. A correction beyond the span that left the code as it was would keep them at their box TC before the search, 96.5 and 105.8 ppm/C, against the 100 ppm/C of trim_box_tc_samples (trim bench at tt with six samples). | The balance at the design point needs only a third of the base in generic poly, so code 5 leaves 5 steps below it and 10 above. The samples' period TCs spread from -132 to +108 ppm/C about a design point of -20 ppm/C. | A correction beyond the span is held at code 0 or 15 and flagged by tc_fail, and the frequency search runs again. The two samples end at code 0 with 34.7 and 42.3 ppm/C, and all six lie within 31.3 to 42.3 ppm/C (`signoff sim signoff/snarl.toml trim --corner tt`). At ss_cold and ff_hot, each with its own six samples, two and one samples end at the span's end, at 66.0 to 73.2 ppm/C (same bench at each corner). A centred span would need more generic poly at the design point and so a CTAT share near 0.39 for a design code of 7.5, which C0 of the drawn core sets. |
+| The period moves by +0.63 % at ss_cold_rclow and -0.21 % at ff_hot_lowv when the amplifier enters hold, against the ±0.1 % of hold_shift (`signoff sim benches/crossings.toml hold`). The design before the whole base became the trim section gave +0.56 and -0.19 % there (the same bench on that design), so the miss was already there and the larger trim section's capacitance adds a little to it. | The kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode (Section 9). The hold bench was not among the benches of `make crossings`, so the miss was not seen when the hold mode was built. | None yet. The row is met at the three corners of the signoff run, and the crossings' calibrated error, which includes the shift, is 0.31 and 0.30 %. The miss stands in signoff/pending until each count sees the mode in which the timer runs (Snarl architecture, Section 9.2). |
 | The TC mode grew the routed logic from 541 to 1842 cells and its leakage at tt from 2.2 to 7.48 nW, and the flow's die had to grow from 100 to 200 um square (flow bench, `signoff sim signoff/snarl.toml flow`). | The first cut held the TC datapath in registers of its own beside the idle search registers, and the flow mapped the adders to full and half adders and used inv_1 and inv_2, which leak about three times as much as clkinv_1 of the same area. | The two searches share one count window, the idle search registers hold the readings, the kept bits and the division's step are derived from other registers, and the datapath registers have no reset because each is loaded before it is read. The flow leaves the adders to ABC and keeps inv_1 and inv_2 out. The routed logic has 129 flip-flops, 1866 cells, 12 359 um2 and 5.36 nW of leakage at tt on a die of 170 um square (flow bench, `signoff sim signoff/snarl.toml flow`). A lockstep Icarus run of the old and the new logic, outside the repository, found no output difference over 200 random trials of the final logic. |
