@@ -43,10 +43,10 @@ Rtie vss_tie 0 1k
 aadc [clk_osc rst_n tie_hi tie_lo] [d_osc d_rst d_hi d_lo] adc
 .model adc adc_bridge(in_low=0.5 in_high=1.0)
 acal [d_lo d_lo d_lo d_lo d_hi d_hi d_lo d_hi d_hi d_lo d_hi d_lo d_hi d_osc d_rst d_ref]
-+    [d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0] cal
++    [d_hold d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snarl_cal.vvp"]
-adac [d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0]
-+    [tc_fail tc_done lt3 lt2 lt1 lt0 fail done l5 l4 l3 l2 l1 l0] dac
+adac [d_hold d_tc_fail d_tc_done d_tc3 d_tc2 d_tc1 d_tc0 d_fail d_done d5 d4 d3 d2 d1 d0]
++    [lhold tc_fail tc_done lt3 lt2 lt1 lt0 fail done l5 l4 l3 l2 l1 l0] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * code through kit buffers
@@ -57,8 +57,8 @@ Xb3 l3 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 Xb4 l4 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 Xb5 l5 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
 
-* amplifier hold from done
-Xhold done 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
+* amplifier hold from the logic's hold flop
+Xhold lhold 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
 
 * TC bits through kit buffers
 Xt0 lt0 0 0 vlogic vlogic tc0 sky130_fd_sc_hd__buf_1

@@ -16,6 +16,16 @@ module logic_tb;
     localparam real SETTLE_NS    = 100.0e3;              // model at a new temperature
     localparam real READING_NS   = 25.0e6;               // 256 periods of a part 2.3 times slow
     localparam int  TC_PINS      = 5;
+    localparam real START_LOW    = 0.70;                 // period at code 32 over nominal
+    localparam real START_HIGH   = 1.55;
+    localparam real START_STEP   = 0.0125;
+
+    // Period at code 32 at ss_cold, 1.386 times nominal, made slower by three
+    // sigma of comparator_mismatch (2.87 %, signoff run). The range bench at
+    // ss_cold (signoff sim signoff/snarl.toml range --corner ss_cold) gave
+    // 24.434 and 59.587 us at codes 0 and 63, and code 32 lies at 0.508 of
+    // that span in DAC resistance.
+    localparam real SLOW_SS_COLD = 1.386 * (1.0 + 3.0 * 0.0287);
 
     logic       clk_ref   = 1'b0;
     logic       ref_run   = 1'b1;
@@ -30,12 +40,12 @@ module logic_tb;
     logic       clk_osc;
     logic [5:0] code;
     logic [3:0] tc;
-    logic       done, fail, tc_done, tc_fail;
+    logic       done, fail, tc_done, tc_fail, hold;
 
     snarl_period model (.code, .tc, .temp_c, .tc_extra, .r_scale, .run, .clk(clk_osc));
 
     snarl_cal dut (.clk_ref, .rst_n, .clk_osc, .tc_in, .temp, .tc_sample,
-                   .code, .done, .fail, .tc, .tc_done, .tc_fail);
+                   .code, .done, .fail, .tc, .tc_done, .tc_fail, .hold);
 
     // A second model, never run, gives the period at any TC code.
     logic [3:0] probe_tc = 4'd0;
@@ -69,6 +79,63 @@ module logic_tb;
             failures++;
             $display("FAIL %s: %s", name, what);
         end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Amplifier hold
+    // -------------------------------------------------------------------------
+    // Hold is high in reset and equals done from the third reference edge
+    // after release on. It is sampled 1 ns after each falling reference edge,
+    // clear of the bench's own steps, and judged at each case's next check.
+    int    released_cycles = 0;
+    int    hold_wrong      = 0;
+    string hold_first      = "";
+    bit    hold_seen_low   = 1'b0;
+    real   hold_fall_time  = 0.0;
+
+    function automatic void hold_missed(input string what);
+        if (hold_wrong == 0)
+            hold_first = $sformatf("%s at %0.1f us", what, $realtime / 1.0e3);
+        hold_wrong++;
+    endfunction
+
+    always @(negedge clk_ref) begin
+        #(1.0);
+        if (rst_n !== 1'b1) begin
+            released_cycles = 0;
+            if (hold !== 1'b1)
+                hold_missed($sformatf("hold %b in reset", hold));
+        end else begin
+            released_cycles++;
+            if (released_cycles >= 4 && hold !== done)
+                hold_missed($sformatf("hold %b, done %b", hold, done));
+            if (released_cycles >= 4 && hold === 1'b0)
+                hold_seen_low = 1'b1;
+        end
+    end
+
+    // The first window of a search at code 32 opens a whole period after
+    // hold falls, less the synchroniser's delay.
+    always @(negedge hold) hold_fall_time = $realtime;
+
+    always @(posedge dut.counting)
+        if (done === 1'b0 && dut.bit_index == 3'd5) begin
+            real period;
+            period = period_ns(32, r_scale);
+            if ($realtime - hold_fall_time < period - 3.0 * REF_NS)
+                hold_missed($sformatf("first window %0.2f us after hold fell, period %0.2f us",
+                                      ($realtime - hold_fall_time) / 1.0e3, period / 1.0e3));
+        end
+
+    // Hold since the last check: high in reset, equal to done after release,
+    // low at some time while searching if the part searched
+    task automatic check_hold(input string name, input bit searched);
+        check(hold_wrong == 0, name, $sformatf("hold wrong %0d times, first %s", hold_wrong,
+                                                hold_first));
+        if (searched)
+            check(hold_seen_low, name, "hold low while searching");
+        hold_wrong    = 0;
+        hold_seen_low = 1'b0;
     endtask
 
     // -------------------------------------------------------------------------
@@ -123,6 +190,8 @@ module logic_tb;
     endtask
 
     task automatic release_reset();
+        if (hold !== 1'b1)
+            hold_missed($sformatf("hold %b before release", hold));
         rst_n        = 1'b1;
         release_time = $realtime;
         done_time    = -1.0;
@@ -158,6 +227,8 @@ module logic_tb;
         check(fail === 1'b0, name, {what, ", fail low"});
         check($abs(error) <= MAX_ERROR, name, {what, ", error within 1.5 %"});
         check(periods <= MAX_PERIODS, name, {what, ", done within 40 periods"});
+        check(hold === 1'b1, name, {what, ", hold high after done"});
+        check_hold(name, 1'b1);
 
         if ($abs(error) > worst_error) worst_error = $abs(error);
         if (timed && periods > worst_done) worst_done = periods;
@@ -176,6 +247,8 @@ module logic_tb;
         check(done === 1'b1, name, {what, ", done"});
         check(fail === 1'b1, name, {what, ", fail"});
         check(fail_time == done_time, name, {what, ", fail rises with done"});
+        check(hold === 1'b1, name, {what, ", hold high after done"});
+        check_hold(name, 1'b1);
     endtask
 
     // A hung case ends the run without figures, so the bench is seen to fail.
@@ -281,6 +354,7 @@ module logic_tb;
         check(done === 1'b0, name, $sformatf("tc %0d, tc_done %b, tc_fail %b, done low for the rerun",
                                              tc, tc_done, tc_fail));
         check(tc_done === 1'b0, name, "tc_done low during the rerun");
+        check(hold === 1'b0, name, "hold low during the rerun");
 
         check_calibration(name, restart_time, 1'b0);
         periods = done_time < 0.0 ? 1.0e9 : (done_time - restart_time) / NOMINAL_NS;
@@ -313,6 +387,8 @@ module logic_tb;
         check(tc === 4'(old_tc) && code === 6'(old_code), name, {what, ", codes kept"});
         check(done === 1'b1 && fail === 1'b0 && restart_time < since, name,
               {what, ", done kept high"});
+        check(hold === 1'b1, name, {what, ", hold kept high"});
+        check_hold(name, 1'b0);
     endtask
 
     // A whole search from a calibrated part, readings at first_c then second_c
@@ -361,13 +437,18 @@ module logic_tb;
         string name;
 
         // starting period sweep
-        for (int point = 0; point <= 40; point++) begin
-            real ratio;
-            ratio = 0.75 + 0.0125 * point;
-            name  = $sformatf("sweep_%0.4f", ratio);
+        for (real ratio = START_LOW; ratio <= START_HIGH + 0.5 * START_STEP; ratio += START_STEP) begin
+            name = $sformatf("sweep_%0.4f", ratio);
             start(scale_for(32, ratio * NOMINAL_NS));
             check_calibration(name, release_time, 1'b1);
         end
+
+        // slow mismatch sample at ss_cold
+        name = $sformatf("slow_mismatch_ss_cold_%0.4f", SLOW_SS_COLD);
+        start(scale_for(32, SLOW_SS_COLD * NOMINAL_NS));
+        check_calibration(name, release_time, 1'b1);
+        $display("%s: code %0d, error %0.3f %%, done after %0.2f periods", name, code,
+                 error_pct(code, r_scale), (done_time - release_time) / NOMINAL_NS);
 
         // each code's keep threshold
         foreach (keep_counts[level])
@@ -377,7 +458,7 @@ module logic_tb;
                     count = keep_counts[level] + (side == 0 ? -COUNT_MARGIN : COUNT_MARGIN);
                     scale = scale_for(value, count * REF_NS / 4.0);
                     ratio = period_ns(32, scale) / NOMINAL_NS;
-                    if (ratio >= 0.75 && ratio <= 1.25) begin
+                    if (ratio >= START_LOW && ratio <= START_HIGH) begin
                         name = $sformatf("threshold_%0.1f_code%0d_%s_start_%0.4f", keep_counts[level],
                                          value, side == 0 ? "below" : "above", ratio);
                         start(scale);
@@ -415,8 +496,9 @@ module logic_tb;
         run     = 1'b1;
         release_reset();
         #(2.0e6);
-        check(done === 1'b0 && fail === 1'b0 && code === 6'd32, "ref_missing",
-              $sformatf("done %b, fail %b, code %0d after 2 ms", done, fail, code));
+        check(done === 1'b0 && fail === 1'b0 && code === 6'd32 && hold === 1'b1, "ref_missing",
+              $sformatf("done %b, fail %b, code %0d, hold %b after 2 ms", done, fail, code, hold));
+        check_hold("ref_missing", 1'b0);
 
         // rst_n asserted mid-search, then released
         foreach (reset_bits[step]) begin
@@ -584,6 +666,7 @@ module logic_tb;
         end
 
         idle();
+        check_hold("final_reset", 1'b0);
         cases--;
         $display("cases = %0d", cases);
         $display("worst_error_pct = %0.3f", worst_error);

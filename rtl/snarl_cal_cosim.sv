@@ -5,7 +5,7 @@
 // One input and one output vector keep the port order fixed in co-simulation.
 module snarl_cal_cosim (
     input  logic [15:0] inputs,     // {tc_sample, temp[7:0], tc_in[3:0], clk_osc, rst_n, clk_ref}
-    output logic [13:0] outputs     // {tc_fail, tc_done, tc[3:0], fail, done, code[5:0]}
+    output logic [14:0] outputs     // {hold, tc_fail, tc_done, tc[3:0], fail, done, code[5:0]}
 );
 
     snarl_cal cal (
@@ -20,7 +20,8 @@ module snarl_cal_cosim (
         .fail      (outputs[7]),
         .tc        (outputs[11:8]),
         .tc_done   (outputs[12]),
-        .tc_fail   (outputs[13])
+        .tc_fail   (outputs[13]),
+        .hold      (outputs[14])
     );
 
 endmodule

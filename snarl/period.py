@@ -2,6 +2,8 @@
 # period.py  Edges, periods and frequency of a clock waveform
 # =============================================================================
 
+from typing import NamedTuple
+
 import numpy as np
 
 
@@ -114,3 +116,74 @@ def step_window(time, clock, step, threshold, settled=4):
     window = (edges[4] - edges[0]) / 4
     final = np.diff(edges[-settled - 1:]).mean()
     return window, final, abs(error_pct(window, final))
+
+
+class CountShift(NamedTuple):
+    code: int
+    window: float
+    after: float
+    shift_pct: float
+
+
+def code_values(bits, threshold):
+    """Code read from its bit waveforms, bit 0 first."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or len(bits) == 0:
+        raise MeasurementError("code bits must be equal one-dimensional waveforms")
+    if not np.all(np.isfinite(bits)):
+        raise MeasurementError("a code bit holds a value that is not finite")
+    weights = 1 << np.arange(len(bits))
+    return ((bits >= threshold) * weights[:, None]).sum(axis=0)
+
+
+def count_shift(time, clock, done, code_bits, threshold, after=50e-6, count=5):
+    """Period after done against the count window of the final code.
+
+    A code applied just after an edge e0 is counted from e1 to e5, and the
+    next code, or done, follows just after e5. Every count window is thus the
+    four periods that end at the last edge before a code change or the rise
+    of done. The final code is the one held from `after` past done to the end
+    of the record, and the period after done is the mean of the first `count`
+    periods from there. The last window that held the final code throughout
+    is taken. The shift is signed, in percent of the window period.
+    """
+    time = np.asarray(time, dtype=float)
+    done = np.asarray(done, dtype=float)
+    if done.shape != time.shape:
+        raise MeasurementError("done and time must be equal one-dimensional arrays")
+    codes = code_values(code_bits, threshold)
+    if codes.shape != time.shape:
+        raise MeasurementError("code bits and time must be equal one-dimensional arrays")
+    edges = rising_edges(time, clock, threshold)
+
+    # done and the final code
+    done_rises = rising_edges(time, done, threshold)
+    if len(done_rises) == 0:
+        raise MeasurementError("done never rises")
+    t_done = done_rises[0]
+    held = codes[time >= t_done + after]
+    if len(held) == 0 or np.any(held != held[0]):
+        raise MeasurementError("no single code is held after done")
+    final = int(held[0])
+
+    # period after done
+    later = edges[edges >= t_done + after]
+    if len(later) < count + 1:
+        raise MeasurementError(f"{len(later) - 1} periods after done, {count} needed")
+    period_after = (later[count] - later[0]) / count
+
+    # windows ending before each code change and before done
+    changes = time[np.nonzero(codes[1:] != codes[:-1])[0] + 1]
+    stops = np.append(changes[changes <= t_done], t_done)
+    window = None
+    for last in sorted(set(np.searchsorted(edges, stops) - 1)):
+        if last < 4:
+            continue
+        start, stop = edges[last - 4], edges[last]
+        inside = codes[(time >= start) & (time <= stop)]
+        if len(inside) > 0 and np.all(inside == final):
+            window = (stop - start) / 4
+    if window is None:
+        raise MeasurementError(f"no complete count window at the final code {final}")
+
+    return CountShift(final, window, period_after, error_pct(period_after, window))
