@@ -79,10 +79,10 @@ module logic_reset_tb;
     // Every sample counts the unknown output bits of the three parts and
     // checks that the unclocked part keeps its reset values, code 32 and
     // tc_in with every flag low and hold high. `expect_reset` checks them on
-    // the other two parts too, with hold at `hold_level`, which falls at the
-    // first clock after release.
-    task automatic sample(input string name, input bit expect_reset, input bit hold_level = 1'b1);
-        logic [14:0] cold_bits, warm_bits, unclocked_bits, reset_bits, clocked_bits;
+    // the other two parts too, whose hold stays high after release until the
+    // first code step.
+    task automatic sample(input string name, input bit expect_reset);
+        logic [14:0] cold_bits, warm_bits, unclocked_bits, reset_bits;
         int found;
         cold_bits      = {cold_code, cold_done, cold_fail, cold_tc, cold_tc_done, cold_tc_fail,
                           cold_hold};
@@ -91,7 +91,6 @@ module logic_reset_tb;
         unclocked_bits = {unclocked_code, unclocked_done, unclocked_fail, unclocked_tc,
                           unclocked_tc_done, unclocked_tc_fail, unclocked_hold};
         reset_bits     = {6'd32, 2'b00, tc_in, 2'b00, 1'b1};
-        clocked_bits   = {6'd32, 2'b00, tc_in, 2'b00, hold_level};
         found = unknown_bits(cold_bits) + unknown_bits(warm_bits) + unknown_bits(unclocked_bits);
         unknowns += found;
         if (found != 0)
@@ -103,11 +102,11 @@ module logic_reset_tb;
                         name, unclocked_code, unclocked_done, unclocked_fail, unclocked_tc,
                         unclocked_tc_done, unclocked_tc_fail, unclocked_hold));
         if (expect_reset) begin
-            check(cold_bits === clocked_bits,
+            check(cold_bits === reset_bits,
                   $sformatf("%s: cold part code %0d, done %b, fail %b, tc %0d, tc_done %b, tc_fail %b, hold %b",
                             name, cold_code, cold_done, cold_fail, cold_tc, cold_tc_done, cold_tc_fail,
                             cold_hold));
-            check(warm_bits === clocked_bits,
+            check(warm_bits === reset_bits,
                   $sformatf("%s: warm part code %0d, done %b, fail %b, tc %0d, tc_done %b, tc_fail %b, hold %b",
                             name, warm_code, warm_done, warm_fail, warm_tc, warm_tc_done, warm_tc_fail,
                             warm_hold));
@@ -142,11 +141,11 @@ module logic_reset_tb;
         #(10.0);
         sample("released_10ns", 1'b1);
         #(1.0e3);
-        sample("released_1us", 1'b1, 1'b0);
+        sample("released_1us", 1'b1);
         #(100.0e3);
-        sample("released_100us", 1'b1, 1'b0);
+        sample("released_100us", 1'b1);
         #(300.0e3);
-        sample("released_400us", 1'b1, 1'b0);
+        sample("released_400us", 1'b1);
 
         // oscillator running
         run = 1'b1;

@@ -84,19 +84,23 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // Amplifier hold
     // -------------------------------------------------------------------------
-    // Hold is high in reset and equals done from the third reference edge
-    // after release on. It is sampled 1 ns after each falling reference edge,
-    // clear of the bench's own steps, and judged at each case's next check.
+    // Hold is high in reset and through the first window at code 32, low
+    // from the first code step or a TC rerun's restart until done, and high
+    // with done. It is sampled 1 ns after each falling reference edge, clear
+    // of the bench's own steps, and judged at each case's next check.
     int    released_cycles = 0;
     int    hold_wrong      = 0;
     string hold_first      = "";
     bit    hold_seen_low   = 1'b0;
-    real   hold_fall_time  = 0.0;
 
     function automatic void hold_missed(input string what);
         if (hold_wrong == 0)
             hold_first = $sformatf("%s at %0.1f us", what, $realtime / 1.0e3);
         hold_wrong++;
+    endfunction
+
+    function automatic bit hold_expected();
+        return done | (dut.bit_index == 3'd5 && !dut.tc_applied);
     endfunction
 
     always @(negedge clk_ref) begin
@@ -107,28 +111,21 @@ module logic_tb;
                 hold_missed($sformatf("hold %b in reset", hold));
         end else begin
             released_cycles++;
-            if (released_cycles >= 4 && hold !== done)
-                hold_missed($sformatf("hold %b, done %b", hold, done));
+            if (released_cycles >= 4 && hold !== hold_expected())
+                hold_missed($sformatf("hold %b, done %b, bit %0d, rerun %b", hold, done,
+                                      dut.bit_index, dut.tc_applied));
             if (released_cycles >= 4 && hold === 1'b0)
                 hold_seen_low = 1'b1;
         end
     end
 
-    // The first window of a search at code 32 opens a whole period after
-    // hold falls, less the synchroniser's delay.
-    always @(negedge hold) hold_fall_time = $realtime;
-
+    // The first window at code 32 after release counts in hold.
     always @(posedge dut.counting)
-        if (done === 1'b0 && dut.bit_index == 3'd5) begin
-            real period;
-            period = period_ns(32, r_scale);
-            if ($realtime - hold_fall_time < period - 3.0 * REF_NS)
-                hold_missed($sformatf("first window %0.2f us after hold fell, period %0.2f us",
-                                      ($realtime - hold_fall_time) / 1.0e3, period / 1.0e3));
-        end
+        if (done === 1'b0 && dut.bit_index == 3'd5 && !dut.tc_applied && hold !== 1'b1)
+            hold_missed($sformatf("first window opened with hold %b", hold));
 
-    // Hold since the last check: high in reset, equal to done after release,
-    // low at some time while searching if the part searched
+    // Hold since the last check, and low at some time while searching if
+    // the part searched
     task automatic check_hold(input string name, input bit searched);
         check(hold_wrong == 0, name, $sformatf("hold wrong %0d times, first %s", hold_wrong,
                                                 hold_first));
@@ -248,7 +245,7 @@ module logic_tb;
         check(fail === 1'b1, name, {what, ", fail"});
         check(fail_time == done_time, name, {what, ", fail rises with done"});
         check(hold === 1'b1, name, {what, ", hold high after done"});
-        check_hold(name, 1'b1);
+        check_hold(name, 1'b0);
     endtask
 
     // A hung case ends the run without figures, so the bench is seen to fail.
@@ -439,8 +436,15 @@ module logic_tb;
         // starting period sweep
         for (real ratio = START_LOW; ratio <= START_HIGH + 0.5 * START_STEP; ratio += START_STEP) begin
             name = $sformatf("sweep_%0.4f", ratio);
-            start(scale_for(32, ratio * NOMINAL_NS));
-            check_calibration(name, release_time, 1'b1);
+            scale = scale_for(32, ratio * NOMINAL_NS);
+            start(scale);
+            if ($abs(error_pct(best_code(scale), scale)) > MAX_ERROR) begin
+                check_failed(name, 2.0e6);
+                check((done_time - release_time) / NOMINAL_NS <= MAX_PERIODS, name,
+                      "out of range, fail within 40 periods");
+            end else begin
+                check_calibration(name, release_time, 1'b1);
+            end
         end
 
         // slow mismatch sample at ss_cold

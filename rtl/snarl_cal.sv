@@ -4,7 +4,7 @@
 
 module snarl_cal #(
     parameter int unsigned TARGET      = 488,   // 4 MHz * 4 / 32.768 kHz = 488.3
-    parameter int unsigned FAIL_MARGIN = 7,     // 1.5 % of TARGET
+    parameter int unsigned FAIL_MARGIN = 6,     // 1.23 % of TARGET, which a count's quantization takes to 1.5 %
     parameter int unsigned LOW_STEP    = 11,    // one step at code 1, in counts
     parameter int unsigned TC_SCALE    = 920    // 1 / (70 * 15.52e-6), period TC of one TC step at code 28 (dac bench, tt)
 ) (
@@ -97,8 +97,7 @@ module snarl_cal #(
 
     // The synchroniser resets high, so that a clock pulse already high at
     // reset release is not taken for a rising edge. A false first edge would
-    // stand for the edge that opens no window, and the first window would
-    // then follow release by less than a whole period.
+    // start the first window late and shorten its count by up to the pulse.
     // It is set high again when TC work opens the gate, because it holds
     // whatever it saw when the gate closed.
     always_ff @(posedge clk or negedge rst_local_n)
@@ -107,18 +106,6 @@ module snarl_cal #(
         else               osc_sync <= {osc_sync[1:0], clk_osc};
 
     assign osc_edge = osc_sync[1] & ~osc_sync[2];
-
-    // The first edge after reset release opens no window. The amplifier
-    // leaves hold at release, so the first window at code 32 follows a whole
-    // settling period in calibration mode, as every window after a code step.
-    logic primed;
-    logic window_edge;
-
-    always_ff @(posedge clk or negedge rst_local_n)
-        if (!rst_local_n)  primed <= 1'b0;
-        else if (osc_edge) primed <= 1'b1;
-
-    assign window_edge = osc_edge & primed;
 
     // -------------------------------------------------------------------------
     // Stall timer
@@ -148,7 +135,7 @@ module snarl_cal #(
 
     assign count_full = (count[9:0] == 10'h3ff) & (~done | (count[15:10] == 6'h3f));
     assign window_run = ~stalled & (~done | (tc_state == TC_COUNT));
-    assign window_end = window_run & window_edge & counting & (periods == (done ? 8'd255 : 8'd3));
+    assign window_end = window_run & osc_edge & counting & (periods == (done ? 8'd255 : 8'd3));
 
     // -------------------------------------------------------------------------
     // Search state
@@ -306,7 +293,7 @@ module snarl_cal #(
             tc_fail    <= 1'b0;
         end else begin
             // window open from its first edge to its last
-            if (window_run && window_edge)
+            if (window_run && osc_edge)
                 counting <= ~counting | ~window_end;
 
             // search step, decided and applied at the window's last edge
@@ -401,14 +388,17 @@ module snarl_cal #(
     // Amplifier mode
     // -------------------------------------------------------------------------
     // Hold is high in reset, so that a part held in reset or left without
-    // clk_ref keeps the amplifier at its low current. It falls at the first
-    // clock after release and at a restart, and rises on the edge that sets
-    // done, because the clock gate closes behind done.
+    // clk_ref keeps the amplifier at its low current. The first window at
+    // code 32 counts in hold, the mode the part has kept since power-up, so
+    // it needs no settling period. Hold falls with the first code step and at
+    // a restart, so every later window counts in calibration mode after its
+    // settling period, and rises on the edge that sets done, because the
+    // clock gate closes behind done.
     always_ff @(posedge clk or negedge rst_local_n)
-        if (!rst_local_n)    hold <= 1'b1;
-        else if (restart)    hold <= 1'b0;
-        else if (search_end) hold <= 1'b1;
-        else                 hold <= done;
+        if (!rst_local_n)             hold <= 1'b1;
+        else if (restart)             hold <= 1'b0;
+        else if (search_end)          hold <= 1'b1;
+        else if (window_end && !done) hold <= 1'b0;
 
     // -------------------------------------------------------------------------
     // Counts, readings and division
@@ -424,10 +414,10 @@ module snarl_cal #(
 
             // The detecting cycle is the window's first, so the count at
             // the closing edge is the cycles between them.
-            if (window_edge && !counting) begin
+            if (osc_edge && !counting) begin
                 count   <= 16'd1;
                 periods <= 8'd0;
-            end else if (window_edge && !window_end) begin
+            end else if (osc_edge && !window_end) begin
                 periods <= periods + 8'd1;
             end
         end

@@ -6,7 +6,7 @@
 
 module cal_all_dropped;
 
-    localparam int FAIL_MARGIN = 7;      // counts, as in the logic
+    localparam int FAIL_MARGIN = 6;      // counts, as in the logic
 
     cal_harness harness ();
 
