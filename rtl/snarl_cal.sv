@@ -4,7 +4,7 @@
 
 module snarl_cal #(
     parameter int unsigned TARGET      = 488,   // 4 MHz * 4 / 32.768 kHz = 488.3
-    parameter int unsigned FAIL_MARGIN = 7,     // 1.5 % of TARGET
+    parameter int unsigned FAIL_MARGIN = 6,     // 1.23 % of TARGET, which a count's quantization takes to 1.5 %
     parameter int unsigned LOW_STEP    = 11,    // one step at code 1, in counts
     parameter int unsigned TC_SCALE    = 920    // 1 / (70 * 15.52e-6), period TC of one TC step at code 28 (dac bench, tt)
 ) (
@@ -19,7 +19,8 @@ module snarl_cal #(
     output logic       fail,
     output logic [3:0] tc,
     output logic       tc_done,
-    output logic       tc_fail
+    output logic       tc_fail,
+    output logic       hold
 );
 
     localparam int unsigned SPAN_MIN   = 30;                              // C between readings
@@ -382,6 +383,22 @@ module snarl_cal #(
                     tc_state <= TC_IDLE;
             endcase
         end
+
+    // -------------------------------------------------------------------------
+    // Amplifier mode
+    // -------------------------------------------------------------------------
+    // Hold is high in reset, so that a part held in reset or left without
+    // clk_ref keeps the amplifier at its low current. The first window at
+    // code 32 counts in hold, the mode the part has kept since power-up, so
+    // it needs no settling period. Hold falls with the first code step and at
+    // a restart, so every later window counts in calibration mode after its
+    // settling period, and rises on the edge that sets done, because the
+    // clock gate closes behind done.
+    always_ff @(posedge clk or negedge rst_local_n)
+        if (!rst_local_n)             hold <= 1'b1;
+        else if (restart)             hold <= 1'b0;
+        else if (search_end)          hold <= 1'b1;
+        else if (window_end && !done) hold <= 1'b0;
 
     // -------------------------------------------------------------------------
     // Counts, readings and division
