@@ -69,15 +69,18 @@ check: test signoff
 	@cat signoff/pending
 
 # short benches at the crossings of the ranges, outside continuous integration
-CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step range dac jitter
-crossings: setup rtl
-	@status=0; for corner in ss_cold_rclow ff_hot_lowv; do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner \
-	      --out build/crossings/$$bench.$$corner \
-	      || { echo "crossing run missed or failed: $$bench at $$corner"; status=1; }; \
-	  done; \
-	done; exit $$status
+# Each bench and crossing is its own target, so `make -k -j4 crossings` runs
+# four at once and reports every miss.
+CROSSING_BENCHES := cal startup bias_start pdamp_loop comp step range dac jitter hold
+CROSSING_CORNERS := ss_cold_rclow ff_hot_lowv ss_hot_rclow fs_hot_rclow
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addsuffix .$(corner),$(addprefix crossing-,$(CROSSING_BENCHES))))
+
+.PHONY: $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing-%: setup rtl
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$*
 
 # the timer's benches on the schematic core at the three corners, for the
 # schematic column of the datasheet, outside continuous integration
