@@ -16,7 +16,11 @@ aadc  [clk_buf arm] [d_clk d_arm] adc
 .model adc adc_bridge(in_low=0.5 in_high=1.0)
 aff   d_arm d_clk null null d_step null flop
 .model flop d_dff
-adac  [d_step] [step] dac
+* The amplifier leaves hold with the step, as the logic drives it at the
+* search's first step from code 32.
+anot  d_step d_hold inv
+.model inv d_inverter
+adac  [d_step d_hold] [step hold_l] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * direction, high for the step down, altered to 0 for the step up
@@ -38,8 +42,8 @@ Xt2 vlogic 0 0 vlogic vlogic tc2 sky130_fd_sc_hd__buf_1
 Xt3 low    0 0 vlogic vlogic tc3 sky130_fd_sc_hd__buf_1
 
 * timer
-* amplifier in calibration mode, in which the code steps
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 0 clk snarl_osc
+Xhold hold_l 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
+Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_osc
 
 .control
   save v(clk) v(step)
