@@ -11,8 +11,10 @@ Vlogic vlogic 0 pwl(0 0 10u {vdd})
 .include pins_code32.spice
 
 * timer, clock loaded by a kit buffer
-* amplifier in calibration mode, as at power-up
-Xdut vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 0 clk snarl_osc
+* The logic holds the amplifier in hold during reset, so hold follows the
+* supply ramp through a kit buffer and the bias starts in hold.
+Xhold vlogic 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
+Xdut  vdd 0 code0 code1 code2 code3 code4 code5 tc0 tc1 tc2 tc3 hold clk snarl_osc
 Xload clk 0 0 vlogic vlogic clk_out sky130_fd_sc_hd__buf_1
 
 * R and C replicas for the period window

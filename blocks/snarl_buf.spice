@@ -17,14 +17,14 @@ XCf     vbnf  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10     $ about the starvin
 
 * starved inverter, about 30 nA
 * A W=1 L=0.5 PMOS on vbp2 passes about 30 nA (25 to 35 nA over the corners).
-XP1s0   t1    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1s0   t1    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP1     a1    in    t1    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN1     a1    in    b1    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1s    b1    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1s    b1    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=2.1 L=1 nf=1
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * starved Schmitt trigger, pulling with a third of its holding current
 * The holding side carries the boost, and a3 moves the boost to the other
@@ -33,18 +33,18 @@ XN1s    b1    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1
 * The NMOS copies on vbnf stay at L=1, where their current keeps its ratio to
 * M3 at every corner. Copies of L=0.5 at half the area drift by a fifth, and
 * that slowed the reset at ss_cold.
-XP2w0   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2w1   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2b0   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2b1   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2b2   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2b3   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2w0   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
+XP2w1   t2    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
+XP2b0   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
+XP2b1   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
+XP2b2   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
+XP2b3   t2b   vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP2e    t2    a3    t2b   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP2     a2    a1    t2    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
@@ -53,10 +53,10 @@ XN2     a2    a1    b2    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN2e    b2    a3    b2b   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN2b    b2b   vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XN2w    b2    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2b    b2b   vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=8.4 L=1 nf=1
++ ad=2.436 as=2.436 pd=17.38 ps=17.38
+XN2w    b2    vbnf  vss   vss sky130_fd_pr__nfet_01v8 W=4.2 L=1 nf=1
++ ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * long inverter
 * Minimum W at L=1 limits the crowbar current while a2 slews. Shorter
@@ -83,8 +83,8 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 * no inverter draws crowbar current from the slow ramp.
 XN7     s     rst   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     $ least size: empties 4.5 fF within the reset
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1     $ narrow: same current at every corner
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.86 nf=1     $ narrow: same current at every corner
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP7f    s     c8    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ snap: lifts s once c8 falls
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5   $ 4.5 fF of area, sets the clk width
@@ -92,8 +92,8 @@ XC7     s     vss   sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5   $ 4.5 fF of area, s
 * clock detector
 * The pull-up of c8 is a copy of the vbp2 diode, so N8 trips it as soon as s
 * reaches Vtn. N8e opens the pull-down during reset, so P8r does not fight N8.
-XP8s    t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1       $ the vbp2 diode's size, so it mirrors its current
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP8s    t8    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1       $ the vbp2 diode's size, so it mirrors its current
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP8     c8    s     t8    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN8     c8    s     b8    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1

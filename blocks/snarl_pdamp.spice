@@ -15,14 +15,14 @@
 * the window 0.31 % off at ss_cold and W=3.5 0.236 % at the ss_cold_rclow
 * crossing. W=4.5 leaves 0.134 % there. W=5.5 left 0.156 %, and its idle
 * drain and gate-drain charge took the margin in hold to 43.3 degrees.
-XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1     $ I/3 in hold
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.5 L=3 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=4 L=3 nf=1       $ with Ma, W=4.5 in calibration
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=4 L=3 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=4.5 nf=1     $ I/3 in hold
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=4.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=3.9 L=3 nf=1       $ with Ma, W=2.8 in calibration
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=3.9 L=3 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * hold switches
 * In the source rather than the drain, so that neither the output nor the
@@ -39,18 +39,18 @@ XMsb sbs     run     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1   $ as
 * triode with its whole channel on vbn, so it is short: W=7, L=0.8 carries
 * 8*I when saturated, as W=12, L=3 did with a sixth of the gate area. Shorter
 * devices lose current to the kit's higher threshold at small L.
-XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=7 L=0.8 nf=1
-+ ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=7 L=0.8 nf=1
-+ ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMla sa      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=4.9 L=0.8 nf=1
++ ad=1.421 as=1.421 pd=10.38 ps=10.38
+XMlb sb      inp     vss  vss  sky130_fd_pr__nfet_01v8  W=4.9 L=0.8 nf=1
++ ad=1.421 as=1.421 pd=10.38 ps=10.38
 
 * mirror load
 * The load is not a scaled copy of the PMOS unit, whose gate capacitance would
 * put a pole near crossover.
-XMc  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=8 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMc  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=11.4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=11.4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold inverter
 * Its output run also drives the hold switch of the compensation in snarl_bias.

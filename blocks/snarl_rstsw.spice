@@ -6,7 +6,7 @@
 
 * L of 0.5 um keeps the off leakage near 1 pA at ff_hot; on-resistance is
 * 2.2 kohm at ss_cold, so the 10.3 pF array settles in well under 0.2 us.
-XMrst vint rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrst vint rst vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.5 nf=1
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 .ends snarl_rstsw

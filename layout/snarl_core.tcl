@@ -6,26 +6,27 @@
 # Device sizes, W and L in um
 # -----------------------------------------------------------------------------
 set size {
-  pmos_unit      {1     20}
-  nmos_unit      {2.6   6.5}
-  amp_input      {0.5   3}
-  amp_switched   {4     3}
-  amp_limit      {7     0.8}
-  amp_load       {0.42  8}
+  pmos_unit      {0.7   20}
+  nmos_unit      {1.82  6.5}
+  amp_input      {0.42  4.5}
+  amp_switched   {3.9   3}
+  amp_limit      {4.9   0.8}
+  amp_load       {0.42  11.4}
   hold_switch    {0.42  0.5}
   hold_inverter  {0.42  0.5}
   startup_up     {0.42  4}
-  startup_dn     {1     1}
+  startup_dn     {0.7   1}
   startup_sw     {1     4}
-  cs_input       {3     1}
-  cs_load        {1     2}
-  copy_n         {1.3   12}
-  reset_sw       {1     0.5}
+  cs_input       {2.1   1}
+  cs_load        {0.7   2}
+  copy_n         {0.91  12}
+  reset_sw       {0.7   0.5}
+  reset_pull     {0.42  0.5}
   comp_switch    {1     0.5}
-  comp_res       {0.35  175}
-  comp_cap       {40    40}
+  comp_res       {0.35  300}
+  hold_res       {0.35  500}
+  comp_cap       {35.1 35.1}
   start_cap      {10    10}
-  trim_cap       {1.6   1.6}
 }
 
 # -----------------------------------------------------------------------------
@@ -73,6 +74,7 @@ set devices {
   Msd2   startup_dn     nfet  {start    vbn      vss}
   Msu    startup_sw     nfet  {comp     start    vss}
   Mcsn   cs_input       nfet  {out      voutp    vss}
+  Mpd    reset_pull     nfet  {voutp    rst      vss}
   Mcsp0  cs_load        pfet  {out      vbp2     vdd}
   Mcsp1  cs_load        pfet  {out      vbp2     vdd}
   Mcsp2  cs_load        pfet  {out      vbp2     vdd}
@@ -100,15 +102,14 @@ set devices {
   Rc2    comp_res       res   {comp2    comp1}
   Rc3    comp_res       res   {comp5    comp2}
   Rc4    comp_res       res   {comp3    comp5}
-  Rh1    comp_res       res   {comp3    comp4}
-  Rh2    comp_res       res   {comp6    comp4}
-  Rh3    comp_res       res   {comp     comp6}
+  Rh1    hold_res       res   {comp3    comp4}
+  Rh2    hold_res       res   {comp6    comp4}
+  Rh3    hold_res       res   {comp     comp6}
   Msh    comp_switch    nfet  {comp3    run      comp}
   Cc1    comp_cap       cap   {comp     vdd}
   Cc2    comp_cap       cap   {comp     vdd}
   Cc3    comp_cap       cap   {comp     vdd}
   Cs     start_cap      cap   {start    vdd}
-  C0     trim_cap       cap   {voutp    vss}
 }
 
 # -----------------------------------------------------------------------------
@@ -131,7 +132,7 @@ set bands {
   {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 Mcsp15 Mcsp16 Mcsp17 | Mhp}
    left  {DP3 M2b M1b M5b DP4 | Mcsp7 Mcsp8 Mcsp9 Mcsp10 Mcsp11 Mcsp12 Mcsp13 Mcsp14 Mcsp18 Mcsp19 | Mlk}}
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
-   right {Mla Mlb | Mhn Msa Msb | Mcsn | C0 | DN1 M6a M4a M3 M4b M6b DN2
+   right {Mla Mlb | Mhn Msa Msb | Mcsn Mpd | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
   {left  {Mbn | Mrst | Msd1 Msd2 Msu | Msh | Rh1 Rh2 Rh3}
    left  {Rc1 Rc2 Rc3 Rc4 | Cs}}
@@ -148,7 +149,7 @@ set probes {vx}
 # A wider MOS is drawn as equal parallel fingers and a longer resistor as
 # equal series pieces; LVS merges both back into the schematic's device.
 set finger_max      4.0
-set res_piece_max   90.0
+set res_piece_max   110.0
 
 # -----------------------------------------------------------------------------
 # Spacing, um
