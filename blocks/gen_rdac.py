@@ -9,7 +9,7 @@ from pathlib import Path
 # Design values
 # -----------------------------------------------------------------------------
 X0        = 0.10      # generic share of every unit at 27 C
-R0        = 2.8e6     # resistance at code 28, tt, 27 C
+R0        = 2.8e6     # resistance at code 28, tt, 27 C; 1.96 Mohm over 0.7, with C at 0.7
 TRIM_PART = 0.6       # trim section share of R0, the whole base
 
 GENERIC_W = 0.5       # res_generic_po width (um); a third of the W=1 substrate capacitance, and a width

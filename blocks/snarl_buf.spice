@@ -15,8 +15,10 @@ XRf1    vbn   vbnf1 vss   sky130_fd_pr__res_high_po_0p35 L=175
 XRf2    vbnf1 vbnf  vss   sky130_fd_pr__res_high_po_0p35 L=175
 XCf     vbnf  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10     $ about the starving gates' own load
 
-* starved inverter, about 30 nA
-* A W=1 L=0.5 PMOS on vbp2 passes about 30 nA (25 to 35 nA over the corners).
+* starved inverter
+* The PMOS on vbp2 is 0.7 of W=1, L=0.5, which passed 19 to 53 nA from
+* ss_cold to ff_hot. Every starving device is at 0.7 of its former width, so
+* the buffer's currents follow I.
 XP1s0   t1    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP1     a1    in    t1    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
@@ -83,7 +85,7 @@ XN5     rst   a4    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 * no inverter draws crowbar current from the slow ramp.
 XN7     s     rst   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     $ least size: empties 4.5 fF within the reset
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.86 nf=1     $ narrow: same current at every corner
+XP7s    s     vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.86 nf=1  $ least W at 2/0.7 of L=2: same current at every corner
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP7f    s     c8    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ snap: lifts s once c8 falls
 + ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -14,7 +14,7 @@
 
 Xbias vdd vss vbp vbn vx vr run snarl_bias
 Xamp  vdd vss vbn vx vbp_amp hold run snarl_pdamp
-Xcomp vdd vss vbp vbn vint out vbp2 voutp rst snarl_comp
+Xcomp vdd vss vbp vbn vint out vbp2 voutp snarl_comp
 Xrst  vint vss rst snarl_rstsw
 
 .ends snarl_core

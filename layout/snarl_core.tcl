@@ -9,7 +9,7 @@ set size {
   pmos_unit      {0.7   20}
   nmos_unit      {1.82  6.5}
   amp_input      {0.42  4.5}
-  amp_switched   {3.9   3}
+  amp_switched   {3.5   3}
   amp_limit      {4.9   0.8}
   amp_load       {0.42  11.4}
   hold_switch    {0.42  0.5}
@@ -21,11 +21,10 @@ set size {
   cs_load        {0.7   2}
   copy_n         {0.91  12}
   reset_sw       {0.7   0.5}
-  reset_pull     {0.42  0.5}
   comp_switch    {1     0.5}
-  comp_res       {0.35  300}
-  hold_res       {0.35  500}
-  comp_cap       {35.1 35.1}
+  comp_res       {0.35  297}
+  hold_res       {0.35  650}
+  comp_cap       {31.7 31.7}
   start_cap      {10    10}
 }
 
@@ -74,7 +73,6 @@ set devices {
   Msd2   startup_dn     nfet  {start    vbn      vss}
   Msu    startup_sw     nfet  {comp     start    vss}
   Mcsn   cs_input       nfet  {out      voutp    vss}
-  Mpd    reset_pull     nfet  {voutp    rst      vss}
   Mcsp0  cs_load        pfet  {out      vbp2     vdd}
   Mcsp1  cs_load        pfet  {out      vbp2     vdd}
   Mcsp2  cs_load        pfet  {out      vbp2     vdd}
@@ -132,7 +130,7 @@ set bands {
   {left  {DP5 M5c M2c M1c DP6 | Mbp Mcsp0 Mcsp1 Mcsp2 Mcsp3 Mcsp4 Mcsp5 Mcsp6 Mcsp15 Mcsp16 Mcsp17 | Mhp}
    left  {DP3 M2b M1b M5b DP4 | Mcsp7 Mcsp8 Mcsp9 Mcsp10 Mcsp11 Mcsp12 Mcsp13 Mcsp14 Mcsp18 Mcsp19 | Mlk}}
   {right {DP1 M1a M5a M2a DP2 | Md Mc}
-   right {Mla Mlb | Mhn Msa Msb | Mcsn Mpd | DN1 M6a M4a M3 M4b M6b DN2
+   right {Mla Mlb | Mhn Msa Msb | Mcsn | DN1 M6a M4a M3 M4b M6b DN2
           | DA1 Mbs Mb Ma Mas DA2}}
   {left  {Mbn | Mrst | Msd1 Msd2 Msu | Msh | Rh1 Rh2 Rh3}
    left  {Rc1 Rc2 Rc3 Rc4 | Cs}}
