@@ -17,8 +17,9 @@ XCf     vbnf  vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10     $ about the starvin
 
 * starved inverter
 * The PMOS on vbp2 is 0.7 of W=1, L=0.5, which passed 19 to 53 nA from
-* ss_cold to ff_hot. Every starving device is at 0.7 of its former width, so
-* the buffer's currents follow I.
+* ss_cold to ff_hot. Every starving device is at 0.7 of its former width,
+* or at 1/0.7 of its length where the width is least, so the buffer's
+* currents follow I.
 XP1s0   t1    vbp2  vdd   vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.5 nf=1
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
 XP1     a1    in    t1    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1

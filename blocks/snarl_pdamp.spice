@@ -11,14 +11,16 @@
 * of a code step. Each input is split, and in hold only the always-on part
 * conducts. That part is W=0.5, L=3 at 0.7 of its width, drawn as W=0.42 at
 * the length that keeps I/3: L=3.6 carried 0.40*I, since the kit's NMOS
-* threshold falls with L. The switched part at 0.7 of W=4 left the window
-* 0.233 % off after the step from 32 to 16 at ss_cold_rclow on the extracted
-* core, W=3.5 0.166 % and W=4.2 0.189 % with 42.7 degrees in hold there.
+* threshold falls with L. With a reset pull-down on voutp tried during the
+* scaling, the switched part at 0.7 of W=4 left the window 0.233 % off after
+* the step from 32 to 16 at ss_cold_rclow on the extracted core, W=3.5
+* 0.166 % and W=4.2 0.189 % with 42.7 degrees in hold there. Without the
+* pull-down and with the compensation of snarl_bias, W=3.5 leaves 0.130 %.
 XMa  out     inp     sa   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=4.5 nf=1     $ I/3 in hold
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMb  mirror  inn     sb   vss  sky130_fd_pr__nfet_01v8  W=0.42 L=4.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=3.5 L=3 nf=1       $ with Ma, 2.2*I in calibration
+XMas out     inp     sas  vss  sky130_fd_pr__nfet_01v8  W=3.5 L=3 nf=1       $ conducts in calibration only
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMbs mirror  inn     sbs  vss  sky130_fd_pr__nfet_01v8  W=3.5 L=3 nf=1
 + ad=1.015 as=1.015 pd=7.58 ps=7.58

@@ -24,7 +24,7 @@ set size {
   comp_switch    {1     0.5}
   comp_res       {0.35  297}
   hold_res       {0.35  650}
-  comp_cap       {31.7 31.7}
+  comp_cap       {31.7  31.7}
   start_cap      {10    10}
 }
 
