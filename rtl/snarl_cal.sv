@@ -6,7 +6,7 @@ module snarl_cal #(
     parameter int unsigned TARGET      = 488,   // 4 MHz * 4 / 32.768 kHz = 488.3
     parameter int unsigned FAIL_MARGIN = 6,     // 1.23 % of TARGET, which a count's quantization takes to 1.5 %
     parameter int unsigned LOW_STEP    = 11,    // one step at code 1, in counts
-    parameter int unsigned TC_SCALE    = 920    // 1 / (70 * 15.52e-6), period TC of one TC step at code 28 (dac bench, tt)
+    parameter int unsigned TC_SCALE    = 922    // 1 / (70 * 15.497e-6), period TC of one TC step at code 28 (dac bench, tt)
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
