@@ -656,7 +656,7 @@ module logic_tb;
         // rst_n loads tc_in again, even when a search has changed the code
         begin
             name = "tc_reset_loads_tc_in";
-            tc_pass(name, 1.0, 60.0e-6, 0.0, 50.0, 1'b0);
+            tc_pass(name, 1.0, -60.0e-6, 0.0, 50.0, 1'b0);
             check(tc !== 4'(TC_PINS), name, $sformatf("search left tc %0d", tc));
             rst_n = 1'b0;
             tc_in = 4'd9;

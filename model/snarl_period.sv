@@ -12,40 +12,40 @@ module snarl_period #(
 
     // resistor DAC at the fit temperature
     parameter real T_FIT_C       = 27,
-    parameter real R_BASE        = 1177750,       // ohm, base, the TC trim section
-    parameter real TC_BASE       = 0.0006585535,  // 1/C, at TC code TC_FIT
+    parameter real R_BASE        = 1681721,       // ohm, base, the TC trim section
+    parameter real TC_BASE       = 0.0006574002,  // 1/C, at TC code TC_FIT
     parameter int  TC_FIT        = 5,             // TC code of the fit
-    parameter real TC_BASE_STEP  = 2.527551e-05,  // 1/C, base TC change per TC code step
-    parameter real R_SEG0        = 27971.69,      // ohm, segment of bit k
-    parameter real R_SEG1        = 55971.69,
-    parameter real R_SEG2        = 111971.7,
-    parameter real R_SEG3        = 223971.7,
-    parameter real R_SEG4        = 447961.7,
-    parameter real R_SEG5        = 895961.7,
-    parameter real TC_SEG        = 0.0005615053,  // 1/C
-    parameter real R_SW0         = 381.69,        // ohm, closed switch of bit k
-    parameter real R_SW1         = 381.691,
-    parameter real R_SW2         = 381.692,
-    parameter real R_SW3         = 381.693,
-    parameter real R_SW4         = 381.694,
-    parameter real R_SW5         = 381.696,
+    parameter real TC_BASE_STEP  = 2.521264e-05,  // 1/C, base TC change per TC code step
+    parameter real R_SEG0        = 39973.19,      // ohm, segment of bit k
+    parameter real R_SEG1        = 79973.2,
+    parameter real R_SEG2        = 159973.2,
+    parameter real R_SEG3        = 319963.2,
+    parameter real R_SEG4        = 639963.2,
+    parameter real R_SEG5        = 1279953,
+    parameter real TC_SEG        = 0.000562718,   // 1/C
+    parameter real R_SW0         = 383.195,       // ohm, closed switch of bit k
+    parameter real R_SW1         = 383.196,
+    parameter real R_SW2         = 383.197,
+    parameter real R_SW3         = 383.199,
+    parameter real R_SW4         = 383.2,
+    parameter real R_SW5         = 383.201,
     parameter real TC_SW         = 0.004536241,   // 1/C
 
     // ramp
-    parameter real C_INT         = 1.02646e-11,   // F
-    parameter real A_RC          = 0.999977,      // slope of tau_rc in R, over C
-    parameter real TAU_RC_FIXED  = -1.22752e-08,  // s
+    parameter real C_INT         = 6.99272e-12,   // F
+    parameter real A_RC          = 1.023463,      // slope of tau_rc in R, over C
+    parameter real TAU_RC_FIXED  = -2.154311e-07, // s
 
     // comparator
-    parameter real C0            = 3.371273e-14,  // F, CG output node
-    parameter real K_CMP         = 1.413281,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
-    parameter real TAU_CMP_FIXED = 4.024269e-07,  // s
+    parameter real C0            = 2.209523e-14,  // F, CG output node
+    parameter real K_CMP         = 1.431086,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
+    parameter real TAU_CMP_FIXED = 3.777825e-07,  // s
 
     // buffer and reset pulse
-    parameter real K_BUF         = 2.413441e-11,  // s*K/ohm, slope of tau_buf in R, times T
-    parameter real TAU_BUF_FIXED = 3.394556e-08,  // s
-    parameter real K_RST         = 1.429533e-10,  // s*K/ohm, slope of tau_rst in R, times T
-    parameter real TAU_RST_FIXED = 7.336796e-08   // s
+    parameter real K_BUF         = 2.547398e-11,  // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 3.030096e-08,  // s
+    parameter real K_RST         = 1.271125e-10,  // s*K/ohm, slope of tau_rst in R, times T
+    parameter real TAU_RST_FIXED = 4.722734e-08   // s
 ) (
     input  logic [5:0] code,
     input  logic [3:0] tc,
