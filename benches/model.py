@@ -32,8 +32,15 @@ MODEL_SOURCE = ROOT / "model" / "snarl_period.sv"
 DEFAULTS_LIMIT = 1e-3
 
 # The comparator deck's own start at 180 us left the period at code 56 still
-# 0.2 % short at tt, so the split waits longer.
-SPLIT_SETTLE = 0.4e-3
+# 0.2 % short at tt, so the split waits longer. At code 63 at ss_cold the
+# scaled timer's Vr falls to 9 mV after the first period and takes about
+# 0.8 ms to climb back as the compensation recharges, which put the model
+# 16.8 % off at code 56 with a wait of 0.4 ms.
+SPLIT_SETTLE = 1.0e-3
+
+# The transistor periods wait as long: at code 56 at ss_cold the scaled
+# timer read 54.17 us from 0.6 ms and 54.80 us from 1.0 and 1.4 ms.
+COMPARE_SETTLE = 1.0e-3
 
 temp = float(os.environ["SIGNOFF_TEMP"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -287,7 +294,7 @@ def fit():
 def main():
     params, r_dac, parts = fit()
     model, r_model = model_periods(params)
-    transistors = {c: period(c, temp, vdd) for c in COMPARED_CODES}
+    transistors = {c: period(c, temp, vdd, settle=COMPARE_SETTLE) for c in COMPARED_CODES}
 
     print(f"error_pct = {error_pct(model, transistors):.4f}")
     for c in COMPARED_CODES:

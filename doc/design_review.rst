@@ -460,3 +460,140 @@ on copies of the design, on the extracted core.
        and a pending reason for the mismatch samples that names its run on
        the current design.
      - signoff/attempts, signoff/pending, make mismatch
+
+5. Review of the landed design after matching and power, and of the next stage
+================================================================================
+
+The landed design was reviewed again with a sign-off run and runs at further
+crossings (findings 5.1 to 5.5), and the plan of the next stage by reading
+and hand calculation (findings 6.1 to 6.10). Findings 6.1 to 6.3 belong to
+the retention mode and to the drawn timer and IP, which are not built yet;
+they are listed here with their state. The figures come from the signoff run
+of signoff/snarl.toml at tt, ss_cold and ff_hot, from make crossings, and
+where a row says so from signoff sim runs or runs on scratch copies, on the
+extracted core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - The period moved by +0.33 % on entering hold at ss and fs with
+       2.0 V, 70 C and low passives, and the code is found in one mode and
+       kept in the other.
+     - high
+     - The logic drives hold from a flop and counts in calibration mode,
+       because counting in hold left the window 0.54 to 0.73 % off. The
+       cause was isolated to M6's channel charge on vbn, which the loop
+       answers differently in each mode (Snarl design notes, Section 11).
+       Not met: count_mode is -0.064, -0.490 and +0.112 % at tt, ss_cold
+       and ff_hot and +0.289 % at fs_hot_rclow, and the hold bench misses
+       at three crossings; both stand in signoff/pending with five
+       recorded attempts.
+     - row count_mode (with the crossing fs_hot_rclow), hold bench in make
+       crossings
+   * - 5.2
+     - The amplifier's hold current was stated as a quarter of its
+       calibration current.
+     - low
+     - Each branch carries about 2.6·I in calibration mode (2.32 to
+       2.83·I over the corners) and about I/3 in hold (0.245 to 0.418·I),
+       from the branch deck of make power with hold high and, on a scratch
+       copy, held low.
+     - README, datasheet Section 3
+   * - 5.3
+     - The buffer's comment gave 25 to 35 nA for its PMOS on vbp2.
+     - low
+     - The comment gives the 19 to 53 nA that the W=1 device carried from
+       ss_cold to ff_hot, and the device is now 0.7 of it.
+     - reading of blocks/snarl_buf.spice
+   * - 5.4
+     - The plan's CS stage differed from the built one.
+     - low
+     - The plan now gives the built stage, and the pending row
+       architecture-cs-stage is removed.
+     - reading
+   * - 5.5
+     - At 1.2 V the box TC is 183 to 210 ppm/C.
+     - medium
+     - Not built: the retention rows of Snarl architecture, Section 9.5,
+       belong to the retention mode, listed in signoff/pending as
+       retention-1v2. The power at 1.2 V of the scaled timer is recorded in
+       the datasheet, Section 4.
+     - pending
+   * - 6.1
+     - Without a reference the logic stays in reset in calibration mode.
+     - high
+     - In part: hold is high in reset, so a part without a reference
+       sits in hold (logic reset test, part without clk_ref). The stored
+       code input and the retention_startup row are not built (pending
+       retention-1v2).
+     - row logic_reset, pending
+   * - 6.2
+     - The drawn DAC's extraction would lose the generic poly's
+       capacitance.
+     - high
+     - Not built: the DAC is not drawn; its estimate stays beside each
+       generic piece in the generated netlist, 2.92 pF at R0 of 2.8 Mohm.
+     - step_settling, pdamp_loop on that netlist
+   * - 6.3
+     - An IP cell with the logic inside cannot carry the timer's benches.
+     - high
+     - Not built: the drawn timer and the assembled IP are later work.
+     - none yet
+   * - 6.4
+     - Counting in hold was never simulated, and the logic bench started
+       only from 0.75 to 1.25 times the target.
+     - medium
+     - The step bench was run with hold as the logic would drive it for
+       counting in hold (0.54 to 0.73 %, not kept), and now runs with hold
+       falling at the code step as at the search's first step. The logic
+       bench sweeps 0.70 to 1.55 times the target with a slow mismatch
+       sample at ss_cold (1.505 times), done within 33.9 periods; points
+       beyond the code range must end with fail, and FAIL_MARGIN of 6
+       counts flags every part more than 1.5 % off.
+     - rows step_settling, logic_bench, logic_converge, done_periods
+   * - 6.5
+     - CI was no longer budgeted.
+     - low
+     - Each stage of .ci/run is timed in the datasheet, Section 13,
+       against the 40 minutes of the plan.
+     - datasheet
+   * - 6.6
+     - A switch in series with the CS load stops the oscillator.
+     - high
+     - Not built. The plan's reset pull-down on the CG output was built
+       and then removed, because the ramp lost the head start that the CG
+       output's charge gave it and the period TC at tt went from -31 to
+       -287 ppm/C (Snarl design notes, Section 12).
+     - rows box_tc, clock_pulse
+   * - 6.7
+     - Raising R0 and lowering C alone lengthens every code.
+     - high
+     - The timer is scaled in impedance by 0.7 and C re-centred; range_low
+       and range_high are met at the corners and crossings.
+     - rows range_low, range_high
+   * - 6.8
+     - With every gm lower and the node capacitances kept, the window and
+       the margin suffer.
+     - high
+     - Every I-carrying device at 0.7 of its width and the same length,
+       the compensation retuned on the extracted core.
+     - rows step_settling, pdamp_loop, pdamp_loop_hold
+   * - 6.9
+     - Re-balancing the CTAT share through x0 needs far more generic poly.
+     - medium
+     - x0 stays at 0.1; the generated estimate, 2.92 pF, is in every
+       bench.
+     - step_settling, pdamp_loop
+   * - 6.10
+     - The power estimate left out the extracted core's extra current.
+     - medium
+     - Scaled by 0.7, the timer draws 89 to 90 nW at tt after
+       calibration on the extracted core, within power_stretch.
+     - row power_stretch

@@ -34,18 +34,18 @@ module snarl_period #(
     // ramp
     parameter real C_INT         = 6.99272e-12,   // F
     parameter real A_RC          = 1.023463,      // slope of tau_rc in R, over C
-    parameter real TAU_RC_FIXED  = -2.154311e-07, // s
+    parameter real TAU_RC_FIXED  = -2.132848e-07, // s
 
     // comparator
     parameter real C0            = 2.209523e-14,  // F, CG output node
     parameter real K_CMP         = 1.431086,      // slope of kappa*tau1 in R, over sqrt(C0*C/VT)
-    parameter real TAU_CMP_FIXED = 3.777825e-07,  // s
+    parameter real TAU_CMP_FIXED = 3.739185e-07,  // s
 
     // buffer and reset pulse
-    parameter real K_BUF         = 2.547398e-11,  // s*K/ohm, slope of tau_buf in R, times T
-    parameter real TAU_BUF_FIXED = 3.030096e-08,  // s
+    parameter real K_BUF         = 2.553571e-11,  // s*K/ohm, slope of tau_buf in R, times T
+    parameter real TAU_BUF_FIXED = 2.951447e-08,  // s
     parameter real K_RST         = 1.271125e-10,  // s*K/ohm, slope of tau_rst in R, times T
-    parameter real TAU_RST_FIXED = 4.722734e-08   // s
+    parameter real TAU_RST_FIXED = 4.640866e-08   // s
 ) (
     input  logic [5:0] code,
     input  logic [3:0] tc,

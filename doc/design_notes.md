@@ -143,7 +143,7 @@ The reset time is longer than before, because the larger M6 slows the CG output 
 
 ## 9. Amplifier hold mode and power
 
-After done the amplifier only has to hold the bias, so in hold each input keeps only its always-on part, W = 0.5 of its W = 4.5, and each branch carries about I/3. The hold input comes from done of snarl_cal through a kit buffer in the benches. The failures met on the way are listed in the following table.
+After done the amplifier only has to hold the bias, so in hold each input keeps only its always-on part, W = 0.5 of its W = 4.5 at the time, and each branch carries about I/3. The hold input came from done of snarl_cal through a kit buffer in the benches; it now comes from a flop of the logic (Section 11), and the sizes changed with the impedance scaling (Section 12). The failures met on the way are listed in the following table.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -183,5 +183,51 @@ The whole base of the DAC, 0.6 R0, is now the TC trim section at the ground end 
 | Failure | Cause | Fix |
 |---|---|---|
 | Two of the six mismatch samples at tt need more than the five TC steps below the design code: their period TC between 0 and 50 C is +102.6 and +108.3 ppm/C, about 6.4 and 6.9 steps at their codes. A correction beyond the span that left the code as it was would keep them at their box TC before the search, 96.5 and 105.8 ppm/C, against the 100 ppm/C of trim_box_tc_samples (trim bench at tt with six samples). | The balance at the design point needs only a third of the base in generic poly, so code 5 leaves 5 steps below it and 10 above. The samples' period TCs spread from -132 to +108 ppm/C about a design point of -20 ppm/C. | A correction beyond the span is held at code 0 or 15 and flagged by tc_fail, and the frequency search runs again. The two samples end at code 0 with 34.7 and 42.3 ppm/C, and all six lie within 31.3 to 42.3 ppm/C (`signoff sim signoff/snarl.toml trim --corner tt`). At ss_cold and ff_hot, each with its own six samples, two and one samples end at the span's end, at 66.0 to 73.2 ppm/C (same bench at each corner). A centred span would need more generic poly at the design point and so a CTAT share near 0.39 for a design code of 7.5, which C0 of the drawn core sets. |
-| The period moves by +0.63 % at ss_cold_rclow and -0.21 % at ff_hot_lowv when the amplifier enters hold, against the ±0.1 % of hold_shift (`signoff sim benches/crossings.toml hold`). The design before the whole base became the trim section gave +0.56 and -0.19 % there (the same bench on that design), so the miss was already there and the larger trim section's capacitance adds a little to it. | The kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode (Section 9). The hold bench was not among the benches of `make crossings`, so the miss was not seen when the hold mode was built. | None yet. The row is met at the three corners of the signoff run, and the crossings' calibrated error, which includes the shift, is 0.31 and 0.30 %. The miss stands in signoff/pending until each count sees the mode in which the timer runs (Snarl architecture, Section 9.2). |
+| The period moves by +0.63 % at ss_cold_rclow and -0.21 % at ff_hot_lowv when the amplifier enters hold, against the ±0.1 % of hold_shift (`signoff sim benches/crossings.toml hold`). The design before the whole base became the trim section gave +0.56 and -0.19 % there (the same bench on that design), so the miss was already there and the larger trim section's capacitance adds a little to it. | The kicks of the comparator and the buffer on vbn and vbp, which the loop smooths differently in each mode (Section 9). The hold bench was not among the benches of `make crossings`, so the miss was not seen when the hold mode was built. | None then. The row was met at the three corners of the signoff run, and the crossings' calibrated error, which includes the shift, was 0.31 and 0.30 %. The cause was found later and is recorded with the count mode in Section 11. |
 | The TC mode grew the routed logic from 541 to 1842 cells and its leakage at tt from 2.2 to 7.48 nW, and the flow's die had to grow from 100 to 200 um square (flow bench, `signoff sim signoff/snarl.toml flow`). | The first cut held the TC datapath in registers of its own beside the idle search registers, and the flow mapped the adders to full and half adders and used inv_1 and inv_2, which leak about three times as much as clkinv_1 of the same area. | The two searches share one count window, the idle search registers hold the readings, the kept bits and the division's step are derived from other registers, and the datapath registers have no reset because each is loaded before it is read. The flow leaves the adders to ABC and keeps inv_1 and inv_2 out. The routed logic has 129 flip-flops, 1866 cells, 12 359 um2 and 5.36 nW of leakage at tt on a die of 170 um square (flow bench, `signoff sim signoff/snarl.toml flow`). A lockstep Icarus run of the old and the new logic, outside the repository, found no output difference over 200 random trials of the final logic. |
+
+
+## 11. Counting in the mode the timer runs in
+
+The code is found in one amplifier mode and kept in the other, so a period change on entering hold lands whole in the calibrated frequency. The logic now drives hold from a flop: high in reset, so that a part held in reset or left without the reference keeps the amplifier at its low current, high through the first count window at code 32, which the part has held in hold since power-up, low from the first code step until done, and high from done on. A TC rerun's restart lowers it again. The failures met on the way are listed in the following table.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Counting in hold, with hold low only for the settling period after each trial code and high for the four counted periods, left the count window 0.538, 0.540 and 0.574 % off the settled period in hold at tt, ss_cold and ff_hot and 0.734 % at ss_cold_rclow, against the 0.2 % of step_settling (step bench with hold driven so, on a scratch copy, extracted core). | In hold the loop's crossover is several times lower, so what is left of the code step after the settling period, and the switch of mode at the window's start, decay within the window far less than in calibration mode. | The search counts in calibration mode, as the plan prescribes when counting in hold misses. A sixth period for each step was not tried (Snarl architecture, Section 9.2). |
+| Hold falling at reset release would change the mode just before the first window at code 32, which opened at the first oscillator edge after release. A first cut opened that window one period later, which put done past 40 periods for the slowest parts of tests/cases/cal_all_dropped.sv (worst 40.56 periods). | The first window followed the change of mode by less than a period. | Hold stays high through the first window, which then counts in the mode the part has kept since power-up and needs no settling period. It falls with the first code step, whose settling period then also covers the change of mode: the step bench with hold falling at the step gave 0.0587 to 0.0737 % at tt, ss_cold and ff_hot and 0.0882 % at ss_cold_rclow (scratch copy, extracted core), against 0.074 to 0.098 % with the mode held. |
+| The 0.70 point of the logic bench's sweep reached done at code 63 with -1.529 % and fail low (logic bench). | FAIL_MARGIN of 7 counts plus a count's quantization lets a part up to 1.7 % off through unflagged. | FAIL_MARGIN is 6 counts, so a part more than 1.5 % off is flagged, and sweep points beyond the code range must end with fail. |
+
+With the search in calibration mode, the period after done and the count window at the final code still differ by more than the ±0.1 % of the project's row count_mode at three of its four corners (records count_mode_1 to count_mode_5 in signoff/attempts). The cause was isolated on scratch copies with the hold bench at code 28, on the schematic core before the impedance scaling:
+
+- With the gates of M6 driven from an ideal copy of vbn, the period change on entering hold falls from +0.617 to +0.036 % at ss_cold_rclow. An ideal copy of vbp on M5 alone leaves +0.547 %, and ideal copies on M5 and the vbp2 copy as well as on M6 leave +0.041 %, so M6 carries the shift.
+- A probe in series with M6's gates shows about 7 fC drawn from vbn at each reset, as vint falls and the CG output follows it down and M6 enters deep triode, and returned nearly in proportion to vint over the ramp. The charge is the channel's, about I·L²/(mu·VT) for the matched unit, and vbn carries it as a dip of some 7 mV.
+- The loop answers that dip differently in each mode: vbp swings by 18.5 mV peak to peak in calibration mode and 8.3 mV in hold at ss_cold_rclow, and the vint at the trip, against which the period is measured, moves with it. The amplifier's own systematic offset, -1.8 mV in calibration mode and -17 mV in hold there, moves I by only 0.1 to 0.2 %.
+
+The devices tried against it, each recorded in signoff/attempts (count_mode_2 to count_mode_4), are listed in the following table.
+
+| Change | Result | Why it was not kept |
+|---|---|---|
+| The plan's reset pull-down on the CG output | +0.235 % at ss_cold_rclow and +0.044 % at fs_hot_rclow, but -0.14 to -0.19 % at tt and ss_cold; on the scaled, extracted core the period slope at tt went from -31 to -287 ppm/C | The charge on the CG output at the end of the reset gave the ramp a head start that shrinks as I grows; without it the period is strongly CTAT, about 18 TC steps beyond the span (Section 12) |
+| M6's gate behind 0.35 to 0.70 Mohm and 0.2 to 0.5 pF, or 1 pF more on vbn | +0.71 to +0.82 % at ss_cold_rclow | A filter passes the charge within its time constant, far shorter than a period with poly resistors |
+| A cascode on M6's drain, or a neutralising capacitor from the CS output to vbn | +0.60 to +0.74 % | The charge is the channel's, not the drain's |
+| M6's gate on a capacitor refreshed from vbn between trip and reset (scaled design) | did not settle | The buffer's a1 and a4 barely overlap, so the switches hardly close |
+| Longer or stronger hold inputs, more hold compensation resistance | every corner moves the same way, about 0.3 % apart | A lever common to all corners cannot bring a 0.3 % spread within ±0.1 % |
+
+The row count_mode stands in signoff/pending as out of reach, with the hold bench's misses at the crossings. The levers left are a matched unit of the same area at a shorter length, since the charge goes as L² at a given current, which moves every copy on vbn with it, and a refresh of M6's gate while M6 sits in its trip state, which needs a timing signal that the buffer does not have yet.
+
+
+## 12. Power: impedance scaling
+
+Nearly all of the timer's current scales with I, and I is set by C, Vr and the RC time that the TC balance fixes, so the design was scaled in impedance by k = 0.7 (Snarl architecture, Section 9.7): every device that carries a multiple of I at 0.7 of its width and the same length, minimum-width devices lengthened by 1/0.7 instead, C at 0.7, R0 at 1/0.7 (2.8 Mohm), and the compensation at 1/0.7 and 0.7, then retuned on the extracted core. The power after done at tt fell from 119.2 to 89.4 nW (`signoff sim signoff/snarl.toml cal --corner tt` on the scaled design before the logic's hold flop) and reads 90.1 nW in the signoff run of the merged design, within the 100 nW of power_stretch. The failures met on the way are listed in the following table.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Scaled straight, the extracted core gave 35.4 us at code 28 and 10.1 % for range_low at ss_cold (range bench). | The CG output's wiring did not scale, so kappa·tau1 grew by about 1/sqrt(k); with the reset pull-down the ramp also lost its head start. | C0 is removed, since the drawn CG output already carries about 34 fF, and the array's unit_side of 19.56 um re-centres the code range. |
+| Ma and Mb at W=0.42, L=3.6 carried 0.40·I in hold. | The kit's NMOS threshold falls with L, so the lengthened device passes more than its W/L says. | L=4.5 gives 0.336·I. |
+| The hold margin at ss_cold_rclow fell to 40.9 degrees (pdamp_loop). | The hold crossover fell by 13 % against the scaled zero. | Hold segments of L=650, 3.13 Mohm in all in hold. |
+| The count window after a code step was 0.233 % off at ss_cold_rclow (step bench); switched inputs of W=4.2 were worse for both the window and the hold margin. | The calibration-mode loop rang after the step with the scaled compensation. | Switched inputs of W=3.5, compensation of 1.19 Mohm and 6.1 pF in calibration. |
+| The period change on entering hold swung by about 0.1 % for 30 um of calibration resistor length, unevenly between nearby sizings. | The comparator's charge on vbn (Section 11). | The sizing above leaves -0.039, -0.094 and +0.029 % at tt, ss_cold and ff_hot; a larger compensation capacitor narrows the spread but widens the step window. |
+| The model row read 16.8 % at ss_cold in the first signoff run of the scaled design (model bench), against 1 %. | At code 63 at ss_cold the scaled timer's Vr falls to 9 mV after the first period and climbs back over about 0.8 ms while the compensation recharges, so the comparator split at code 63 read 33.8 us of kappa·tau1 from 0.4 ms, and the transistor period at code 56 read 54.17 us from 0.6 ms against 54.80 us from 1.0 and 1.4 ms (runs of the bench's own decks). The start-up rows, at code 32, are met within 439 us. | The model bench waits 1.0 ms before each split and each transistor period. |
+| With the plan's reset pull-down on the CG output the box TC at tt was 286.8 against 33.4 ppm/C without it (tc bench), and the range ratio fell to 1.479, under the 1.4845 that both range rows need. | Section 11. | The pull-down is not built. It would have saved about 3 nW. |
+
+The scaled timer keeps its current density in every I-carrying device, so its CTAT share (0.371, 0.385 and 0.361 at tt, ss_cold and ff_hot, comp bench) and its period stay near the unscaled ones, while the matched areas are 0.7 of theirs and the period spread of comparator_mismatch grows from 0.0287 to 0.0372 at tt (signoff runs), 1.30 times against the 1.20 that the areas predict. `make spread` and `make mismatch` were not run on the scaled design; the box_tc_samples row of the signoff run gives 54.9 to 182.8 ppm/C over its six samples at tt, from 48.1 to 136.2.
