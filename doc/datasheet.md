@@ -255,7 +255,7 @@ model/snarl_period.sv is a real-number SystemVerilog model of the timer. It is u
     R(code, tc, T) = R_BASE·(1 + (TC_BASE + (tc − TC_FIT)·TC_BASE_STEP)·dT) + sum over bits k of
                      R_SEGk·(1 + TC_SEG·dT) when bit k is high, R_SWk·(1 + TC_SW·dT) when it is low
 
-Here dT is the temperature less the fit temperature, tc is the TC code (TC_FIT = 5, the design value), tc_extra is a part's own period TC, zero for the design and set by the logic bench's TC cases, VT = kT/q, and T is in kelvin in the buffer and reset terms. The ramp and the reference both scale with the bias current, so the ramp time is R·C. The comparator delay is the time that the integrating common-gate stage takes to slew its output node C0 on a ramp of slope I/C, and I = Vr/R with Vr proportional to VT, which gives the R·sqrt(C0·C/VT) dependence. The buffer and the reset pulse run on mirrored PTAT currents. None of the four parts is exactly proportional to R. The reset pulse runs from 0.62 us at code 0 to 1.43 us at code 63 at tt, and a model that held it constant and scaled the rest from one code was 0.76 to 0.90 % off at codes 8 and 56 (Snarl design notes, Section 8). Each period takes the code present at the end of the reset pulse, and the clock pulse lasts the reset time at that code.
+Here dT is the temperature less the fit temperature, tc is the TC code (TC_FIT = 5, the design value), tc_extra is a part's own period TC, zero for the design and set by the logic bench's TC cases, VT = kT/q, and T is in kelvin in the buffer and reset terms. The ramp and the reference both scale with the bias current, so the ramp time is R·C. The comparator delay is the time that the integrating common-gate stage takes to slew its output node C0 on a ramp of slope I/C, and I = Vr/R with Vr proportional to VT, which gives the R·sqrt(C0·C/VT) dependence. The buffer and the reset pulse run on mirrored PTAT currents. None of the four parts is exactly proportional to R. The reset pulse runs from about 0.8 us at code 0 to 1.9 us at code 63 (model bench, ss_cold), and a model of the design before the scaling that held it constant and scaled the rest from one code was 0.76 to 0.90 % off at codes 8 and 56 (Snarl design notes, Section 8). Each period takes the code present at the end of the reset pulse, and the clock pulse lasts the reset time at that code.
 
 The parameters come from block benches run by the model bench at the same corner, on the extracted core (`signoff sim signoff/snarl.toml model`, a command bench, which continuous integration runs as part of the signoff run). The DAC is simulated alone at codes 0, 1, 2, 4, 8, 16, 32 and 63 at the corner temperature and 20 C above it, which gives the base, each segment, the closed-switch resistance and the TC of each. The base alone at TC codes 0 and 15 at both temperatures gives TC_BASE_STEP. The capacitor array is charged by a 10 nA ramp. The comparator deck is run in the timer at codes 0, 21, 42 and 63, each part averaged over four periods, and the four parts are fitted as lines in R over those codes. A second run at code 0 with 30 fF more on the common-gate output gives C0 from the square-root law. The model is then run in Icarus at codes 12, 40 and 56, none of which is a fit code, and compared with the transistor timer at the same codes. At tt the bench also fails when a default of the module differs from its fit by more than 0.1 %, because the logic bench runs the defaults.
 
@@ -263,27 +263,27 @@ The fitted parameters are listed in the following table (model bench of the sign
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R_BASE (Mohm) | 1.178 | 1.318 | 1.036 |
-| R_SEG0 (kohm) | 27.97 | 30.89 | 24.74 |
-| R_SW, each closed switch (ohm) | 382 | 368 | 395 |
-| TC_BASE, TC_SEG, TC_SW (ppm/C) | 659, 562, 4536 | 581, 466, 5292 | 671, 619, 3966 |
-| TC_BASE_STEP, base TC per TC step (ppm/C) | 25.3 | 29.3 | 22.1 |
-| C_INT (pF) | 10.26 | 11.54 | 9.06 |
-| A_RC, TAU_RC_FIXED (us) | 1.000, -0.012 | 0.962, 0.199 | 1.022, -0.026 |
-| C0 (fF) | 33.7 | 33.1 | 34.2 |
-| K_CMP, TAU_CMP_FIXED (us) | 1.413, 0.402 | 1.499, 0.436 | 1.334, 0.410 |
-| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.41e-11, 0.034 | 3.46e-11, 0.013 | -1.28e-12, 0.067 |
-| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.43e-10, 0.073 | 1.16e-10, 0.101 | 1.56e-10, 0.089 |
+| R_BASE (Mohm) | 1.682 | 1.883 | 1.479 |
+| R_SEG0 (kohm) | 39.97 | 44.13 | 35.36 |
+| R_SW, each closed switch (ohm) | 383 | 370 | 396 |
+| TC_BASE, TC_SEG, TC_SW (ppm/C) | 657, 563, 4539 | 580, 468, 5294 | 650, 614, 3968 |
+| TC_BASE_STEP, base TC per TC step (ppm/C) | 25.2 | 29.3 | 22.2 |
+| C_INT (pF) | 6.99 | 7.87 | 6.16 |
+| A_RC, TAU_RC_FIXED (us) | 1.024, -0.213 | 0.995, -0.248 | 1.046, -0.181 |
+| C0 (fF) | 22.1 | 21.2 | 23.1 |
+| K_CMP, TAU_CMP_FIXED (us) | 1.431, 0.374 | 1.512, 0.388 | 1.356, 0.355 |
+| K_BUF (s·K/ohm), TAU_BUF_FIXED (us) | 2.55e-11, 0.030 | 3.27e-11, -0.003 | 6.4e-12, 0.071 |
+| K_RST (s·K/ohm), TAU_RST_FIXED (us) | 1.27e-10, 0.046 | 1.04e-10, 0.047 | 1.38e-10, 0.083 |
 
 The model and the transistors are compared in the following table. The limit of the specification is 1 % at three codes at each corner.
 
 | Corner | Model at codes 12, 40, 56 (us) | Transistors at codes 12, 40, 56 (us) | Worst error (%) |
 |---|---|---|---|
-| tt | 24.727, 37.263, 44.420 | 24.742, 37.286, 44.393 | 0.063 |
-| ss_cold | 31.124, 46.672, 55.550 | 31.120, 46.829, 55.778 | 0.408 |
-| ff_hot | 19.280, 29.016, 34.573 | 19.295, 29.047, 34.562 | 0.109 |
+| tt | 24.387, 36.891, 44.032 | 24.409, 36.911, 44.007 | 0.090 |
+| ss_cold | 30.484, 46.003, 54.865 | 30.489, 46.018, 54.855 | 0.033 |
+| ff_hot | 19.089, 28.844, 34.414 | 19.111, 28.855, 34.368 | 0.135 |
 
-The transistor periods are measured from 0.6 ms, 0.4 ms after the amplifier enters hold; from 0.35 ms the bias at code 56 at ss_cold was still settling and the row read 1.16 % (Snarl design notes, Section 8). The buffer delay at ff_hot is nearly flat in R, so its fitted slope is small there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
+The transistor periods and the splits are measured from 1.0 ms, 0.8 ms after the amplifier enters hold: at code 63 and 56 at ss_cold the scaled timer's bias takes about 0.8 ms to recover from the first period, and with the earlier waits the row read 16.8 % there (Snarl design notes, Section 12). The row also runs at fs_hot_rclow, where it reads 0.114 %. The buffer delay at ff_hot is nearly flat in R, so its fitted slope is small there. The period against code is plotted in doc/period_vs_code.png (doc/plots.py, from the model bench of the signoff run).
 
 ## 10. Layout
 
@@ -350,15 +350,14 @@ Every row of the specification is built. The items that are not met stand in the
 
 ## 13. Continuous integration
 
-Continuous integration runs `bash .ci/run` in a fresh clone: the Python packages, pytest, the build of the logic's simulation image and the core's GDS, then `signoff run` on signoff/core.toml and on signoff/snarl.toml, and the pending list. The planted faults are six [[fault]] entries. In the circuits, the start-up branch's gate is grounded (judged once on each start-up row) and a DAC segment is built of 15 units. In the logic, the nearer-code choice is reversed and the TC correction's sign is reversed (all five in signoff/snarl.toml). In the layout, M4b is wired as a third unit of M6 (signoff/core.toml). The time of each stage on a clean clone with 8 cores is listed in the following table (one run of .ci/run with an empty HOME and the shared folder beside the clone, times read from a timestamp on each line of its output).
+Continuous integration runs `bash .ci/run` in a fresh clone: the Python packages, pytest, the build of the logic's simulation image and the core's GDS, then `signoff run` on signoff/core.toml and on signoff/snarl.toml, and the pending list. The planted faults are six [[fault]] entries. In the circuits, the start-up branch's gate is grounded (judged once on each start-up row) and a DAC segment is built of 15 units. In the logic, the nearer-code choice is reversed and the TC correction's sign is reversed (all five in signoff/snarl.toml). In the layout, M4b is wired as a third unit of M6 (signoff/core.toml). The time of each stage on a clean clone with 8 cores is listed in the following table (one run of .ci/run with an empty HOME and the shared folder beside the clone; stage times as the tools report them, the whole run from the wall clock). The corner fs_hot_rclow, which the row count_mode adds and at which the rows of the specification run too, and the longer waits of the model bench are in it. A first run of the same design with other simulations beside it on the machine took 20 min 14 s.
 
 | Stage | Time |
 |---|---|
-| Python packages and pytest (154 tests) | 18 s |
-| Logic image, reference table and core GDS | 1 s |
-| signoff run of signoff/core.toml | 6 s |
-| signoff run of signoff/snarl.toml, rows | 11 min 37 s |
-| signoff run of signoff/snarl.toml, planted faults | 26 s |
-| Whole run | 12 min 28 s |
+| Python packages and pytest (162 tests) | 18 s |
+| signoff run of signoff/core.toml | 13 s |
+| signoff run of signoff/snarl.toml, rows | 13 min 4 s |
+| signoff run of signoff/snarl.toml, planted faults | 40 s |
+| Whole run | 14 min 12 s |
 
 The trim bench is the longest command bench, 2.7 to 4.1 minutes for each of its nine runs (three corners and six samples at tt), and the flow bench takes about 3.7 minutes.
