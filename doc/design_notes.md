@@ -201,7 +201,7 @@ With the search in calibration mode, the period after done and the count window 
 
 - With the gates of M6 driven from an ideal copy of vbn, the period change on entering hold falls from +0.617 to +0.036 % at ss_cold_rclow. An ideal copy of vbp on M5 alone leaves +0.547 %, and ideal copies on M5 and the vbp2 copy as well as on M6 leave +0.041 %, so M6 carries the shift.
 - A probe in series with M6's gates shows about 7 fC drawn from vbn at each reset, as vint falls and the CG output follows it down and M6 enters deep triode, and returned nearly in proportion to vint over the ramp. The charge is the channel's, about I·L²/(mu·VT) for the matched unit, and vbn carries it as a dip of some 7 mV.
-- The loop answers that dip differently in each mode: vbp swings by 18.5 mV peak to peak in calibration mode and 8.3 mV in hold at ss_cold_rclow, and the vint at the trip, against which the period is measured, moves with it. The amplifier's own systematic offset, -1.8 mV in calibration mode and -17 mV in hold there, moves I by only 0.1 to 0.2 %.
+- The loop answers that dip differently in each mode: on a copy with the reset pull-down of the table below, vbp swings by 18.5 mV peak to peak in calibration mode and 8.3 mV in hold at ss_cold_rclow, and the vint at the trip, against which the period is measured, moves with it. The amplifier's own systematic offset, -1.8 mV in calibration mode and -17 mV in hold there, moves I by only 0.1 to 0.2 %.
 
 The devices tried against it, each recorded in signoff/attempts (count_mode_2 to count_mode_4), are listed in the following table.
 
