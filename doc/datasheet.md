@@ -49,7 +49,7 @@ In hold each amplifier input keeps only its always-on part (W = 0.42, L = 4.5, b
 
 ## 4. Characteristics
 
-The figures below are simulated with the kit's device models on the extracted core: the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml on a clean clone, which continuous integration runs). The timer is scaled in impedance by 0.7 against the design before it (Snarl design notes, Section 12); `make schematic` was not rerun on the scaled design, so this issue of the datasheet gives no schematic column. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The row count_mode adds the crossing fs_hot_rclow (fs, 2.0 V, 70 C, resistors and capacitors low), and the rows of the specification without a corner list run there too. The supply, TC, jitter, comparator and model benches run with the amplifier in hold, as the timer runs after calibration; the step bench runs with the amplifier leaving hold at the code step, as at the search's first step.
+The figures below are simulated with the kit's device models on the extracted core: the drawn snarl_core with its capacitance extraction, and the DAC, the capacitor and the buffer as schematics with estimated wire loads between them (signoff run of signoff/snarl.toml on a clean clone, which continuous integration runs). The timer is scaled in impedance by 0.7 against the design before it (Snarl design notes, Section 12); `make schematic` was not rerun on the scaled design, so the datasheet gives no schematic column. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The row count_mode adds the crossing fs_hot_rclow (fs, 2.0 V, 70 C, resistors and capacitors low), and the rows of the specification without a corner list run there too. The supply, TC, jitter, comparator and model benches run with the amplifier in hold, as the timer runs after calibration; the step bench runs with the amplifier leaving hold at the code step, as at the search's first step.
 
 The characteristics are listed in the following table.
 
