@@ -465,7 +465,8 @@ on copies of the design, on the extracted core.
 ================================================================================
 
 The landed design was reviewed again with a sign-off run and runs at further
-crossings (findings 5.1 to 5.5), and the plan of the next stage by reading
+crossings (findings 5.1 to 5.5) and its datasheet against runs of the whole
+timer (finding 5.6), and the plan of the next stage by reading
 and hand calculation (findings 6.1 to 6.10). Findings 6.1 to 6.3 belong to
 the retention mode and to the drawn timer and IP, which are not built yet;
 they are listed here with their state. The figures come from the signoff run
@@ -526,6 +527,13 @@ extracted core unless marked schematic.
        retention-1v2. The power at 1.2 V of the scaled timer is recorded in
        the datasheet, Section 4.
      - pending
+   * - 5.6
+     - The datasheet gave clk a fixed pulse width and called the .noise
+       estimate the period jitter.
+     - low
+     - clk says its width follows code and corner; the jitter row and
+       paragraph name what the estimate covers and omits.
+     - datasheet
    * - 6.1
      - Without a reference the logic stays in reset in calibration mode.
      - high

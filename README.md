@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/snarl.toml`, the check that con
 | Box TC after the TC search, six mismatch samples (ppm/C) | 100 (own row, tt) | 29.7 to 45.9 | not run | not run |
 | Frequency change across 1.6 to 2.0 V, (max - min)/f(1.8 V) (%) | 3 | 1.90 | 2.07 | 1.56 |
 | Period spread over 12 mismatch samples (sigma/mean) | 0.015 (own row) | 0.0372 | not run | not run |
-| Period jitter, .noise estimate (ns rms) | reported | 22.8 | 28.7 | 17.9 |
+| Period jitter, .noise estimate of the comparator and reset noise (ns rms) | reported | 22.8 | 28.7 | 17.9 |
 | Period model against transistors, worst of codes 12, 40, 56 (%) | 1 | 0.09 | 0.03 | 0.14 |
 
 The row count_mode also runs at the crossing fs_hot_rclow (fs, 2.0 V, 70 C, low passives), where it reads +0.289 %, and the rows of the specification without a corner list run there too. The power by block and by branch, on the schematic and the extracted core, and the power at 1.2 V are in the datasheet, Section 4. The calibration logic is judged once, at no corner, on the period model and in the stock OpenROAD flow (signoff run of signoff/snarl.toml). The self-checking Icarus bench of 422 cases around the model, 26 of them of the TC search, has no failure, a worst calibrated error of 1.23 % (limit 1.5 %) for starting periods of 0.70 to 1.55 times the target, done within 33.9 periods and every TC code within one step of the code that flattens the model, and the reset test finds no unknown output bit, with hold high in reset. The routed logic has no routing violation, a worst setup slack of 194.9 ns and a worst hold slack of 0.095 ns at the slow and fast views with a 5 % derate, one clock-gating cell of the kit, 1899 cells and 5.5 nW of leakage at tt.

@@ -16,7 +16,7 @@ The ports of the timer, snarl_osc, are listed in the following table.
 | code0 to code5 | input | Frequency code, code5 is the MSB. A higher code gives a longer period. |
 | tc0 to tc3 | input | TC-ratio bits, driven by tc[3:0] of snarl_cal. The design value is 5 (tc0 and tc2 high). |
 | hold | input | Amplifier mode: high in hold, low in calibration mode. Driven by hold of snarl_cal through a buffer. |
-| clk | output | One high pulse of 4.4 to 4.8 us each period |
+| clk | output | One high pulse each period. Its width follows the code and the corner (Section 4). |
 
 The ports of the calibration logic, snarl_cal, are listed in the following table. Every flip-flop runs on clk_ref.
 
@@ -71,11 +71,11 @@ The characteristics are listed in the following table.
 | Rise of kappa·tau1 per fF more on the CG output (us/fF) | | 0.172 | 0.238 | 0.123 | |
 | CTAT share of the period | 0.29 to 0.53 | 0.37 | 0.38 | 0.36 | |
 | Period spread over 12 mismatch samples, sigma/mean | 0.015 (own row) | 0.0372 | not run | not run | |
-| Period jitter, .noise estimate (ns rms) | reported | 22.8 | 28.7 | 17.9 | 17.6 |
+| Period jitter, .noise estimate of the comparator and reset noise (ns rms) | reported | 22.8 | 28.7 | 17.9 | 17.6 |
 
 The power at ss_cold, ff_hot and fs_hot_rclow and the count-window figures come from `signoff sim signoff/snarl.toml cal` at those corners on the same design; the signoff run judges power at tt only. The comparator figures come from the comp bench of the signoff run.
 
-The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done is within the 200 nW of the specification at tt and within the 100 nW of its stretch row, down from 119.2 nW before the impedance scaling (Snarl design notes, Section 12). The calibration logic adds its leakage, 5.5 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. It also checks that the kit's poly resistors make their 4kTR noise in .noise.
+The box TC and the supply figure are rows on the extracted core. The supply figure is the whole change across the range, the highest less the lowest of the frequencies at 1.6, 1.8 and 2.0 V over the frequency at 1.8 V. The power after done is within the 200 nW of the specification at tt and within the 100 nW of its stretch row, down from 119.2 nW before the impedance scaling (Snarl design notes, Section 12). The calibration logic adds its leakage, 5.5 nW at tt from the routed design (Section 7). The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter bench freezes the comparator at its trip point, refers the common-gate output noise above the oscillation frequency to time through the stage gain and the ramp slope, and adds the kT/C noise that the reset leaves on C. The estimate covers the comparator's noise above the oscillation frequency and the kT/C noise of the reset. It leaves out the noise of the charging current and of Vr that C integrates over the ramp, so the period jitter is larger than this figure. The bench also checks that the kit's poly resistors make their 4kTR noise in .noise.
 
 The supply current is split by block in the following table, at code 28 and TC bits 5 with the amplifier in hold, averaged over ten whole periods after start-up, on the extracted core (`signoff sim signoff/snarl.toml power` at each corner). The deck gives the core, the buffer and the DAC's switch drivers each their own supply. The cal bench measures at the calibrated code, so its power differs from the power here. The schematic core draws 37.1, 26.8 and 50.7 nA in the core and 6.31, 3.13 and 14.15 nA in the buffer, 78.2, 47.9 and 129.7 nW (`make power`, run on the scaling's last commit, whose blocks are those of this design).
 
