@@ -465,9 +465,9 @@ on copies of the design, on the extracted core.
 ================================================================================
 
 The landed design was reviewed again with a sign-off run and runs at further
-crossings (findings 5.1 to 5.5) and its datasheet against runs of the whole
-timer (finding 5.6), and the plan of the next stage by reading
-and hand calculation (findings 6.1 to 6.10). Findings 6.1 to 6.3 belong to
+crossings (findings 5.1 to 5.5), its datasheet against transistor runs of
+the whole timer and a .noise run (finding 5.6), and the plan of the next
+stage by reading and hand calculation (findings 6.1 to 6.10). Findings 6.1 to 6.3 belong to
 the retention mode and to the drawn timer and IP, which are not built yet;
 they are listed here with their state. The figures come from the signoff run
 of signoff/snarl.toml at tt, ss_cold and ff_hot, from make crossings, and
